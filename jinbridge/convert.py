@@ -1,0 +1,258 @@
+"""The convert bench: the whole converter on transistors with the sequencer, from power-up to a six-conversion ramp."""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from jinbridge import measure
+from jinbridge.waveform import WaveformError, crossings, extremes, need, read_wrdata
+
+PERIOD = 62.5e-9
+RAMP_LOW, RAMP_HIGH, RAMP_POINTS = -0.85, 0.85, 6
+INPUT_COMMON = 0.45
+SUPPLY_START, SUPPLY_RISE = 50e-9, 500e-9
+RESET_RELEASE = 1.0e-6
+CLOCK_START = 100e-9
+
+# cycles of the sequencer from the first rising edge with RST_N high to period 0 of the
+# first conversion: two synchroniser edges, the bias wait and one pair a calibration trial
+SYNC_CYCLES = 2
+BIAS_WAIT = 32
+CAL_TRIALS = 5
+CAL_CONVERSION = 13
+PAIRS = 1
+FIRST_CONVERSION_CYCLES = SYNC_CYCLES + BIAS_WAIT + CAL_TRIALS * PAIRS * 2 * CAL_CONVERSION
+
+OUTPUTS = (
+    ["SAMPLE", "SAMPLE_TOP", "LATCH_SET"]
+    + [f"DAC_P{i}" for i in range(14)]
+    + [f"DAC_N{i}" for i in range(14)]
+    + [f"TRIMP{i}" for i in range(4)]
+    + [f"TRIMN{i}" for i in range(4)]
+    + [f"code{i}" for i in range(10)]
+    + ["valid", "cal_done"]
+    + [f"trim{i}" for i in range(5)]
+)
+
+TOP_PORTS = (
+    ["VINP", "VINN", "VREF", "VDD", "VDDB", "0", "SAMPLE", "SAMPLE_TOP", "LATCH_SET"]
+    + [f"DAC_P{i}" for i in range(14)]
+    + [f"DAC_N{i}" for i in range(14)]
+    + [f"TRIMP{i}" for i in range(4)]
+    + [f"TRIMN{i}" for i in range(4)]
+    + ["DECISION"]
+)
+
+PLATES = ["v(xadc.topp)", "v(xadc.topn)", "v(xadc.xp)", "v(xadc.xn)"]
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def rising_edge(cycle):
+    """Time of the clock's rising edge number cycle (0 is the first after CLOCK_START)."""
+    return CLOCK_START + 0.25e-9 + cycle * PERIOD
+
+
+def first_release_cycle():
+    return int(np.ceil((RESET_RELEASE - CLOCK_START) / PERIOD))
+
+
+def sample_instants():
+    """Predicted falling edges of SAMPLE_TOP in the six ramp conversions (period 4, falling edge)."""
+    start = first_release_cycle() + FIRST_CONVERSION_CYCLES
+    return [rising_edge(start + 16 * k + 4) + PERIOD / 2 for k in range(RAMP_POINTS)]
+
+
+def ramp_pwl(side):
+    """Input source of one side: held at the ramp's ends, linear between the predicted sampling instants."""
+    instants = sample_instants()
+    points = [(0.0, RAMP_LOW), (instants[0], RAMP_LOW), (instants[-1], RAMP_HIGH), (instants[-1] + 2e-6, RAMP_HIGH)]
+    sign = 1 if side == "p" else -1
+    return " ".join(f"{t:.6e} {INPUT_COMMON + sign * v / 2:.6f}" for t, v in points)
+
+
+def deck(header, netlist, root, cosim, vdd, vref, stop, waves):
+    bridge_out = " ".join(f"o{i}" for i in range(len(OUTPUTS)))
+    analog_out = " ".join(OUTPUTS)
+    top = " ".join(TOP_PORTS)
+    saved = " ".join(waves)
+    clock_high = PERIOD / 2 - 0.5e-9
+    return f"""jinbridge convert
+.include {header}
+.include {netlist}
+.include {root}/cells/jinbridge.spice
+
+* supplies and reference
+vvdd VDD 0 pwl(0 0 {SUPPLY_START} 0 {SUPPLY_START + SUPPLY_RISE} {vdd})
+vvddb VDDB 0 pwl(0 0 {SUPPLY_START} 0 {SUPPLY_START + SUPPLY_RISE} {vdd})
+vvref vref_source 0 pwl(0 0 {SUPPLY_START} 0 {SUPPLY_START + SUPPLY_RISE} {vref})
+rvref vref_source VREF 50
+
+* inputs
+vinp inp_source 0 pwl({ramp_pwl("p")})
+vinn inn_source 0 pwl({ramp_pwl("n")})
+rinp inp_source VINP 100
+rinn inn_source VINN 100
+
+* clock and reset
+vclk clk 0 pulse(0 {vdd} {CLOCK_START} 0.5n 0.5n {clock_high} {PERIOD})
+vrst rst_n 0 pwl(0 0 {RESET_RELEASE} 0 {RESET_RELEASE + 0.5e-9} {vdd})
+
+* sequencer
+aclk [clk rst_n DECISION] [d_clk d_rst d_decision] to_logic
+asar [d_clk d_rst d_decision] [{bridge_out}] sar
+aout [{bridge_out}] [{analog_out}] to_analog
+.model to_logic adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=0.1n fall_delay=0.1n)
+.model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=0.1n t_fall=0.1n input_load=1e-15)
+.model sar d_cosim(simulation="{cosim}")
+
+xadc {top} jinbridge
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save {saved}
+tran 0.1n {stop:.6e}
+wrdata convert.txt {saved}
+quit 0
+.endc
+.end
+"""
+
+
+def simulate(workdir, text):
+    (workdir / "convert.sp").write_text(text)
+    result = subprocess.run(
+        ["ngspice", "-b", "convert.sp"], cwd=workdir, capture_output=True, text=True, check=False
+    )
+    (workdir / "convert.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise BenchError(f"ngspice exited with {result.returncode}; see {workdir / 'convert.log'}")
+    for line in (result.stdout + result.stderr).splitlines():
+        lowered = line.lower()
+        if lowered.startswith("error") or "timestep too small" in lowered or "singular matrix" in lowered:
+            raise BenchError(f"ngspice: {line.strip()}")
+    return read_wrdata(workdir / "convert.txt")
+
+
+def figures(waves, vdd, vref, best_code):
+    time = waves["time"]
+    code_bits = need(waves, *[f"v(code{i})" for i in range(10)])
+    trim_bits = need(waves, *[f"v(trim{i})" for i in range(5)])
+    valid, cal_done, sample_top = need(waves, "v(valid)", "v(cal_done)", "v(sample_top)")
+    out = {}
+
+    # calibration
+    cal_rises = crossings(time, cal_done, vdd / 2, "rise")
+    cal_end = cal_rises[0] if cal_rises.size else np.inf
+    strobes = measure.strobe_times(time, valid, vdd)
+    raw = []
+    for when in strobes[strobes < cal_end]:
+        word = measure.bus_value(time, code_bits, when, vdd)
+        raw.append(("p" if word & 0x80 else "n", word & 0x7F))
+    expected = CAL_TRIALS * PAIRS * 2
+    if cal_rises.size and len(raw) != expected:
+        raise BenchError(f"{len(raw)} calibration results before CAL_DONE, {expected} expected")
+    for index, (side, value) in enumerate(raw):
+        out[f"cal_trial{index // (2 * PAIRS)}_{side}res{index % (2 * PAIRS) // 2}"] = value
+    out["raw_at_end"] = sum(value in measure.RAW_RANGE for _, value in raw)
+    code = measure.bus_value(time, trim_bits, time[-1], vdd) if cal_rises.size else None
+    out["cal_done"] = int(cal_rises.size > 0)
+    out["trim_code"] = -1 if code is None else code
+    out["trim_best"] = best_code
+    out["trim_settled"] = measure.trim_settled(cal_rises.size > 0, code, best_code, [v for _, v in raw])
+    if not cal_rises.size:
+        return out
+
+    # bias current as calibration starts
+    first_fall = crossings(time, sample_top, vdd / 2, "fall")
+    if not first_fall.size:
+        raise BenchError("SAMPLE_TOP never fell")
+    cal_start = first_fall[0] - 4.5 * PERIOD
+    (ibias,) = need(waves, "i(vvddb)")
+    out["bias_ua_at_cal"] = -float(np.interp(cal_start, time, ibias)) * 1e6
+
+    # ramp
+    falls = first_fall[first_fall > cal_end][:RAMP_POINTS]
+    done = strobes[strobes > cal_end][:RAMP_POINTS]
+    if falls.size < RAMP_POINTS or done.size < RAMP_POINTS:
+        raise BenchError(f"{done.size} ramp conversions finished, {RAMP_POINTS} expected")
+    inp, inn = need(waves, "v(inp_source)", "v(inn_source)")
+    codes, vdiffs = [], []
+    for k in range(RAMP_POINTS):
+        codes.append(measure.bus_value(time, code_bits, done[k], vdd))
+        vdiffs.append(float(np.interp(falls[k], time, inp - inn)))
+        out[f"code{k}"] = codes[-1]
+        out[f"vdiff{k}_mv"] = vdiffs[-1] * 1e3
+    out["ramp_error_lsb"] = measure.ramp_error_lsb(codes, vdiffs)
+
+    # power over the six conversions
+    start = falls[0] - 4.5 * PERIOD
+    stop = start + RAMP_POINTS * 16 * PERIOD
+    ivdd, ivddb, iref, vref_node = need(waves, "i(vvdd)", "i(vvddb)", "i(vvref)", "v(vref_source)")
+    supply = np.full_like(time, vdd)
+    out["power_uw"] = 1e6 * measure.supply_power(
+        time, [(supply, -ivdd), (supply, -ivddb), (vref_node, -iref)], start, stop
+    )
+
+    # plate extremes from the start of calibration
+    lows, highs = {}, {}
+    for name in PLATES:
+        (value,) = need(waves, name)
+        label = name[len("v(xadc."):-1]
+        lows[label], highs[label] = extremes(time, value, cal_start, time[-1])
+        out[f"{label}_min_v"] = lows[label]
+        out[f"{label}_max_v"] = highs[label]
+    out["plate_low_v"] = min(lows.values())
+    out["top_headroom_v"] = vdd - max(highs["topp"], highs["topn"])
+    return out
+
+
+def best_trim_code(header, netlist, workdir):
+    from jinbridge import dac
+
+    return dac.best_code(header, netlist, workdir)
+
+
+def main():
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        workdir = Path(os.environ["SIGNOFF_DIR"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        vref = float(os.environ["SIGNOFF_VREF"])
+    except KeyError as missing:
+        print(f"convert: {missing} is not set", file=sys.stderr)
+        return 2
+    root = Path.cwd()
+    cosim = root / "build" / "cosim" / "jinbridge_cosim_pairs1.so"
+    try:
+        if not cosim.is_file():
+            raise BenchError(f"{cosim} is missing; run make cosim")
+        best = best_trim_code(header, netlist, workdir / "trim")
+        stop = sample_instants()[-1] + 12 * PERIOD
+        waves_wanted = (
+            [f"v({name})" for name in ("sample_top", "valid", "cal_done", "inp_source", "inn_source", "vref_source")]
+            + [f"v(code{i})" for i in range(10)]
+            + [f"v(trim{i})" for i in range(5)]
+            + ["i(vvdd)", "i(vvddb)", "i(vvref)"]
+            + PLATES
+        )
+        waves = simulate(workdir, deck(header, netlist, root, cosim, vdd, vref, stop, waves_wanted))
+        results = figures(waves, vdd, vref, best)
+    except (BenchError, WaveformError, OSError) as error:
+        print(f"convert: {error}", file=sys.stderr)
+        return 1
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
