@@ -1,0 +1,46 @@
+.subckt bias VDDB VSS VCMT PBIAS PCASC NBIAS NCASC
+
+* beta multiplier core
+xmp1 core_a core_g VDDB VDDB sg13_lv_pmos w=2u l=2u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xmp2 core_g core_g VDDB VDDB sg13_lv_pmos w=2u l=2u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xmn1a core_a core_a VSS VSS sg13_lv_nmos w=2u l=1u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xmn1b core_a core_a VSS VSS sg13_lv_nmos w=2u l=1u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xmn2a core_g core_a core_r VSS sg13_lv_nmos w=2u l=1u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xmn2b core_g core_a core_r VSS sg13_lv_nmos w=2u l=1u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xmn2c core_g core_a core_r VSS sg13_lv_nmos w=2u l=1u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xmn2d core_g core_a core_r VSS sg13_lv_nmos w=2u l=1u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xrcore core_r VSS VSS rsil w=0.5u l=1000u
+
+* start-up
+xms3 start_n VSS VDDB VDDB sg13_lv_pmos w=0.15u l=20u ad=0.044p as=0.044p pd=0.88u ps=0.88u
+xms2 start_n core_a VSS VSS sg13_lv_nmos w=1u l=0.5u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xms1 core_g start_n core_a VSS sg13_lv_nmos w=0.5u l=0.5u ad=0.145p as=0.145p pd=1.58u ps=1.58u
+
+* pbias reference, wide-swing cascode
+xmn3 PBIAS core_a VSS VSS sg13_lv_nmos w=2u l=1u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xmp3c PBIAS PCASC pb_c VDDB sg13_lv_pmos w=4u l=0.5u ad=1.16p as=1.16p pd=8.58u ps=8.58u
+xmp3 pb_c PBIAS VDDB VDDB sg13_lv_pmos w=4u l=1u ad=1.16p as=1.16p pd=8.58u ps=8.58u
+
+* pcasc
+xmn4 PCASC core_a VSS VSS sg13_lv_nmos w=2u l=1u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xmp4 PCASC PCASC VDDB VDDB sg13_lv_pmos w=1u l=5u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+
+* nbias reference, wide-swing cascode
+xmp5 nb_p PBIAS VDDB VDDB sg13_lv_pmos w=4u l=1u ad=1.16p as=1.16p pd=8.58u ps=8.58u
+xmp5c NBIAS PCASC nb_p VDDB sg13_lv_pmos w=4u l=0.5u ad=1.16p as=1.16p pd=8.58u ps=8.58u
+xmn5c NBIAS NCASC nb_c VSS sg13_lv_nmos w=2u l=0.5u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xmn5 nb_c NBIAS VSS VSS sg13_lv_nmos w=2u l=1u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+
+* ncasc
+xmp6 nc_p PBIAS VDDB VDDB sg13_lv_pmos w=4u l=1u ad=1.16p as=1.16p pd=8.58u ps=8.58u
+xmp6c NCASC PCASC nc_p VDDB sg13_lv_pmos w=4u l=0.5u ad=1.16p as=1.16p pd=8.58u ps=8.58u
+xmn6 NCASC NCASC VSS VSS sg13_lv_nmos w=0.5u l=9u ad=0.145p as=0.145p pd=1.58u ps=1.58u
+
+* vcmt
+xmp7 cm_p PBIAS VDDB VDDB sg13_lv_pmos w=4u l=1u ad=1.16p as=1.16p pd=8.58u ps=8.58u
+xmp7c VCMT PCASC cm_p VDDB sg13_lv_pmos w=4u l=0.5u ad=1.16p as=1.16p pd=8.58u ps=8.58u
+xrcm VCMT cm_r VSS rsil w=0.5u l=3200u
+xmn7 cm_r cm_r VSS VSS sg13_lv_nmos w=4u l=1u ad=1.16p as=1.16p pd=8.58u ps=8.58u
+xcvcmt VCMT VSS cap_cmim w=40u l=40u
+
+.ends bias

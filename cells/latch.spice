@@ -1,0 +1,46 @@
+.subckt latch OUTP OUTN LATCH_SET DECISION VDD VSS
+
+* clock buffer
+xmck1p clock_b LATCH_SET VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xmck1n clock_b LATCH_SET VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u
+xmck2p clock clock_b VDD VDD sg13_lv_pmos w=3u l=0.13u ad=0.87p as=0.87p pd=6.58u ps=6.58u
+xmck2n clock clock_b VSS VSS sg13_lv_nmos w=1.5u l=0.13u ad=0.435p as=0.435p pd=3.58u ps=3.58u
+
+* strongarm core; la falls first when outp is above outn
+xmtail tail clock VSS VSS sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xmin1 node_a OUTP tail VSS sg13_lv_nmos w=4u l=0.2u ad=1.16p as=1.16p pd=8.58u ps=8.58u
+xmin2 node_b OUTN tail VSS sg13_lv_nmos w=4u l=0.2u ad=1.16p as=1.16p pd=8.58u ps=8.58u
+xmxn1 la lb node_a VSS sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xmxn2 lb la node_b VSS sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xmxp1 la lb VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xmxp2 lb la VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+
+* reset to vdd while latch_set is low
+xmr1 la clock VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u
+xmr2 lb clock VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u
+xmr3 node_a clock VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u
+xmr4 node_b clock VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u
+
+* nand sr latch, holds through the reset phase
+xmq1p q la VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xmq2p q q_b VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xmq1n q la q_s VSS sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xmq2n q_s q_b VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xmqb1p q_b lb VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xmqb2p q_b q VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xmqb1n q_b lb qb_s VSS sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xmqb2n qb_s q VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+
+* output buffer and its mirror-image dummy
+xmop DECISION q_b VDD VDD sg13_lv_pmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xmon DECISION q_b VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xmdp dummy q VDD VDD sg13_lv_pmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xmdn dummy q VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+
+* wire loads
+xwla la VSS cparasitic c=1f
+xwlb lb VSS cparasitic c=1f
+xwck clock VSS cparasitic c=2f
+xwd DECISION VSS cparasitic c=10f
+
+.ends latch
