@@ -39,7 +39,7 @@ xmn6 NCASC NCASC VSS VSS sg13_lv_nmos w=0.5u l=9u ad=0.145p as=0.145p pd=1.58u p
 * vcmt
 xmp7 cm_p PBIAS VDDB VDDB sg13_lv_pmos w=4u l=1u ad=1.16p as=1.16p pd=8.58u ps=8.58u
 xmp7c VCMT PCASC cm_p VDDB sg13_lv_pmos w=4u l=0.5u ad=1.16p as=1.16p pd=8.58u ps=8.58u
-xrcm VCMT cm_r VSS rsil w=0.5u l=3200u
+xrcm VCMT cm_r VSS rsil w=0.5u l=3600u
 xmn7 cm_r cm_r VSS VSS sg13_lv_nmos w=4u l=1u ad=1.16p as=1.16p pd=8.58u ps=8.58u
 xcvcmt VCMT VSS cap_cmim w=40u l=40u
 

@@ -1,0 +1,36 @@
+comparator noise, preamplifier with its bias and latch load
+
+vdd vdd 0 {vdd}
+vddb vddb 0 {vdd}
+xbias vddb 0 vcmt pbias pcasc nbias ncasc bias
+
+vin drive 0 dc 0 ac 1
+bp src_p 0 v=v(vcmt)+v(drive)/2
+bn src_n 0 v=v(vcmt)-v(drive)/2
+rsp src_p topp 100
+rsn src_n topn 100
+
+* stands for the array's top plate
+xctp topp 0 cap_cmim w=58.9u l=58.9u
+xctn topn 0 cap_cmim w=58.9u l=58.9u
+
+* latch held in reset, as while the preamplifier settles
+vset latch_set 0 0
+xpre topp topn outp outn pbias pcasc nbias ncasc vdd 0 preamp
+xlatch outp outn latch_set decision vdd 0 latch
+
+.control
+* a .noise estimate: devices are silent in transient, and the clocked
+* comparator has no periodic noise analysis here
+noise v(outp, outn) vin dec 20 1k 1G
+
+ac dec 10 1k 1G
+let gain = mag(v(outp) - v(outn))
+let gain_lf = gain[0]
+let gain_db = 20 * log10(gain_lf)
+let noise_uv = noise2.onoise_total / gain_lf * 1e6
+echo "gain_db = $&gain_db"
+echo "noise_uv = $&noise_uv"
+.endc
+
+.end
