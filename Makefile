@@ -1,0 +1,30 @@
+NGSPICE ?= ngspice
+NGSPICE_SCRIPTS ?= $(abspath $(dir $(shell command -v $(NGSPICE)))../share/ngspice/scripts)
+PYTHON ?= python3
+
+RTL := rtl/jinbridge_sar.sv rtl/jinbridge_cosim.sv
+COSIM_DIR := build/cosim
+COSIM_PAIRS := 1 4
+
+.PHONY: cosim logic clean
+
+cosim: $(foreach pairs,$(COSIM_PAIRS),$(COSIM_DIR)/jinbridge_cosim_pairs$(pairs).so)
+
+# The shim from ngspice tests output bits with (1 << i), which is wrong past bit 30 of a
+# 64-bit port, so a patched copy is built from $(COSIM_DIR); vlnggen looks in ./src first.
+# vlnggen names the library after a .v source and finds none among .sv files, so it writes .so.
+$(COSIM_DIR)/jinbridge_cosim_pairs%.so: $(RTL)
+	rm -rf $(COSIM_DIR)/pairs$*
+	mkdir -p $(COSIM_DIR)/pairs$*
+	cp -r $(NGSPICE_SCRIPTS)/src $(COSIM_DIR)/pairs$*/src
+	sed -i 's/(1 << /(1ULL << /g' $(COSIM_DIR)/pairs$*/src/verilator_shim.cpp
+	cd $(COSIM_DIR)/pairs$* && $(NGSPICE) vlnggen -- -Wall -GPAIRS=$* --top-module jinbridge_cosim \
+		$(abspath $(RTL)) > vlnggen.log 2>&1 || (cat vlnggen.log; false)
+	@test -f $(COSIM_DIR)/pairs$*/.so || (cat $(COSIM_DIR)/pairs$*/vlnggen.log; echo "vlnggen made no library"; false)
+	cp $(COSIM_DIR)/pairs$*/.so $@
+
+logic:
+	$(PYTHON) -m jinbridge.logic
+
+clean:
+	rm -rf build obj_dir
