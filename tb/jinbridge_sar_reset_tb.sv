@@ -1,0 +1,94 @@
+`timescale 1ns / 1ps
+
+module jinbridge_sar_reset_tb;
+
+    logic clk = 1'b0;
+    logic rst_n = 1'b1;
+    logic decision = 1'bx;
+    logic clock_on = 1'b0;
+    integer unknowns = 0;
+    integer samples = 0;
+
+    always #31.25 if (clock_on) clk = !clk;
+
+    wire [55:0] single_outputs;
+    wire [55:0] quad_outputs;
+
+    jinbridge_sar #(
+        .PAIRS(1)
+    ) single (
+        .CLK       (clk),
+        .RST_N     (rst_n),
+        .DECISION  (decision),
+        .SAMPLE    (single_outputs[0]),
+        .SAMPLE_TOP(single_outputs[1]),
+        .LATCH_SET (single_outputs[2]),
+        .DAC_P     (single_outputs[16:3]),
+        .DAC_N     (single_outputs[30:17]),
+        .TRIMP     (single_outputs[34:31]),
+        .TRIMN     (single_outputs[38:35]),
+        .CODE      (single_outputs[48:39]),
+        .VALID     (single_outputs[49]),
+        .CAL_DONE  (single_outputs[50]),
+        .TRIM      (single_outputs[55:51])
+    );
+
+    jinbridge_sar #(
+        .PAIRS(4)
+    ) quad (
+        .CLK       (clk),
+        .RST_N     (rst_n),
+        .DECISION  (decision),
+        .SAMPLE    (quad_outputs[0]),
+        .SAMPLE_TOP(quad_outputs[1]),
+        .LATCH_SET (quad_outputs[2]),
+        .DAC_P     (quad_outputs[16:3]),
+        .DAC_N     (quad_outputs[30:17]),
+        .TRIMP     (quad_outputs[34:31]),
+        .TRIMN     (quad_outputs[38:35]),
+        .CODE      (quad_outputs[48:39]),
+        .VALID     (quad_outputs[49]),
+        .CAL_DONE  (quad_outputs[50]),
+        .TRIM      (quad_outputs[55:51])
+    );
+
+    task automatic count_unknowns(input string when);
+        integer index;
+        for (index = 0; index < 56; index = index + 1) begin
+            if (single_outputs[index] === 1'bx || single_outputs[index] === 1'bz) begin
+                if (unknowns < 10) $display("unknown: pairs 1 output bit %0d %0s at %0t ns", index, when, $time);
+                unknowns = unknowns + 1;
+            end
+            if (quad_outputs[index] === 1'bx || quad_outputs[index] === 1'bz) begin
+                if (unknowns < 10) $display("unknown: pairs 4 output bit %0d %0s at %0t ns", index, when, $time);
+                unknowns = unknowns + 1;
+            end
+        end
+        samples = samples + 1;
+    endtask
+
+    initial begin
+        // reset without a clock, comparator output still unknown
+        #5 rst_n = 1'b0;
+        #1 count_unknowns("before the first clock edge");
+
+        clock_on = 1'b1;
+        repeat (4) begin
+            @(posedge clk) #5 count_unknowns("in reset");
+            @(negedge clk) #5 count_unknowns("in reset");
+        end
+
+        // release between edges; 48 periods cover the synchroniser, the bias wait and a calibration conversion
+        #10 rst_n = 1'b1;
+        decision = 1'b0;
+        repeat (48) begin
+            @(posedge clk) #5 count_unknowns("after release");
+            @(negedge clk) #5 count_unknowns("after release");
+        end
+
+        $display("output samples checked: %0d", samples);
+        $display("reset_unknowns = %0d", unknowns);
+        $finish;
+    end
+
+endmodule

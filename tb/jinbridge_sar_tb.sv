@@ -1,0 +1,203 @@
+`timescale 1ns / 1ps
+
+module jinbridge_sar_tb;
+
+    localparam real LSB = 1.8 / 1024.0;
+    localparam int SEEDS = 32;
+
+    logic clk = 1'b0;
+    always #31.25 clk = !clk;
+
+    sar_channel #(
+        .PAIRS(1),
+        .NAME ("pairs1")
+    ) single (
+        .clk(clk)
+    );
+
+    sar_channel #(
+        .PAIRS(4),
+        .NAME ("pairs4")
+    ) quad (
+        .clk(clk)
+    );
+
+    integer failures = 0;
+
+    task automatic case_result(input string name, input bit ok, input string detail);
+        if (!ok) failures = failures + 1;
+        $display("%0s %0s: %0s", ok ? "ok  " : "FAIL", name, detail);
+    endtask
+
+    // about 31 LSB of weight for each unit of relative bridge error
+    task automatic set_model(input real error_p_lsb, input real error_n_lsb, input real offset, input real noise);
+        single.bridge_error_p = error_p_lsb / 31.0;
+        single.bridge_error_n = error_n_lsb / 31.0;
+        quad.bridge_error_p = error_p_lsb / 31.0;
+        quad.bridge_error_n = error_n_lsb / 31.0;
+        single.offset_lsb = offset;
+        quad.offset_lsb = offset;
+        single.noise_lsb = noise;
+        quad.noise_lsb = noise;
+    endtask
+
+    task automatic calibrate_both(output integer found_single, output integer found_quad);
+        fork
+            single.calibrate(found_single);
+            quad.calibrate(found_quad);
+        join
+    endtask
+
+    // known inputs at the middle of their code
+    task automatic conversions;
+        integer codes[0:13];
+        integer index, result_single, result_quad, found_single, found_quad;
+        real vdiff;
+        codes[0] = 0;
+        codes[1] = 1;
+        codes[2] = 2;
+        codes[3] = 31;
+        codes[4] = 32;
+        codes[5] = 33;
+        codes[6] = 255;
+        codes[7] = 256;
+        codes[8] = 511;
+        codes[9] = 512;
+        codes[10] = 513;
+        codes[11] = 768;
+        codes[12] = 1022;
+        codes[13] = 1023;
+        set_model(0.0, 0.0, 0.0, 0.0);
+        calibrate_both(found_single, found_quad);
+        for (index = 0; index < 14; index = index + 1) begin
+            vdiff = (codes[index] - 511) * LSB;
+            fork
+                single.convert(vdiff, result_single);
+                quad.convert(vdiff, result_quad);
+            join
+            case_result($sformatf("conversion %0d", codes[index]),
+                        result_single == codes[index] && result_quad == codes[index],
+                        $sformatf("vdiff %.6f V, codes %0d and %0d", vdiff, result_single, result_quad));
+        end
+    endtask
+
+    task automatic calibration_case(input real error_p, input real error_n, input real offset);
+        integer found_single, found_quad, ideal;
+        set_model(error_p, error_n, offset, 0.0);
+        calibrate_both(found_single, found_quad);
+        ideal = single.ideal_trim();
+        case_result($sformatf("calibration bridge %.2f %.2f LSB offset %.1f LSB", error_p, error_n, offset),
+                    found_single >= ideal - 1 && found_single <= ideal + 1
+                    && found_quad >= ideal - 1 && found_quad <= ideal + 1,
+                    $sformatf("ideal %0d, pairs 1 %0d, pairs 4 %0d", ideal, found_single, found_quad));
+    endtask
+
+    // bridge errors across the trim range against offsets of both signs, first with the
+    // sides nearly alike, then with sides far apart in both orders
+    task automatic calibrations;
+        real offsets[0:4];
+        integer error_index, offset_index;
+        real error;
+        offsets[0] = -5.0;
+        offsets[1] = -2.5;
+        offsets[2] = 0.0;
+        offsets[3] = 2.5;
+        offsets[4] = 5.0;
+        for (error_index = 0; error_index < 7; error_index = error_index + 1) begin
+            error = -2.4 + 0.8 * error_index;
+            for (offset_index = 0; offset_index < 5; offset_index = offset_index + 1) begin
+                calibration_case(error + 0.05, error - 0.05, offsets[offset_index]);
+                calibration_case(error - 0.05, error + 0.05, offsets[offset_index]);
+            end
+        end
+        for (offset_index = 0; offset_index < 5; offset_index = offset_index + 1) begin
+            calibration_case(-1.2, 0.5, offsets[offset_index]);
+            calibration_case(0.5, -1.2, offsets[offset_index]);
+            calibration_case(1.6, 0.8, offsets[offset_index]);
+            calibration_case(0.8, 1.6, offsets[offset_index]);
+        end
+    endtask
+
+    // comparator noise of the budget, 0.16 LSB at the input
+    task automatic noise_averaging;
+        integer seed, found_single, found_quad, ideal, worst_quad, miss_quad;
+        real sum_single, sum_quad, square_single, square_quad, spread_single, spread_quad;
+        set_model(0.55, 0.7, 1.5, 0.16);
+        ideal = single.ideal_trim();
+        sum_single = 0.0;
+        sum_quad = 0.0;
+        square_single = 0.0;
+        square_quad = 0.0;
+        worst_quad = 0;
+        for (seed = 1; seed <= SEEDS; seed = seed + 1) begin
+            single.noise_seed = 1000 + seed;
+            quad.noise_seed = 2000 + seed;
+            calibrate_both(found_single, found_quad);
+            sum_single = sum_single + found_single;
+            sum_quad = sum_quad + found_quad;
+            square_single = square_single + found_single * found_single;
+            square_quad = square_quad + found_quad * found_quad;
+            miss_quad = found_quad - ideal;
+            if (miss_quad < 0) miss_quad = -miss_quad;
+            if (miss_quad > worst_quad) worst_quad = miss_quad;
+        end
+        spread_single = $sqrt(square_single / SEEDS - (sum_single / SEEDS) * (sum_single / SEEDS));
+        spread_quad = $sqrt(square_quad / SEEDS - (sum_quad / SEEDS) * (sum_quad / SEEDS));
+        case_result("noise averaging spread", spread_quad <= 0.75 * spread_single,
+                    $sformatf("trim standard deviation over %0d seeds, pairs 1 %.3f, pairs 4 %.3f codes, means %.2f and %.2f",
+                              SEEDS, spread_single, spread_quad, sum_single / SEEDS, sum_quad / SEEDS));
+        case_result("noise averaging worst", worst_quad <= 1,
+                    $sformatf("largest trim error with pairs 4 %0d codes from ideal %0d", worst_quad, ideal));
+    endtask
+
+    task automatic restarts;
+        integer modes[0:7];
+        integer periods[0:7];
+        integer trials[0:7];
+        integer clean_single, clean_quad, found_single, found_quad, point, result_single, result_quad;
+        integer code_single, code_quad;
+        modes[0] = 0; periods[0] = 0; trials[0] = -1;
+        modes[1] = 1; periods[1] = 2; trials[1] = 4;
+        modes[2] = 1; periods[2] = 8; trials[2] = 4;
+        modes[3] = 1; periods[3] = 12; trials[3] = 3;
+        modes[4] = 1; periods[4] = 7; trials[4] = 1;
+        modes[5] = 2; periods[5] = 3; trials[5] = -1;
+        modes[6] = 2; periods[6] = 9; trials[6] = -1;
+        modes[7] = 2; periods[7] = 15; trials[7] = -1;
+        set_model(0.7, -0.3, 2.0, 0.0);
+        calibrate_both(clean_single, clean_quad);
+        fork
+            single.convert(100 * LSB, code_single);
+            quad.convert(100 * LSB, code_quad);
+        join
+        for (point = 0; point < 8; point = point + 1) begin
+            fork
+                single.reset_during(modes[point], periods[point], trials[point], found_single);
+                quad.reset_during(modes[point], periods[point], trials[point], found_quad);
+            join
+            fork
+                single.convert(100 * LSB, result_single);
+                quad.convert(100 * LSB, result_quad);
+            join
+            case_result($sformatf("restart in mode %0d period %0d", modes[point], periods[point]),
+                        found_single == clean_single && found_quad == clean_quad
+                        && result_single == code_single && result_quad == code_quad,
+                        $sformatf("trims %0d and %0d (clean %0d and %0d), codes %0d and %0d (clean %0d and %0d)",
+                                  found_single, found_quad, clean_single, clean_quad, result_single, result_quad,
+                                  code_single, code_quad));
+        end
+    endtask
+
+    initial begin
+        conversions();
+        calibrations();
+        noise_averaging();
+        restarts();
+        $display("half periods checked against the contract sequence: %0d and %0d", single.compares, quad.compares);
+        case_result("sequence checks", single.failures == 0 && quad.failures == 0,
+                    $sformatf("%0d and %0d mismatches", single.failures, quad.failures));
+        $display("failures = %0d", failures + single.failures + quad.failures);
+        $finish;
+    end
+
+endmodule
