@@ -61,5 +61,6 @@ meas tran trimp3_first_trial find v(trimp3) at=2300n
 meas tran dac_n9_first_reset find v(dac_n9) at=2300n
 meas tran code7_first_b find v(code7) at=3810n
 meas tran code0_first_b find v(code0) at=3810n
+meas tran trimp3_end find v(trimp3) at=10900n
 .endc
 .end

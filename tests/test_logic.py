@@ -1,0 +1,110 @@
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from jinbridge import logic
+from jinbridge.logic import LogicBenchError
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).parent / "cases"
+
+VDD = 1.2
+FIRST_RISE_NS = 31.25
+PERIOD_NS = 62.5
+# RST_N rises at 100 ns, so the third rising edge is the first to see it, and calibration
+# starts 33 edges later after the synchroniser and the 32-period bias wait
+CALIBRATION_EDGE = 2 + 33
+NORMAL_EDGE = CALIBRATION_EDGE + 5 * 1 * 2 * 13
+
+
+def read(name):
+    return (CASES / name).read_text()
+
+
+def test_bench_failures_are_read():
+    assert logic.bench_failures(read("logic_bench_output.txt")) == 2
+
+
+def test_bench_count_must_agree_with_its_fail_lines():
+    with pytest.raises(LogicBenchError):
+        logic.bench_failures(read("logic_bench_inconsistent.txt"))
+
+
+def test_bench_cut_short_fails():
+    with pytest.raises(LogicBenchError):
+        logic.bench_failures(read("logic_bench_truncated.txt"))
+
+
+def test_garbled_count_fails():
+    with pytest.raises(LogicBenchError):
+        logic.bench_failures(read("logic_bench_garbled.txt"))
+
+
+def test_repeated_figure_fails():
+    with pytest.raises(LogicBenchError):
+        logic.figure("failures = 1\nfailures = 0\n", "failures")
+
+
+def test_reset_unknowns_are_read():
+    assert logic.reset_unknowns(read("logic_reset_output.txt")) == 3
+
+
+def test_reset_test_that_checked_nothing_fails():
+    with pytest.raises(LogicBenchError):
+        logic.reset_unknowns(read("logic_reset_unchecked.txt"))
+
+
+def test_missing_tool_fails(monkeypatch):
+    monkeypatch.setattr(logic.shutil, "which", lambda tool: None)
+    with pytest.raises(LogicBenchError):
+        logic.find_tools()
+
+
+def test_garbled_source_fails_the_build(tmp_path, monkeypatch):
+    monkeypatch.setitem(logic.BENCHES, "bench", ("jinbridge_sar_tb", ["tests/cases/logic_garbled.sv"]))
+    with pytest.raises(LogicBenchError):
+        logic.build(tmp_path, "bench")
+
+
+@pytest.fixture(scope="module")
+def smoke_figures():
+    subprocess.run(["make", "cosim"], cwd=ROOT, check=True, capture_output=True)
+    result = subprocess.run(["ngspice", "-b", str(CASES / "logic_cosim_smoke.cir")], cwd=ROOT,
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    figures = {}
+    for name, value in re.findall(r"^(\w+)\s*=\s*(\S+)\s*$", result.stdout, re.MULTILINE):
+        figures[name] = float(value)
+    return figures
+
+
+def edge_ns(index, falling=False):
+    return FIRST_RISE_NS + index * PERIOD_NS + (PERIOD_NS / 2 if falling else 0.0)
+
+
+@pytest.mark.parametrize("name, expected_ns", [
+    ("sample_top_rise", edge_ns(CALIBRATION_EDGE)),
+    ("sample_top_fall", edge_ns(CALIBRATION_EDGE + 4, falling=True)),
+    ("latch_set_rise", edge_ns(CALIBRATION_EDGE + 5, falling=True)),
+    ("latch_set_fall", edge_ns(CALIBRATION_EDGE + 6)),
+    ("latch_set_last_rise", edge_ns(CALIBRATION_EDGE + 11, falling=True)),
+    ("sample_rise", edge_ns(NORMAL_EDGE)),
+    ("sample_fall", edge_ns(NORMAL_EDGE + 5)),
+    ("cal_done_rise", edge_ns(NORMAL_EDGE)),
+])
+def test_cosim_edges(smoke_figures, name, expected_ns):
+    # bridges and the cosimulation each add 0.1 ns
+    assert smoke_figures[name] * 1e9 == pytest.approx(expected_ns, abs=1.0)
+
+
+@pytest.mark.parametrize("name, expected", [
+    ("trimp3_first_trial", VDD),
+    ("dac_n9_first_reset", VDD),
+    ("code7_first_b", VDD),
+    ("code0_first_b", VDD),
+    ("trimp3_end", 0.0),
+])
+def test_cosim_levels(smoke_figures, name, expected):
+    assert smoke_figures[name] == pytest.approx(expected, abs=0.01)
