@@ -14,7 +14,7 @@ vdecision decision_source 0 0
 rdecision decision_source decision 100
 
 ainputs [decision rst_n clk] [d_decision d_rst_n d_clk] input_bridge
-.model input_bridge adc_bridge in_low=0.6 in_high=0.6 rise_delay=1e-10 fall_delay=1e-10
+.model input_bridge adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1e-10 fall_delay=1e-10
 
 * output vector is listed from out[55] down to out[0]
 asequencer [d_decision d_rst_n d_clk]
