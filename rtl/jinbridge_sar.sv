@@ -106,6 +106,11 @@ module jinbridge_sar #(
         valid_next = 1'b0;
         cal_done_next = CAL_DONE;
         trim_next = TRIM;
+        trial_done = 1'b0;
+        keep_trim = 1'b0;
+        trial_code = '0;
+        raw = '0;
+        raw_index = '0;
 
         // decision of the trial that ends at this edge
         trial_period = 1'b0;
@@ -152,6 +157,8 @@ module jinbridge_sar #(
                     trial_done = side && (pair == PAIR_BITS'(PAIRS - 1));
                     if (side) pair_next = pair + 1'b1;
                     if (trial_done) begin
+                        // Raw results are truncated, so S reads about one quarter step low a conversion
+                        // and this rule settles one to two codes below the best trim.
                         keep_trim = (sum_next > 0);
                         trim_next[trial] = keep_trim;
                         pair_next = '0;
