@@ -6,7 +6,16 @@ RTL := rtl/jinbridge_sar.sv rtl/jinbridge_cosim.sv
 COSIM_DIR := build/cosim
 COSIM_PAIRS := 1 4
 
-.PHONY: cosim logic clean
+.PHONY: all cosim test convert logic clean
+
+all: cosim
+
+test: cosim
+	$(PYTHON) -m pytest -q tests
+
+# the main job at the typical corner
+convert: cosim
+	signoff sim signoff/jinbridge.toml convert --corner typ
 
 cosim: $(foreach pairs,$(COSIM_PAIRS),$(COSIM_DIR)/jinbridge_cosim_pairs$(pairs).so)
 

@@ -19,6 +19,7 @@ module jinbridge_sar #(
 
     localparam int PAIR_BITS = (PAIRS > 1) ? $clog2(PAIRS) : 1;
     localparam int SUM_BITS = $clog2(128 * PAIRS) + 2;
+    localparam logic signed [SUM_BITS-1:0] ROUNDING = PAIRS;
 
     localparam logic [4:0] WAIT_LAST = 5'd31;
     localparam logic [3:0] SAMPLE_LAST = 4'd4;
@@ -157,9 +158,9 @@ module jinbridge_sar #(
                     trial_done = side && (pair == PAIR_BITS'(PAIRS - 1));
                     if (side) pair_next = pair + 1'b1;
                     if (trial_done) begin
-                        // Raw results are truncated, so S reads about one quarter step low a conversion
-                        // and this rule settles one to two codes below the best trim.
-                        keep_trim = (sum_next > 0);
+                        // Each raw result is truncated to its quarter unit, so a pair reads one unit low
+                        // on average. The threshold adds it back, or the search settles two codes low.
+                        keep_trim = (sum_next + ROUNDING) > 0;
                         trim_next[trial] = keep_trim;
                         pair_next = '0;
                         sum_next = '0;

@@ -1,0 +1,25 @@
+Design notes
+============
+
+Each entry is a failure met while the first transistor cut of the converter was built, with its cause and the fix that was made. Figures name the run that showed them.
+
+Sequencer
+---------
+
+Trim search settled two codes low
+   The self-checking sequencer bench (``signoff sim signoff/jinbridge.toml logic``) failed 51 cases, nearly all with the trim code two below the best one. Each raw calibration result is a truncated successive-approximation result, so it reads half a quarter unit low on average and a pair reads one unit low. The trial bit is now kept when the pair sum plus the number of pairs is above zero. The same bench then failed 9 cases. These are listed as open under logic_bench, because a pair is quantized over a window of two quarter units (0.5 LSB of the summed weight error) against a search step of 0.35 LSB, and a comparator offset of 5 LSB scaled by the weight difference of two very unequal sides adds up to 0.27 LSB.
+
+Latches in the next-state logic
+   Temporaries of the next-state block were assigned on some paths only, so a synthesis tool would infer latches for them. Every temporary now gets a default at the top of the block.
+
+Output bits past bit 30 of the cosimulated wrapper
+   The Verilator shim shipped with ngspice builds each output mask as ``1 << i`` on an int, which is wrong above bit 30, and the wrapper has 56 output bits. The Makefile builds from a copy of the shim with ``1ULL << i``.
+
+Cosimulation smoke test at other supplies
+   The input bridge of the cosimulation smoke test switched at a fixed 0.6 V, which is not the middle of the supply at the slow and fast corners. Its threshold is now half of the supply parameter.
+
+Comparator
+----------
+
+Preamplifier noise
+   The first preamplifier ran 11 tail units and 5 units in each top current source, and its noise estimate (``signoff sim signoff/jinbridge.toml comp_noise --corner typ``, schematic) was 280.5 uVrms against the specification's 250 uVrms. The top sources add their noise current to the output with no gain in front of it, so they were cut to 2 units a side, the tail was raised to 14 units and the folding sinks cut from 8 to 6 units. The same run then gave 202.4 uVrms.
