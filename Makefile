@@ -22,6 +22,7 @@ cosim: $(foreach pairs,$(COSIM_PAIRS),$(COSIM_DIR)/jinbridge_cosim_pairs$(pairs)
 # The shim from ngspice tests output bits with (1 << i), which is wrong past bit 30 of a
 # 64-bit port, so a patched copy is built from $(COSIM_DIR); vlnggen looks in ./src first.
 # vlnggen names the library after a .v source and finds none among .sv files, so it writes .so.
+# The library is renamed into place, because a running ngspice maps the old file.
 $(COSIM_DIR)/jinbridge_cosim_pairs%.so: $(RTL)
 	rm -rf $(COSIM_DIR)/pairs$*
 	mkdir -p $(COSIM_DIR)/pairs$*
@@ -30,7 +31,8 @@ $(COSIM_DIR)/jinbridge_cosim_pairs%.so: $(RTL)
 	cd $(COSIM_DIR)/pairs$* && $(NGSPICE) vlnggen -- -Wall -GPAIRS=$* --top-module jinbridge_cosim \
 		$(abspath $(RTL)) > vlnggen.log 2>&1 || (cat vlnggen.log; false)
 	@test -f $(COSIM_DIR)/pairs$*/.so || (cat $(COSIM_DIR)/pairs$*/vlnggen.log; echo "vlnggen made no library"; false)
-	cp $(COSIM_DIR)/pairs$*/.so $@
+	cp $(COSIM_DIR)/pairs$*/.so $@.new
+	mv $@.new $@
 
 logic:
 	$(PYTHON) -m jinbridge.logic

@@ -7,7 +7,9 @@ Sequencer
 ---------
 
 Trim search settled two codes low
-   The self-checking sequencer bench (``signoff sim signoff/jinbridge.toml logic``) failed 51 cases, nearly all with the trim code two below the best one. Each raw calibration result is a truncated successive-approximation result, so it reads half a quarter unit low on average and a pair reads one unit low. The trial bit is now kept when the pair sum plus the number of pairs is above zero. The same bench then failed 9 cases. These are listed as open under logic_bench, because a pair is quantized over a window of two quarter units (0.5 LSB of the summed weight error) against a search step of 0.35 LSB, and a comparator offset of 5 LSB scaled by the weight difference of two very unequal sides adds up to 0.27 LSB.
+   The self-checking sequencer bench (``signoff sim signoff/jinbridge.toml logic``) failed 51 cases, nearly all with the trim code two below the best one. Each raw calibration result is a truncated successive-approximation result, so it reads half a quarter unit low on average and a pair reads one unit low. The trial bit was then kept when the pair sum plus the number of pairs was above zero, and the same bench failed 9 cases.
+
+   The search still ended on the last code whose weight was heavy, which can be a whole step from the code nearest the balance, and the quarter-unit window of a pair adds up to another step. The threshold now also takes half a search step (0.7 quarter unit a pair) below the balance, so the trial bit is kept when the pair sum plus ceil(1.7 times the number of pairs) is above zero. The same bench then failed one case, listed as open under logic_bench. In it the two sides' bridges are 1.7 LSB apart and the comparator offset is 5 LSB. Each conversion counts the offset in the unit of the side that resolves it, and those units differ by 5%, so 0.27 LSB of offset is left in the pair sum on top of the quarter-unit window. Sides drawn alike differ only by bridge mismatch, where this term stays below 0.03 LSB.
 
 Latches in the next-state logic
    Temporaries of the next-state block were assigned on some paths only, so a synthesis tool would infer latches for them. Every temporary now gets a default at the top of the block.

@@ -19,7 +19,12 @@ module jinbridge_sar #(
 
     localparam int PAIR_BITS = (PAIRS > 1) ? $clog2(PAIRS) : 1;
     localparam int SUM_BITS = $clog2(128 * PAIRS) + 2;
-    localparam logic signed [SUM_BITS-1:0] ROUNDING = PAIRS;
+
+    // A pair reads one quarter unit low on average, because each raw result is truncated, and a
+    // trial bit is kept down to half a search step (0.7 quarter unit a pair) below the balance, so
+    // the search ends on the code nearest the balance instead of the last heavy one. The threshold
+    // is ceil(1.7 * PAIRS) quarter units.
+    localparam logic signed [SUM_BITS-1:0] THRESHOLD = SUM_BITS'((17 * PAIRS + 9) / 10);
 
     localparam logic [4:0] WAIT_LAST = 5'd31;
     localparam logic [3:0] SAMPLE_LAST = 4'd4;
@@ -158,9 +163,7 @@ module jinbridge_sar #(
                     trial_done = side && (pair == PAIR_BITS'(PAIRS - 1));
                     if (side) pair_next = pair + 1'b1;
                     if (trial_done) begin
-                        // Each raw result is truncated to its quarter unit, so a pair reads one unit low
-                        // on average. The threshold adds it back, or the search settles two codes low.
-                        keep_trim = (sum_next + ROUNDING) > 0;
+                        keep_trim = (sum_next + THRESHOLD) > 0;
                         trim_next[trial] = keep_trim;
                         pair_next = '0;
                         sum_next = '0;

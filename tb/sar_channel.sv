@@ -293,7 +293,7 @@ module sar_channel #(
                 if (ref_side) begin
                     ref_pair = ref_pair + 1;
                     if (ref_pair == PAIRS) begin
-                        if (ref_sum + PAIRS <= 0) ref_trim = ref_trim & ~(1 << ref_trial);
+                        if (10 * ref_sum + 17 * PAIRS <= 0) ref_trim = ref_trim & ~(1 << ref_trial);
                         ref_pair = 0;
                         ref_sum = 0;
                         if (ref_trial == 0) begin

@@ -104,7 +104,9 @@ def test_cosim_edges(smoke_figures, name, expected_ns):
     ("dac_n9_first_reset", VDD),
     ("code7_first_b", VDD),
     ("code0_first_b", VDD),
-    ("trimp3_end", 0.0),
+    # a tied decision reads both sides alike, so a pair sums to -1 quarter unit, inside the
+    # window the centred threshold keeps
+    ("trimp3_end", VDD),
 ])
 def test_cosim_levels(smoke_figures, name, expected):
     assert smoke_figures[name] == pytest.approx(expected, abs=0.01)
