@@ -23,7 +23,9 @@ xpre topp topn outp outn pbias pcasc nbias ncasc vdd 0 preamp
 xlatch outp outn latch_set decision vdd 0 latch
 
 .control
-tran 50p 4.3u
+* a 0.5 ns step leaves the solver free between decisions; 50 ps gave the same offset
+* (0.65747 against 0.65749 mV, typical, no mismatch) in 4.5 times the time
+tran 0.5n 4.3u
 meas tran early find v(decision) at=190n
 meas tran trip when v(decision)=half rise=1 from=200n
 meas tran offset find v(diff) at=trip

@@ -77,6 +77,8 @@ def ramp_pwl(side):
 
 
 def deck(header, netlist, root, cosim, vdd, vref, stop, waves):
+    # d_cosim takes a vector's first listed port as its highest bit
+    sequencer_out = " ".join(f"o{i}" for i in reversed(range(len(OUTPUTS))))
     bridge_out = " ".join(f"o{i}" for i in range(len(OUTPUTS)))
     analog_out = " ".join(OUTPUTS)
     top = " ".join(TOP_PORTS)
@@ -105,7 +107,7 @@ vrst rst_n 0 pwl(0 0 {RESET_RELEASE} 0 {RESET_RELEASE + 0.5e-9} {vdd})
 
 * sequencer
 aclk [clk rst_n DECISION] [d_clk d_rst d_decision] to_logic
-asar [d_clk d_rst d_decision] [{bridge_out}] sar
+asar [d_decision d_rst d_clk] [{sequencer_out}] sar
 aout [{bridge_out}] [{analog_out}] to_analog
 .model to_logic adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=0.1n fall_delay=0.1n)
 .model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=0.1n t_fall=0.1n input_load=1e-15)

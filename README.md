@@ -41,7 +41,7 @@ VINP, VINN ──► sampler (bootstrapped input gates on the MSB plates and the
 | RST_N | in | low holds the sequencer; rising starts the bias wait and calibration |
 | CODE[9:0], VALID | out | result and its one-cycle strobe |
 | CAL_DONE | out | high once calibration has ended |
-| TRIM[4:0] | out | search code found; the P side uses TRIM[4:1], the N side TRIM[4:1] + TRIM[0] held at 15 |
+| TRIM[4:0] | out | search code found; the P side uses TRIM[4:1], the N side TRIM[4:1] + TRIM[0], at most 15 |
 
 ## Results
 
