@@ -85,16 +85,16 @@ xmdpn10 BN10 sd BN10 VDD sg13_lv_pmos w=0.2u l=0.13u ng=1 ad=0.068p as=0.068p pd
 * reset phases: dummies close after the switches open
 xmtap ta SAMPLE_TOP VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ minimum logic
 xmtan ta SAMPLE_TOP VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ minimum logic
-xmrsp rst ta VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u $ four reset gates
-xmrsn rst ta VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ half the pmos
-xmrbp rstb rst VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ four dummies
-xmrbn rstb rst VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ half the pmos
+xmrsp rst ta VDD VDD sg13_lv_pmos w=2.4u l=0.13u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u $ four reset gates, 15 um in all
+xmrsn rst ta VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u $ half the pmos
+xmrbp rstb rst VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u $ four dummies
+xmrbn rstb rst VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ half the pmos
 
 * reset gates: short channel for the highest threshold
-xmrtopp TOPP rst VCMT VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u $ settles 5 pF well inside the reset
-xmrdtopp TOPP rstb TOPP VSS sg13_lv_nmos w=0.75u l=0.13u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u $ half-size dummy
-xmrtopn TOPN rst VCMT VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u $ settles 5 pF well inside the reset
-xmrdtopn TOPN rstb TOPN VSS sg13_lv_nmos w=0.75u l=0.13u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u $ half-size dummy
+xmrtopp TOPP rst VCMT VSS sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u $ about 300 Ohm: the input slope through 5 pF leaves under 0.3 LSB on the top plate
+xmrdtopp TOPP rstb TOPP VSS sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u $ half-size dummy
+xmrtopn TOPN rst VCMT VSS sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u $ about 300 Ohm: the input slope through 5 pF leaves under 0.3 LSB on the top plate
+xmrdtopn TOPN rstb TOPN VSS sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u $ half-size dummy
 xmrxp XP rst VCMT VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u $ settles 5 pF well inside the reset
 xmrdxp XP rstb XP VSS sg13_lv_nmos w=0.75u l=0.13u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u $ half-size dummy
 xmrxn XN rst VCMT VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u $ settles 5 pF well inside the reset

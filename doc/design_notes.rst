@@ -11,6 +11,9 @@ Trim search settled two codes low
 
    The search still ended on the last code whose weight was heavy, which can be a whole step from the code nearest the balance, and the quarter-unit window of a pair adds up to another step. The threshold now also takes half a search step (0.7 quarter unit a pair) below the balance, so the trial bit is kept when the pair sum plus ceil(1.7 times the number of pairs) is above zero. The same bench then failed one case, listed as open under logic_bench. In it the two sides' bridges are 1.7 LSB apart and the comparator offset is 5 LSB. Each conversion counts the offset in the unit of the side that resolves it, and those units differ by 5%, so 0.27 LSB of offset is left in the pair sum on top of the quarter-unit window. Sides drawn alike differ only by bridge mismatch, where this term stays below 0.03 LSB.
 
+Convert bench wired the sequencer backwards
+   The first whole run of the convert bench (``signoff sim signoff/jinbridge.toml convert --corner typ``, schematic) never left the bias wait: SAMPLE_TOP stayed low, CAL_DONE never rose and no raw code was printed, so trim_settled was 0. d_cosim takes the first port listed in a vector as its highest bit, and the bench listed both vectors lowest bit first, so DECISION drove the sequencer's clock and the 56 outputs reached the wrong nets. The bench now lists both vectors highest bit first, as the cosimulation smoke test does, and a test reads the wrapper's port map and checks that every bit of the deck reaches the net of its name.
+
 Latches in the next-state logic
    Temporaries of the next-state block were assigned on some paths only, so a synthesis tool would infer latches for them. Every temporary now gets a default at the top of the block.
 

@@ -120,7 +120,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save {saved}
-tran 0.1n {stop:.6e}
+tran 0.5n {stop:.6e}
 wrdata convert.txt {saved}
 quit 0
 .endc
