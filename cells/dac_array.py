@@ -183,15 +183,17 @@ def driver_lines():
                 out.append(mos(f"mpb{name}", "p", gp, "sample_b", "VDD", "VDD", 0.6 * scale, note="as mpa"))
                 out.append(mos(f"mna{name}", "n", gp, data, mid_p, "VSS", 0.3 * scale, note="series pull-down, slow to close the pmos"))
                 out.append(mos(f"mnb{name}", "n", mid_p, "sample_b", "VSS", "VSS", 0.3 * scale, note="as mna"))
-                out.append(mos(f"mqa{name}", "p", gn, data, mid_n, "VDD", 0.3 * scale, note="series pull-up, slow to close the nmos"))
-                out.append(mos(f"mqb{name}", "p", mid_n, "SAMPLE", "VDD", "VDD", 0.3 * scale, note="as mqa"))
+                out.append(mos(f"mqa{name}", "p", gn, data, mid_n, "VDD", 0.3 * scale, length=0.8,
+                               note="series pull-up, closes the nmos as slowly as the pmos closes"))
+                out.append(mos(f"mqb{name}", "p", mid_n, "SAMPLE", "VDD", "VDD", 0.3 * scale, length=0.8, note="as mqa"))
                 out.append(mos(f"mra{name}", "n", gn, data, "VSS", "VSS", 0.3 * scale, note="fast pull-down opens the nmos"))
                 out.append(mos(f"mrb{name}", "n", gn, "SAMPLE", "VSS", "VSS", 0.3 * scale, note="as mra"))
             else:
                 # skewed inverters: each switch opens fast and closes slowly
                 out.append(mos(f"mpa{name}", "p", gp, data, "VDD", "VDD", 0.6 * scale, note="fast pull-up opens the pmos"))
                 out.append(mos(f"mna{name}", "n", gp, data, "VSS", "VSS", 0.15 * scale, length=0.26, note="weak, closes the pmos late"))
-                out.append(mos(f"mqa{name}", "p", gn, data, "VDD", "VDD", 0.3 * scale, length=0.26, note="weak, closes the nmos late"))
+                out.append(mos(f"mqa{name}", "p", gn, data, "VDD", "VDD", 0.3 * scale, length=1.5,
+                               note="weak, closes the nmos as slowly as the pmos closes"))
                 out.append(mos(f"mra{name}", "n", gn, data, "VSS", "VSS", 0.3 * scale, note="fast pull-down opens the nmos"))
 
     out.append("")
