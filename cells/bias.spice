@@ -36,11 +36,20 @@ xmp6 nc_p PBIAS VDDB VDDB sg13_lv_pmos w=4u l=1u ad=1.16p as=1.16p pd=8.58u ps=8
 xmp6c NCASC PCASC nc_p VDDB sg13_lv_pmos w=4u l=0.5u ad=1.16p as=1.16p pd=8.58u ps=8.58u
 xmn6 NCASC NCASC VSS VSS sg13_lv_nmos w=0.5u l=9u ad=0.145p as=0.145p pd=1.58u ps=1.58u
 
-* vcmt
+* vcmt replica: one mirror unit through rsil and a diode, a high-impedance reference
 xmp7 cm_p PBIAS VDDB VDDB sg13_lv_pmos w=4u l=1u ad=1.16p as=1.16p pd=8.58u ps=8.58u
-xmp7c VCMT PCASC cm_p VDDB sg13_lv_pmos w=4u l=0.5u ad=1.16p as=1.16p pd=8.58u ps=8.58u
-xrcm VCMT cm_r VSS rsil w=0.5u l=3600u
+xmp7c cm_ref PCASC cm_p VDDB sg13_lv_pmos w=4u l=0.5u ad=1.16p as=1.16p pd=8.58u ps=8.58u
+xrcm cm_ref cm_r VSS rsil w=0.5u l=3600u
 xmn7 cm_r cm_r VSS VSS sg13_lv_nmos w=4u l=1u ad=1.16p as=1.16p pd=8.58u ps=8.58u
-xcvcmt VCMT VSS cap_cmim w=40u l=40u
+xcref cm_ref VSS cap_cmim w=20u l=20u $ filters the replica's noise
+
+* vcmt buffer: the reset gates dump up to 4 pC on VCMT each conversion, which the 50 kOhm
+* replica alone took microseconds to return; a follower with a 1:4 mirror brings it back
+xmb1 cm_tail PBIAS VDDB VDDB sg13_lv_pmos w=48u l=1u ng=4 ad=8.16p as=8.16p pd=52.08u ps=52.08u $ twelve mirror units, about 22 uA; no cascode for headroom at 1.08 V
+xmb2 cm_d1 cm_ref cm_tail VDDB sg13_lv_pmos w=4u l=0.5u ad=1.16p as=1.16p pd=8.58u ps=8.58u $ a fifth of the tail: the 1:4 mirror sinks four tails when VCMT is kicked high
+xmb3 VCMT VCMT cm_tail VDDB sg13_lv_pmos w=16u l=0.5u ng=4 ad=2.72p as=3.4p pd=17.36u ps=22.04u $ four times mb2, so the pair balances at equal gate voltages
+xmb4 cm_d1 cm_d1 VSS VSS sg13_lv_nmos w=2u l=1u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ long for a small systematic offset
+xmb5 VCMT cm_d1 VSS VSS sg13_lv_nmos w=8u l=1u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u $ four times mb4
+xcvcmt VCMT VSS cap_cmim w=40u l=40u $ output pole, dominant with the reset load
 
 .ends bias
