@@ -167,7 +167,7 @@ def driver_lines():
             gp, gn = f"gp{low}{plate}", f"gn{low}{plate}"
             name = f"{low}{plate}"
             pwidth = 1.0 * units
-            nwidth = 0.5 * units
+            nwidth = 0.125 * units
             scale = max(1.0, units / 4)
 
             out.append("")
@@ -175,7 +175,7 @@ def driver_lines():
             out.append(mos(f"msp{name}", "p", bottom, gp, "VREF", "VDD", max(pwidth, 0.3), fingers=fingers_for(pwidth),
                            note="1 um a unit, vgs is only vref"))
             out.append(mos(f"msn{name}", "n", bottom, gn, "VSS", "VSS", nwidth, fingers=fingers_for(nwidth),
-                           note="0.5 um a unit, full vgs"))
+                           note="an eighth of the pmos for the same on-resistance, so plates going up and down move together"))
             if plate in SAMPLED:
                 # nand and nor keep both switches open while the input gates drive the plate
                 mid_p, mid_n = f"np{name}", f"nn{name}"
@@ -183,9 +183,9 @@ def driver_lines():
                 out.append(mos(f"mpb{name}", "p", gp, "sample_b", "VDD", "VDD", 0.6 * scale, note="as mpa"))
                 out.append(mos(f"mna{name}", "n", gp, data, mid_p, "VSS", 0.3 * scale, note="series pull-down, slow to close the pmos"))
                 out.append(mos(f"mnb{name}", "n", mid_p, "sample_b", "VSS", "VSS", 0.3 * scale, note="as mna"))
-                out.append(mos(f"mqa{name}", "p", gn, data, mid_n, "VDD", 0.3 * scale, length=0.8,
-                               note="series pull-up, closes the nmos as slowly as the pmos closes"))
-                out.append(mos(f"mqb{name}", "p", mid_n, "SAMPLE", "VDD", "VDD", 0.3 * scale, length=0.8, note="as mqa"))
+                out.append(mos(f"mqa{name}", "p", gn, data, mid_n, "VDD", 0.3 * scale, length=0.5,
+                               note="series pull-up, closes the nmos as the pmos closes"))
+                out.append(mos(f"mqb{name}", "p", mid_n, "SAMPLE", "VDD", "VDD", 0.3 * scale, length=0.5, note="as mqa"))
                 out.append(mos(f"mra{name}", "n", gn, data, "VSS", "VSS", 0.3 * scale, note="fast pull-down opens the nmos"))
                 out.append(mos(f"mrb{name}", "n", gn, "SAMPLE", "VSS", "VSS", 0.3 * scale, note="as mra"))
             else:
