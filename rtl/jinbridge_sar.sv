@@ -34,6 +34,7 @@ module jinbridge_sar #(
 
     // plate codes, bit i drives plate i to VREF
     localparam logic [13:0] SAMPLING_CODE = 14'b000_0_00000_10000;
+    localparam logic [13:0] SAMPLED_PLATES = 14'b000_1_11111_00000;
     localparam logic [13:0] STEP_RESET_CODE = 14'b000_0_00001_00000;
     localparam logic [13:0] STEP_CODE = 14'b111_0_00000_11111;
     localparam logic [13:0] RESOLVE_BASE_CODE = 14'b000_0_10000_00000;
@@ -67,7 +68,7 @@ module jinbridge_sar #(
     logic [9:0]                  result, result_next;
 
     // registered outputs
-    logic        sample_next;
+    logic        sample_window, sample_next, sample_late;
     logic        top_window, top_window_next;
     logic        top_cut;
     logic        latch_window, latch_window_next;
@@ -194,13 +195,20 @@ module jinbridge_sar #(
 
         // outputs for the period that starts at this edge
         sample_next = (mode_next == CONVERT) && (period_next <= SAMPLE_LAST);
-        top_window_next = (mode_next != BIAS_WAIT) && (period_next <= SAMPLE_LAST);
+        // the top plates sit at VCMT through the bias wait instead of floating from power-up
+        top_window_next = (mode_next == BIAS_WAIT) || (period_next <= SAMPLE_LAST);
         latch_window_next = 1'b0;
         dac_p_next = SAMPLING_CODE;
         dac_n_next = SAMPLING_CODE;
 
         case (mode_next)
             CONVERT: begin
+                // the sampled plates keep their last code until the input gates take them, so
+                // the top plates are already held at VCMT when the plates move to the input
+                if (period_next <= SAMPLE_LAST) begin
+                    dac_p_next = (DAC_P & SAMPLED_PLATES) | (SAMPLING_CODE & ~SAMPLED_PLATES);
+                    dac_n_next = (DAC_N & SAMPLED_PLATES) | (SAMPLING_CODE & ~SAMPLED_PLATES);
+                end
                 if (period_next >= TRIAL_FIRST) begin
                     trial_code = result_next;
                     if (period_next < CONVERT_LAST) begin
@@ -246,8 +254,8 @@ module jinbridge_sar #(
             trial <= '0;
             sum <= '0;
             result <= '0;
-            SAMPLE <= 1'b0;
-            top_window <= 1'b0;
+            sample_window <= 1'b0;
+            top_window <= 1'b1;
             latch_window <= 1'b0;
             DAC_P <= SAMPLING_CODE;
             DAC_N <= SAMPLING_CODE;
@@ -266,7 +274,7 @@ module jinbridge_sar #(
             trial <= trial_next;
             sum <= sum_next;
             result <= result_next;
-            SAMPLE <= sample_next;
+            sample_window <= sample_next;
             top_window <= top_window_next;
             latch_window <= latch_window_next;
             DAC_P <= dac_p_next;
@@ -289,6 +297,15 @@ module jinbridge_sar #(
     end
 
     assign SAMPLE_TOP = top_window && !top_cut;
+
+    // The input gates close half a period after the top-plate reset gates, on the falling edge
+    // in period 0, and open with the rising edge of period 5.
+    always_ff @(negedge CLK or negedge reset_n) begin
+        if (!reset_n) sample_late <= 1'b0;
+        else sample_late <= sample_window;
+    end
+
+    assign SAMPLE = sample_window && sample_late;
 
     // latch_window changes only while CLK is high, so the gate can't pulse
     assign LATCH_SET = latch_window && !CLK;

@@ -20,6 +20,7 @@ module sar_channel #(
     localparam int CONVERT = 2;
 
     localparam logic [13:0] SAMPLING_CODE = 14'h0010;
+    localparam logic [13:0] SAMPLED_PLATES = 14'h07e0;
 
     // bench controls
     logic   rst_n = 1'b0;
@@ -189,8 +190,9 @@ module sar_channel #(
     logic   ref_valid = 1'b0;
     logic   ref_cal_done = 1'b0;
 
-    logic        exp_sample, exp_top_high, exp_top_low, exp_latch_low;
-    logic [13:0] exp_dac_p, exp_dac_n;
+    logic        exp_sample_high, exp_sample_low, exp_top_high, exp_top_low, exp_latch_low;
+    logic [13:0] exp_dac_p = SAMPLING_CODE;
+    logic [13:0] exp_dac_n = SAMPLING_CODE;
 
     integer conversions_checked = 0;
     integer last_code = -1;
@@ -212,17 +214,28 @@ module sar_channel #(
 
     task automatic ref_expect;
         integer trial_value;
-        exp_sample = 1'b0;
-        exp_top_high = 1'b0;
-        exp_top_low = 1'b0;
+        logic [13:0] last_p, last_n;
+        last_p = exp_dac_p;
+        last_n = exp_dac_n;
+        exp_sample_high = 1'b0;
+        exp_sample_low = 1'b0;
+        // the top plates are held at VCMT through reset and the bias wait
+        exp_top_high = ref_mode == WAIT;
+        exp_top_low = ref_mode == WAIT;
         exp_latch_low = 1'b0;
         exp_dac_p = SAMPLING_CODE;
         exp_dac_n = SAMPLING_CODE;
         if (ref_mode == CONVERT) begin
-            exp_sample = ref_period <= 4;
+            // the input gates close on the falling edge in period 0
+            exp_sample_high = ref_period >= 1 && ref_period <= 4;
+            exp_sample_low = ref_period <= 4;
             exp_top_high = ref_period <= 4;
             exp_top_low = ref_period <= 3;
-            if (ref_period >= 5) begin
+            if (ref_period <= 4) begin
+                // the sampled plates keep their last code while sampling
+                exp_dac_p = (last_p & SAMPLED_PLATES) | (SAMPLING_CODE & ~SAMPLED_PLATES);
+                exp_dac_n = (last_n & SAMPLED_PLATES) | (SAMPLING_CODE & ~SAMPLED_PLATES);
+            end else begin
                 trial_value = ref_value;
                 if (ref_period <= 14) begin
                     trial_value = trial_value | (1 << (14 - ref_period));
@@ -335,10 +348,11 @@ module sar_channel #(
     integer compares = 0;
 
     task automatic compare(input logic high_half);
-        logic exp_top, exp_latch;
+        logic exp_top, exp_latch, exp_sample;
         compares = compares + 1;
         exp_top = high_half ? exp_top_high : exp_top_low;
         exp_latch = high_half ? 1'b0 : exp_latch_low;
+        exp_sample = high_half ? exp_sample_high : exp_sample_low;
         if (sample !== exp_sample) fail($sformatf("SAMPLE %b, expected %b", sample, exp_sample));
         if (sample_top !== exp_top) fail($sformatf("SAMPLE_TOP %b, expected %b", sample_top, exp_top));
         if (latch_set !== exp_latch) fail($sformatf("LATCH_SET %b, expected %b", latch_set, exp_latch));
@@ -390,7 +404,7 @@ module sar_channel #(
     endtask
 
     task automatic check_reset_values;
-        if (sample !== 1'b0 || sample_top !== 1'b0 || latch_set !== 1'b0 || dac_p !== SAMPLING_CODE
+        if (sample !== 1'b0 || sample_top !== 1'b1 || latch_set !== 1'b0 || dac_p !== SAMPLING_CODE
             || dac_n !== SAMPLING_CODE || cal_done !== 1'b0 || valid !== 1'b0)
             fail("outputs not at their reset values right after RST_N fell");
     endtask

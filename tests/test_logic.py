@@ -85,12 +85,13 @@ def edge_ns(index, falling=False):
 
 
 @pytest.mark.parametrize("name, expected_ns", [
-    ("sample_top_rise", edge_ns(CALIBRATION_EDGE)),
+    # SAMPLE_TOP is high through the bias wait; the second calibration conversion raises it again
+    ("sample_top_rise", edge_ns(CALIBRATION_EDGE + 13)),
     ("sample_top_fall", edge_ns(CALIBRATION_EDGE + 4, falling=True)),
     ("latch_set_rise", edge_ns(CALIBRATION_EDGE + 5, falling=True)),
     ("latch_set_fall", edge_ns(CALIBRATION_EDGE + 6)),
     ("latch_set_last_rise", edge_ns(CALIBRATION_EDGE + 11, falling=True)),
-    ("sample_rise", edge_ns(NORMAL_EDGE)),
+    ("sample_rise", edge_ns(NORMAL_EDGE, falling=True)),
     ("sample_fall", edge_ns(NORMAL_EDGE + 5)),
     ("cal_done_rise", edge_ns(NORMAL_EDGE)),
 ])
@@ -100,6 +101,7 @@ def test_cosim_edges(smoke_figures, name, expected_ns):
 
 
 @pytest.mark.parametrize("name, expected", [
+    ("sample_top_wait", VDD),
     ("trimp3_first_trial", VDD),
     ("dac_n9_first_reset", VDD),
     ("code7_first_b", VDD),

@@ -49,7 +49,8 @@ aoutputs
 
 .control
 tran 0.1n 11u
-meas tran sample_top_rise when v(sample_top)=0.6 rise=1
+meas tran sample_top_wait find v(sample_top) at=1000n
+meas tran sample_top_rise when v(sample_top)=0.6 rise=1 td=2600n
 meas tran sample_top_fall when v(sample_top)=0.6 fall=1
 meas tran latch_set_rise when v(latch_set)=0.6 rise=1
 meas tran latch_set_fall when v(latch_set)=0.6 fall=1
