@@ -16,6 +16,8 @@ INPUT_COMMON = 0.45
 SUPPLY_START, SUPPLY_RISE = 50e-9, 500e-9
 RESET_RELEASE = 1.0e-6
 CLOCK_START = 100e-9
+# largest time step; the solver's error control takes smaller steps through every edge
+MAX_STEP = "1n"
 
 # cycles of the sequencer from the first rising edge with RST_N high to period 0 of the
 # first conversion: two synchroniser edges, the bias wait and one pair a calibration trial
@@ -117,10 +119,12 @@ xadc {top} jinbridge
 
 .control
 set num_threads=1
+* ngspice lowers trtol to 1 whenever an A device is present; 7 is its default for analog decks
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 save {saved}
-tran 0.5n {stop:.6e}
+tran {MAX_STEP} {stop:.6e}
 wrdata convert.txt {saved}
 quit 0
 .endc
