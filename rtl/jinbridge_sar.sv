@@ -33,8 +33,9 @@ module jinbridge_sar #(
     localparam logic [3:0] CALIBRATE_LAST = 4'd12;
 
     // plate codes, bit i drives plate i to VREF
-    localparam logic [13:0] SAMPLING_CODE = 14'b000_0_00000_10000;
-    localparam logic [13:0] SAMPLED_PLATES = 14'b000_1_11111_00000;
+    // plate 9 parks the sampled plates at midscale until the input gates close, so no plate
+    // moves by more than half the full scale while a reset gate holds its top plate
+    localparam logic [13:0] SAMPLING_CODE = 14'b000_0_10000_10000;
     localparam logic [13:0] STEP_RESET_CODE = 14'b000_0_00001_00000;
     localparam logic [13:0] STEP_CODE = 14'b111_0_00000_11111;
     localparam logic [13:0] RESOLVE_BASE_CODE = 14'b000_0_10000_00000;
@@ -203,12 +204,6 @@ module jinbridge_sar #(
 
         case (mode_next)
             CONVERT: begin
-                // the sampled plates keep their last code until the input gates take them, so
-                // the top plates are already held at VCMT when the plates move to the input
-                if (period_next <= SAMPLE_LAST) begin
-                    dac_p_next = (DAC_P & SAMPLED_PLATES) | (SAMPLING_CODE & ~SAMPLED_PLATES);
-                    dac_n_next = (DAC_N & SAMPLED_PLATES) | (SAMPLING_CODE & ~SAMPLED_PLATES);
-                end
                 if (period_next >= TRIAL_FIRST) begin
                     trial_code = result_next;
                     if (period_next < CONVERT_LAST) begin

@@ -19,8 +19,7 @@ module sar_channel #(
     localparam int CALIBRATE = 1;
     localparam int CONVERT = 2;
 
-    localparam logic [13:0] SAMPLING_CODE = 14'h0010;
-    localparam logic [13:0] SAMPLED_PLATES = 14'h07e0;
+    localparam logic [13:0] SAMPLING_CODE = 14'h0210;
 
     // bench controls
     logic   rst_n = 1'b0;
@@ -191,8 +190,7 @@ module sar_channel #(
     logic   ref_cal_done = 1'b0;
 
     logic        exp_sample_high, exp_sample_low, exp_top_high, exp_top_low, exp_latch_low;
-    logic [13:0] exp_dac_p = SAMPLING_CODE;
-    logic [13:0] exp_dac_n = SAMPLING_CODE;
+    logic [13:0] exp_dac_p, exp_dac_n;
 
     integer conversions_checked = 0;
     integer last_code = -1;
@@ -214,9 +212,6 @@ module sar_channel #(
 
     task automatic ref_expect;
         integer trial_value;
-        logic [13:0] last_p, last_n;
-        last_p = exp_dac_p;
-        last_n = exp_dac_n;
         exp_sample_high = 1'b0;
         exp_sample_low = 1'b0;
         // the top plates are held at VCMT through reset and the bias wait
@@ -231,11 +226,7 @@ module sar_channel #(
             exp_sample_low = ref_period <= 4;
             exp_top_high = ref_period <= 4;
             exp_top_low = ref_period <= 3;
-            if (ref_period <= 4) begin
-                // the sampled plates keep their last code while sampling
-                exp_dac_p = (last_p & SAMPLED_PLATES) | (SAMPLING_CODE & ~SAMPLED_PLATES);
-                exp_dac_n = (last_n & SAMPLED_PLATES) | (SAMPLING_CODE & ~SAMPLED_PLATES);
-            end else begin
+            if (ref_period >= 5) begin
                 trial_value = ref_value;
                 if (ref_period <= 14) begin
                     trial_value = trial_value | (1 << (14 - ref_period));
