@@ -20,12 +20,12 @@ The plan was reviewed by reading and hand calculation before any circuit was dra
    * - 2
      - When the LSB array samples the input, the bridge node swings about 0.85 V each way, its reset switch and junctions conduct below VSS and charge is lost.
      - serious
-     - Only the MSB plates and one sampling unit take the input. The LSB plates sit at their midscale code while sampling, and in calibration the LSB array only steps up, with only NMOS devices on the bridge node.
+     - Only the MSB plates and one sampling unit take the input. The LSB plates sit at their midscale code while sampling, and in calibration the LSB array only steps up, with only NMOS devices on the bridge node. The top plates are held at VCMT through reset and the bias wait, the sampled plates are parked at midscale for half a period before the input gates close, and the NMOS plate switches match the PMOS on-resistance, so switching transients stay inside the supply.
      - convert prints the lowest and highest voltages of TOPP, TOPN, XP and XN, held by the rows plate_low and top_headroom.
    * - 3
      - A long-channel reset switch leaks in subthreshold at fast_hot while a top plate sits at about -0.13 V, which moves the held charge by several LSB.
      - serious
-     - Short-channel NMOS reset switches on TOPP, TOPN, XP and XN, and VCMT of 0.30 V or more.
+     - Short-channel NMOS reset switches on TOPP, TOPN, XP and XN, and VCMT of 0.30 V or more. The gates widened for the ramp error leak too much at fast_hot, which is open in signoff/pending.
      - hold bench at every corner (hold_droop), vcmt, and the end codes of the ramp in ramp_corners.
    * - 4
      - A fixed VCMT with a cascoded tail leaves the preamplifier tail in triode at ss, 1.08 V and -40 C, so gain and speed collapse at the corner of comparator_speed.
