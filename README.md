@@ -3,7 +3,7 @@ jinbridge
 
 jinbridge is a 10-bit, 1 MS/s fully differential successive-approximation ADC hard macro for IHP SG13G2. Each side has a split-capacitor DAC of 150 fF cap_cmim units whose bridge node carries a trim capacitor, and the sequencer measures the bridge weight at power-up and sets the trim by a binary search. The analog blocks are hand-written SPICE on sg13_lv MOS, cap_cmim and rsil. The sequencer is synthesisable SystemVerilog and runs inside ngspice through d_cosim and Verilator.
 
-This is the first transistor cut. It calibrates and converts at the typical corner. The blocks are not yet polished, and nothing is drawn.
+This is the first transistor cut. It calibrates and converts at the typical and slow_cold corners, and at fast_hot it converts but its calibration ends away from the best trim code. The blocks are not yet polished, and nothing is drawn.
 
 ## Block diagram
 
@@ -45,29 +45,36 @@ VINP, VINN ──► sampler (bootstrapped input gates on the MSB plates and the
 
 ## Results
 
-Every figure below is from a schematic simulation (no extracted layout exists yet), at the typical corner unless the row says otherwise. The run is the command given, from the project's root.
+Every figure below is from a schematic simulation (no extracted layout exists yet) in one whole run of `signoff run signoff/jinbridge.toml`, at the typical corner unless the row says otherwise. `signoff sim signoff/jinbridge.toml BENCH --corner C` reruns one bench at one corner.
 
-| figure | value | limit | run |
+| figure | value | limit | bench |
 |---|---|---|---|
-| calibration settled (trim code / best code of the DAC table) | CONVERT_TRIM | settled, within one of best | `signoff sim signoff/jinbridge.toml convert --corner typ` |
-| ramp error, six conversions from -0.85 to +0.85 V | CONVERT_RAMP LSB | 2 LSB | same run |
-| power, VDD and VREF over the ramp | CONVERT_POWER uW | 200 uW | same run |
-| comparator noise, estimate | 202.4 uVrms | 250 uVrms (150 stretch, not met) | `signoff sim signoff/jinbridge.toml comp_noise --corner typ` |
-| comparator resolve time at slow_cold | 1.31 ns | 12 ns | `signoff sim signoff/jinbridge.toml comp_speed --corner slow_cold` |
-| comparator offset, 20 seeds, mean ±3 sigma | -4.44 to 6.41 mV (sigma 1.81 mV) | reported | `signoff sim signoff/jinbridge.toml comp_offset --corner typ` |
-| preamp common-mode loop phase margin | 59.4 deg | 45 deg | `signoff sim signoff/jinbridge.toml preamp_loop --corner typ` |
-| preamp smallest saturation margin | 87.3 mV | 0 mV | same run |
-| VCMT | 0.351 V | 0.30 to 0.40 V | same run |
-| bias start-up at -40 and 85 C | 0 us (bias settles before the supply reaches 90%) | 1 us | `signoff sim signoff/jinbridge.toml startup --corner typ` |
-| input gate Ron bump, 0 to 0.9 V | 8.39 Ohm | 150 Ohm | `signoff sim signoff/jinbridge.toml sampler --corner typ` |
-| top plate droop over ten bit periods | 0.021 LSB | 0.25 LSB | `signoff sim signoff/jinbridge.toml hold --corner typ` |
-| largest trim step | 0.183 LSB | 0.25 LSB | `signoff sim signoff/jinbridge.toml dac --corner typ` |
-| trim reach, light and heavy bridge | 2.64 and 2.17 LSB | 2 LSB each | same run |
+| calibration, trim code found and best code of the DAC table | 16 and 15, settled | settled, within one of best | convert |
+| ramp error, six conversions from -0.85 to +0.85 V | 1.52 LSB | 2 LSB | convert |
+| ramp error at slow_cold and fast_hot | 1.94 and 1.52 LSB | 2 LSB | convert |
+| calibration at fast_hot | code 20 against best 15, not settled (open) | settled | convert |
+| power, VDD and VREF over the ramp | 110.0 uW | 200 uW | convert |
+| bias supply current when calibration starts | 36.8 uA | reported | convert |
+| lowest voltage of TOPP, TOPN, XP and XN, worst corner | -0.092 V (fast_hot) | -0.15 V | convert |
+| VDD less the highest top-plate voltage, worst corner | 0.082 V (slow_cold) | 0 V | convert |
+| comparator noise, estimate | 202.5 uVrms (214.4 at fast_hot) | 250 uVrms (150 stretch, not met) | comp_noise |
+| comparator resolve time at slow_cold | 1.30 ns | 12 ns | comp_speed |
+| comparator offset, 20 seeds, mean ±3 sigma | -6.02 to 7.13 mV (sigma 2.19 mV) | reported | comp_offset |
+| preamp common-mode loop phase margin | 57.7 deg (51.8 at fast_hot) | 45 deg | preamp_loop |
+| preamp smallest saturation margin | 86.7 mV (57.9 at fast_hot) | 50 mV | preamp_loop |
+| VCMT | 0.341 V (0.324 to 0.369 over corners) | 0.30 to 0.40 V | preamp_loop |
+| bias start-up at -40 and 85 C | 0 us (bias settles before the supply reaches 90%) | 1 us | startup |
+| input gate Ron bump, 0 to 0.9 V | 8.1 Ohm (20.4 at slow_cold) | 150 Ohm | sampler |
+| top plate droop over ten bit periods | 0.136 LSB (5.07 at fast_hot, open) | 0.25 LSB | hold |
+| largest trim step | 0.183 LSB | 0.25 LSB | dac |
+| trim reach, light and heavy bridge | 2.63 and 2.17 LSB | 2 LSB each | dac |
+
+The convert bench took 13.2, 15.1 and 13.6 minutes of CPU at typ, slow_cold and fast_hot, each corner run by `signoff sim signoff/jinbridge.toml convert --corner C` with the three side by side on one machine.
 
 ![Trim table](doc/plots/trim_table.png)
 ![Sampler on-resistance](doc/plots/sampler_ron.png)
 
-The plots are typed out by doc/plots.py from the logs of the dac and sampler runs above. Open items, with their reasons and best figures, are listed in signoff/pending.
+The plots are typed out by doc/plots.py from the logs of `signoff sim signoff/jinbridge.toml dac --corner typ` and `signoff sim signoff/jinbridge.toml sampler --corner typ`. Open items, with their reasons and best figures, are listed in signoff/pending.
 
 ## Set-up
 
