@@ -36,15 +36,15 @@ Ramp error from the top-plate reset gates
    With the bench wired right, the first convert run at typ (``signoff sim signoff/jinbridge.toml convert --corner typ``, schematic) calibrated but missed ramp_typ with 2.92 LSB; every code of the moving ramp read 1.2 to 2.9 LSB low, while the first one, taken while the input still stood, was within 0.1 LSB. The SAR itself closed to within 1.2 LSB of its residue in every conversion. The input slope drives C dV/dt through the reset gate of each top plate while the top plate is held, and at 1.2 kOhm this left about 2 mV of the wrong sign on the sampled top plates. The gates on TOPP and TOPN were widened from 1.5 to 6 um (about 300 Ohm, dummies and their driver scaled with them), and the same run then gave 1.52 LSB.
 
 Hold droop at fast_hot
-   The top plate sits 80 mV below VSS after the first trial of a full-scale input, where a reset gate at 0 V conducts in subthreshold. The hold bench at fast_hot (``signoff sim signoff/jinbridge.toml hold --corner fast_hot``, schematic) gave 0.98 LSB of droop with the 1.5 um gates and 5.07 LSB with the 6 um gates that the ramp needs, against 0.25 LSB. A DC run of one gate at ff and 85 C, with 0.43 V across it and its source 80 mV below its gate, gave 71 nA at 6 um by 0.13 um. At the same on-resistance a longer gate leaks more, 1056 nA at 0.25 um, because the kit's short devices have the higher threshold. A stack of two 12 um gates, again at the same on-resistance, gave 67 nA, because the node between them rises only 40 mV. Neither was taken. This is open in signoff/pending.
+   The top plate sits 80 mV below VSS after the first trial of a full-scale input, where a reset gate at 0 V conducts in subthreshold. The hold bench at fast_hot (``signoff sim signoff/jinbridge.toml hold --corner fast_hot``, schematic) gave 0.98 LSB of droop with the 1.5 um gates and 5.07 LSB with the 6 um gates that the ramp needs, against 0.25 LSB. A DC simulation of one kit device at ff and 85 C (schematic, a deck run outside the project's benches), with 0.43 V across it and its source 80 mV below its gate, gave 71 nA at 6 um by 0.13 um. At the same on-resistance a longer gate leaks more, 1056 nA at 0.25 um, because the kit's short devices have the higher threshold. A stack of two 12 um gates, again at the same on-resistance, gave 67 nA, because the node between them rises only 40 mV. Neither was taken. This is open in signoff/pending.
 
 Top plates below VSS at the end of sampling
-   The same runs gave plate_low of -0.24 V at typ. When SAMPLE falls, the plates going to VSS were on in about 0.3 ns, through NMOS switches with the full supply on their gates, and the plates going to VREF took about 2 ns, through PMOS switches with only VREF across them. A plate still open in the break rides down with its top plate. The gate pull-ups that close the VSS switches were first made about six times weaker (channel length 0.8 um in the NAND and NOR drivers of the sampled plates, 1.5 um in the others), and plate_low became -0.17 V at typ. The switches themselves still differed, so the NMOS plate switches were then cut from 0.5 to 0.125 um a unit, an eighth of the PMOS, for about the same on-resistance. A copy of the hold bench that prints the lowest TOPP in the 50 ns after SAMPLE falls gave -0.221, -0.239 and -0.191 V before this change at typ, slow_cold and fast_hot and -0.082, -0.080 and -0.082 V after it, where -0.080 V is the settled level, and the held level 25 ns later was the same to 0.1 mV.
+   The same runs gave plate_low of -0.24 V at typ. When SAMPLE falls, the plates going to VSS were on in about 0.3 ns, through NMOS switches with the full supply on their gates, and the plates going to VREF took about 2 ns, through PMOS switches with only VREF across them. A plate still open in the break rides down with its top plate. The gate pull-ups that close the VSS switches were first made about six times weaker (channel length 0.8 um in the NAND and NOR drivers of the sampled plates, 1.5 um in the others), and plate_low became -0.17 V at typ. The switches themselves still differed, so the NMOS plate switches were then cut from 0.5 to 0.125 um a unit, an eighth of the PMOS, for about the same on-resistance. A copy of the hold bench that prints the lowest TOPP in the 50 ns after SAMPLE falls (schematic, run outside the project's benches) gave -0.221, -0.239 and -0.191 V before this change at typ, slow_cold and fast_hot and -0.082, -0.080 and -0.082 V after it, where -0.080 V is the settled level, and the held level 25 ns later was the same to 0.1 mV.
 
    The lowest point then moved to the first reset of calibration, -0.20 V at typ and -0.33 V at slow_cold. No reset gate was on during the 32-period bias wait, so the top plates floated from power-up. The sequencer now holds SAMPLE_TOP high through reset and the bias wait. The convert runs (``signoff sim signoff/jinbridge.toml convert --corner C``, schematic) then gave plate_low of -0.084, -0.042 and -0.092 V at typ, slow_cold and fast_hot.
 
 Top plates above VDD when sampling starts
-   The same runs first gave top_headroom of -0.057 V at slow_cold. In the first conversion after calibration the sampled plates went from the calibration codes, 0 V on one side, to an input of 0.875 V. The input gates closed on the same edge as the reset gates, and at 1.08 V and -40 C a reset gate with its source at VCMT has little overdrive, so TOPN rose to 1.14 V. Closing the input gates half a period after the reset gates alone made it worse (-0.096 V), because the input gates move a plate far faster than a reset gate can hold its top plate. A copy of the hold bench with the reset gates on and the plates stepping 0.9 V gave 1.15 V on the top plate at slow_cold, and still 0.97 V with a 12 um PMOS reset gate added in parallel. The sequencer now also parks the sampled plates at midscale (plate 9 at VREF) while the top plates are reset, so no plate moves by more than half the full scale while its top plate is held, and the same copy gave 0.77 V. The convert runs then gave top_headroom of 0.350, 0.082 and 0.483 V at typ, slow_cold and fast_hot.
+   The same runs first gave top_headroom of -0.057 V at slow_cold. In the first conversion after calibration the sampled plates went from the calibration codes, 0 V on one side, to an input of 0.875 V. The input gates closed on the same edge as the reset gates, and at 1.08 V and -40 C a reset gate with its source at VCMT has little overdrive, so TOPN rose to 1.14 V. Closing the input gates half a period after the reset gates alone made it worse (-0.096 V), because the input gates move a plate far faster than a reset gate can hold its top plate. A copy of the hold bench with the reset gates on and the plates stepping 0.9 V (schematic, run outside the project's benches) gave 1.15 V on the top plate at slow_cold, and still 0.97 V with a 12 um PMOS reset gate added in parallel. The sequencer now also parks the sampled plates at midscale (plate 9 at VREF) while the top plates are reset, so no plate moves by more than half the full scale while its top plate is held, and the same copy gave 0.77 V. The convert runs then gave top_headroom of 0.350, 0.082 and 0.483 V at typ, slow_cold and fast_hot.
 
 Calibration away from the DAC table at fast_hot
    At fast_hot the convert run ended calibration at code 20, where the dac bench at the same corner gives 15 as the best code, so trim_settled is 0. The raw results of the calibration conversions follow the trim less steeply than the dac bench's table does. Each raw result should read 64 plus four times the table's error in LSB; at fast_hot codes 16, 20 and 24 gave 64, 64 and 60 on both sides where the table gives about 63.5, 61 and 58.6, and at typ they gave 64, 63 and 60. The reset level of the top plates, which then sat 30 to 140 mV above VCMT after each reset because the VCMT replica had about 50 kOhm behind 2.4 pF, was the first suspect. VCMT is now buffered (see Bias), and every raw result at typ and fast_hot came out the same as before, so the reset level is not the cause. The cause is not yet found, and this is open in signoff/pending.
@@ -53,7 +53,7 @@ Bias
 ----
 
 VCMT lifted by the reset charge
-   At slow_cold the convert run missed ramp_corners with 3.52 LSB, and the code errors fell from -3.5 to -1.2 LSB with the time since calibration. Each reset dumps several pC into VCMT, and the replica node had about 50 kOhm behind it, so VCMT sat up to 140 mV high for microseconds. A source follower now drives VCMT from the replica, and a 1:4 NMOS mirror of the follower's tail sinks the charge. The preamplifier loop bench (``signoff sim signoff/jinbridge.toml preamp_loop --corner C``, schematic) gave VCMT of 0.341, 0.369 and 0.324 V at typ, slow_cold and fast_hot, and a 4 pC kick on VCMT settled within about 200 ns. The convert run at slow_cold then gave 1.94 LSB.
+   At slow_cold the convert run (``signoff sim signoff/jinbridge.toml convert --corner slow_cold``, schematic) missed ramp_corners with 3.52 LSB, and the code errors fell from -3.5 to -1.2 LSB with the time since calibration. Each reset dumps several pC into VCMT, and the replica node had about 50 kOhm behind it, so VCMT sat up to 140 mV high for microseconds. A source follower now drives VCMT from the replica, and a 1:4 NMOS mirror of the follower's tail sinks the charge. The preamplifier loop bench (``signoff sim signoff/jinbridge.toml preamp_loop --corner C``, schematic) gave VCMT of 0.341, 0.369 and 0.324 V at typ, slow_cold and fast_hot, and a 4 pC kick on VCMT settled within about 200 ns. The convert run at slow_cold then gave 1.94 LSB.
 
 Benches
 -------
@@ -61,4 +61,4 @@ Benches
 Convert bench over its CPU budget
    With a 0.1 ns print step the convert bench took 1389 s of CPU at typ, over the 20 minutes allowed a corner. ngspice takes the print step as its largest step, so the step was raised to 0.5 ns and the solver's own error control sets the step through the switching edges. At typ every raw code of calibration and every ramp code came out the same as with 0.1 ns, and the run took 677 s. The comparator offset bench was changed the same way, from 50 ps to 0.5 ns: without mismatch at typ it gave 0.65747 mV against 0.65749 mV, in 23 s instead of 105 s.
 
-   With the VCMT buffer the three corners took 20.8, 23.0 and 20.9 minutes of CPU (typ, slow_cold, fast_hot) on this machine. ngspice lowers trtol to 1 whenever the deck holds an XSPICE device, so the bench now sets xtrtol to 7, the value for analog decks, and a largest step of 1 ns. With the same circuit at typ the run took 18.6 minutes before and 12.2 minutes after, and every raw code, every ramp code and plate_low came out the same, with power 108.06 against 108.01 uW.
+   With the VCMT buffer the three corners took 20.8, 23.0 and 20.9 minutes of CPU (typ, slow_cold, fast_hot) on this machine. ngspice lowers trtol to 1 whenever the deck holds an XSPICE device, so the bench now sets xtrtol to 7, the value for analog decks, and a largest step of 1 ns. With the same circuit at typ (``signoff sim signoff/jinbridge.toml convert --corner typ``, schematic) the run took 18.6 minutes before and 12.2 minutes after, and every raw code, every ramp code and plate_low came out the same, with power 108.06 against 108.01 uW.
