@@ -6,7 +6,7 @@ RTL := rtl/jinbridge_sar.sv rtl/jinbridge_cosim.sv
 COSIM_DIR := build/cosim
 COSIM_PAIRS := 1 4
 
-.PHONY: all cosim test convert logic clean
+.PHONY: all cosim test convert logic crossings clean
 
 all: cosim
 
@@ -33,6 +33,10 @@ $(COSIM_DIR)/jinbridge_cosim_pairs%.so: $(RTL)
 	@test -f $(COSIM_DIR)/pairs$*/.so || (cat $(COSIM_DIR)/pairs$*/vlnggen.log; echo "vlnggen made no library"; false)
 	cp $(COSIM_DIR)/pairs$*/.so $@.new
 	mv $@.new $@
+
+# each block's shortest bench at the crossings of the specified ranges, outside CI
+crossings: cosim
+	$(PYTHON) -m jinbridge.crossings
 
 logic:
 	$(PYTHON) -m jinbridge.logic

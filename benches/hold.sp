@@ -1,12 +1,11 @@
 hold of the lowest top plate over ten bit periods
 
-* supplies, reference and the common-mode source in place of the bias cell
+* supplies, reference and the bias cell's VCMT at this corner
 vvdd VDD 0 {vdd}
+vvddb VDDB 0 {vdd}
 vvref vref_source 0 {vref}
 rvref vref_source VREF 50
-vvcmt vcmt_source 0 0.35
-rvcmt vcmt_source VCMT 1k
-cvcmt VCMT 0 10p
+xbias VDDB 0 VCMT pbias pcasc nbias ncasc bias
 
 * full-scale input, so the first trial leaves TOPP about 0.43 V below VCMT
 vinp inp_source 0 0.9
@@ -46,13 +45,15 @@ xloadn TOPN 0 cparasitic c=20f
 
 .control
 set num_threads=1
-save v(topp) v(topn) v(xp)
+save v(topp) v(topn) v(xp) v(vcmt)
 tran 0.1n 930n
 
 meas tran held find v(topp) at=256.25n
 meas tran released find v(topp) at=881.25n
 meas tran stepped find v(topp) at=920n
+meas tran vcmt_at_hold find v(vcmt) at=256.25n
 echo "topp_low_v = $&held"
+echo "vcmt_v = $&vcmt_at_hold"
 
 * One P-side MSB unit moves the differential input by 16 LSB, because a bit trial moves both
 * sides, so 1 LSB on one top plate is a sixteenth of the plate-5 step that ends the run.

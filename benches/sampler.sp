@@ -1,12 +1,11 @@
 sampler on-resistance across the input range
 
-* supplies, reference and common mode
+* supplies, reference and the bias cell's VCMT
 vvdd VDD 0 {vdd}
+vvddb VDDB 0 {vdd}
 vvref vref_source 0 {vref}
 rvref vref_source VREF 50
-vvcmt vcmt_source 0 0.35
-rvcmt vcmt_source VCMT 1k
-cvcmt VCMT 0 10p
+xbias VDDB 0 VCMT pbias pcasc nbias ncasc bias
 
 * input staircase, 0 to 0.9 V in 50 mV steps of 60 ns from 60 ns
 vinp inp_source 0 pwl(0 0

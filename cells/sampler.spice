@@ -83,18 +83,31 @@ xmdnn10 BN10 sb BN10 VSS sg13_lv_nmos w=0.2u l=0.13u ng=1 ad=0.068p as=0.068p pd
 xmdpn10 BN10 sd BN10 VDD sg13_lv_pmos w=0.2u l=0.13u ng=1 ad=0.068p as=0.068p pd=1.08u ps=1.08u $ half-size dummy
 
 * reset phases: dummies close after the switches open
-xmtap ta SAMPLE_TOP VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ minimum logic
-xmtan ta SAMPLE_TOP VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ minimum logic
-xmrsp rst ta VDD VDD sg13_lv_pmos w=2.4u l=0.13u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u $ four reset gates, 15 um in all
-xmrsn rst ta VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u $ half the pmos
-xmrbp rstb rst VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u $ four dummies
-xmrbn rstb rst VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ half the pmos
+xmtap ta SAMPLE_TOP VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u $ bootstrap switches and the phase buffer
+xmtan ta SAMPLE_TOP VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ half the pmos
+xmphp phase ta VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ minimum logic
+xmphn phase ta VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ minimum logic
+xmrbp rstb phase VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u $ four dummies, one gate after the bootstrap lets go
+xmrbn rstb phase VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ half the pmos
+
+* reset bootstrap: the gates sit at VCMT + VDD while on, because VDD - VCMT alone leaves
+* the reset gates near threshold at ss, 1.08 V and -40 C and a top plate settles for microseconds
+xcbr btr bbr cap_cmim w=14u l=14u $ 0.3 pF, ten times the reset gates and their wire
+xmbotr bbr ta VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ charges the capacitor
+xmchgr btr rst VDD btr sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ charges the capacitor
+xmonr rst pgr btr btr sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ lifts 5 um of gate in a few ns
+xmpgor pgr rst btr btr sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ only holds mon off
+xmpgar pgr phase bbr VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ starts mon
+xmpgbr pgr rst bbr VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ keeps mon on
+xminr VCMT rst bbr VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ lifts the capacitor onto VCMT
+xmdsar rst VDD gmr VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ keeps mdsb below vdd
+xmdsbr gmr ta VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ discharges the gates
 
 * reset gates: short channel for the highest threshold
-xmrtopp TOPP rst VCMT VSS sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u $ about 300 Ohm: the input slope through 5 pF leaves under 0.3 LSB on the top plate
-xmrdtopp TOPP rstb TOPP VSS sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u $ half-size dummy
-xmrtopn TOPN rst VCMT VSS sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u $ about 300 Ohm: the input slope through 5 pF leaves under 0.3 LSB on the top plate
-xmrdtopn TOPN rstb TOPN VSS sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u $ half-size dummy
+xmrtopp TOPP rst VCMT VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ bootstrapped, settles 5 pF in tens of ns; wider leaks more below VSS
+xmrdtopp TOPP rstb TOPP VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ half-size dummy
+xmrtopn TOPN rst VCMT VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ bootstrapped, settles 5 pF in tens of ns; wider leaks more below VSS
+xmrdtopn TOPN rstb TOPN VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ half-size dummy
 xmrxp XP rst VCMT VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u $ settles 5 pF well inside the reset
 xmrdxp XP rstb XP VSS sg13_lv_nmos w=0.75u l=0.13u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u $ half-size dummy
 xmrxn XN rst VCMT VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u $ settles 5 pF well inside the reset
@@ -108,4 +121,6 @@ xwgn gn VSS cparasitic c=8f
 xwsb sb VSS cparasitic c=15f
 xwsd sd VSS cparasitic c=10f
 xwrst rst VSS cparasitic c=10f
+xwta ta VSS cparasitic c=5f
+xwbtr btr VSS cparasitic c=5f
 .ends sampler

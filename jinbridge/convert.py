@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from jinbridge import measure
+from jinbridge import dac, measure
 from jinbridge.waveform import WaveformError, crossings, extremes, need, read_wrdata
 
 PERIOD = 62.5e-9
@@ -16,6 +16,12 @@ INPUT_COMMON = 0.45
 SUPPLY_START, SUPPLY_RISE = 50e-9, 500e-9
 RESET_RELEASE = 1.0e-6
 CLOCK_START = 100e-9
+# the input stands still from two and a half periods before SAMPLE_TOP falls until a period after,
+# past the input gates opening, and moves to its next level while the conversion runs
+MOVE_START = 2 * PERIOD
+MOVE_STOP = 10 * PERIOD
+HOLD_BEFORE = 2.5 * PERIOD
+HOLD_AFTER = PERIOD
 # largest time step; the solver's error control takes smaller steps through every edge
 MAX_STEP = "1n"
 
@@ -70,19 +76,60 @@ def sample_instants():
     return [rising_edge(start + 16 * k + 4) + PERIOD / 2 for k in range(RAMP_POINTS)]
 
 
+def ramp_levels():
+    return list(np.linspace(RAMP_LOW, RAMP_HIGH, RAMP_POINTS))
+
+
 def ramp_pwl(side):
-    """Input source of one side: held at the ramp's ends, linear between the predicted sampling instants."""
+    """Input source of one side: a staircase whose level stands still from HOLD_BEFORE ahead of each
+    sampling instant until HOLD_AFTER past it, and moves between levels while the input gates are off."""
     instants = sample_instants()
-    points = [(0.0, RAMP_LOW), (instants[0], RAMP_LOW), (instants[-1], RAMP_HIGH), (instants[-1] + 2e-6, RAMP_HIGH)]
+    levels = ramp_levels()
+    points = [(0.0, levels[0])]
+    for k in range(1, RAMP_POINTS):
+        points.append((instants[k - 1] + MOVE_START, levels[k - 1]))
+        points.append((instants[k - 1] + MOVE_STOP, levels[k]))
+    points.append((instants[-1] + 2e-6, levels[-1]))
     sign = 1 if side == "p" else -1
     return " ".join(f"{t:.6e} {INPUT_COMMON + sign * v / 2:.6f}" for t, v in points)
 
 
-def deck(header, netlist, root, cosim, vdd, vref, stop, waves):
+def trim_pwl(changes, vdd):
+    """PWL text of a logic line from its (time, level) changes, with the bridges' 0.1 ns edges."""
+    level = changes[0][1]
+    parts = [f"0 {vdd if level else 0}"]
+    for when, high in changes[1:]:
+        if high == level:
+            continue
+        parts.append(f"{when:.6e} {vdd if level else 0} {when + 0.1e-9:.6e} {vdd if high else 0}")
+        level = high
+    return "pwl(" + " ".join(parts) + ")"
+
+
+def held_trim_lines(schedule, vdd):
+    """Sources for TRIMP and TRIMN that hold side codes of the search code from the given times.
+
+    schedule lists (time, search code); the sequencer's own trim outputs are then left unconnected.
+    """
+    lines = []
+    sides = [(when, measure.split_trim(code)) for when, code in schedule]
+    for index, label in enumerate(("P", "N")):
+        for bit in range(4):
+            changes = [(when, bool(codes[index] >> bit & 1)) for when, codes in sides]
+            lines.append(f"vtrim{label.lower()}{bit} TRIM{label}{bit} 0 {trim_pwl(changes, vdd)}")
+    return lines
+
+
+def deck(header, netlist, root, cosim, vdd, vref, stop, waves, held_trim=None):
     # d_cosim takes a vector's first listed port as its highest bit
     sequencer_out = " ".join(f"o{i}" for i in reversed(range(len(OUTPUTS))))
     bridge_out = " ".join(f"o{i}" for i in range(len(OUTPUTS)))
-    analog_out = " ".join(OUTPUTS)
+    analog = list(OUTPUTS)
+    trim_sources = ""
+    if held_trim is not None:
+        analog = [f"seq_{name}" if name.startswith("TRIM") else name for name in analog]
+        trim_sources = "\n* trim held by the bench\n" + "\n".join(held_trim_lines(held_trim, vdd)) + "\n"
+    analog_out = " ".join(analog)
     top = " ".join(TOP_PORTS)
     saved = " ".join(waves)
     clock_high = PERIOD / 2 - 0.5e-9
@@ -102,7 +149,7 @@ vinp inp_source 0 pwl({ramp_pwl("p")})
 vinn inn_source 0 pwl({ramp_pwl("n")})
 rinp inp_source VINP 100
 rinn inn_source VINN 100
-
+{trim_sources}
 * clock and reset
 vclk clk 0 pulse(0 {vdd} {CLOCK_START} 0.5n 0.5n {clock_high} {PERIOD})
 vrst rst_n 0 pwl(0 0 {RESET_RELEASE} 0 {RESET_RELEASE + 0.5e-9} {vdd})
@@ -147,7 +194,7 @@ def simulate(workdir, text):
     return read_wrdata(workdir / "convert.txt")
 
 
-def figures(waves, vdd, vref, best_code):
+def figures(waves, vdd, vref, table):
     time = waves["time"]
     code_bits = need(waves, *[f"v(code{i})" for i in range(10)])
     trim_bits = need(waves, *[f"v(trim{i})" for i in range(5)])
@@ -171,10 +218,12 @@ def figures(waves, vdd, vref, best_code):
     code = measure.bus_value(time, trim_bits, time[-1], vdd) if cal_rises.size else None
     out["cal_done"] = int(cal_rises.size > 0)
     out["trim_code"] = -1 if code is None else code
+    best_code = dac.best_of(table)
     out["trim_best"] = best_code
     out["trim_settled"] = measure.trim_settled(cal_rises.size > 0, code, best_code, [v for _, v in raw])
     if not cal_rises.size:
         return out
+    out["boundary_error_lsb"] = abs(table[code])
 
     # bias current as calibration starts
     first_fall = crossings(time, sample_top, vdd / 2, "fall")
@@ -193,6 +242,9 @@ def figures(waves, vdd, vref, best_code):
     codes, vdiffs = [], []
     for k in range(RAMP_POINTS):
         codes.append(measure.bus_value(time, code_bits, done[k], vdd))
+        low, high = extremes(time, inp - inn, falls[k] - HOLD_BEFORE, falls[k] + HOLD_AFTER)
+        if high - low > 1e-6:
+            raise BenchError(f"the input moved by {(high - low) * 1e3:.3f} mV around sampling instant {k}")
         vdiffs.append(float(np.interp(falls[k], time, inp - inn)))
         out[f"code{k}"] = codes[-1]
         out[f"vdiff{k}_mv"] = vdiffs[-1] * 1e3
@@ -220,10 +272,9 @@ def figures(waves, vdd, vref, best_code):
     return out
 
 
-def best_trim_code(header, netlist, workdir):
-    from jinbridge import dac
-
-    return dac.best_code(header, netlist, workdir)
+def trim_table(header, netlist, workdir):
+    """The dac bench's differential weight error of every search code, from a simulation of its own."""
+    return dac.search_table(*dac.simulate(header, netlist, workdir))
 
 
 def main():
@@ -241,7 +292,7 @@ def main():
     try:
         if not cosim.is_file():
             raise BenchError(f"{cosim} is missing; run make cosim")
-        best = best_trim_code(header, netlist, workdir / "trim")
+        table = trim_table(header, netlist, workdir / "trim")
         stop = sample_instants()[-1] + 12 * PERIOD
         waves_wanted = (
             [f"v({name})" for name in ("sample_top", "valid", "cal_done", "inp_source", "inn_source", "vref_source")]
@@ -251,8 +302,8 @@ def main():
             + PLATES
         )
         waves = simulate(workdir, deck(header, netlist, root, cosim, vdd, vref, stop, waves_wanted))
-        results = figures(waves, vdd, vref, best)
-    except (BenchError, WaveformError, OSError) as error:
+        results = figures(waves, vdd, vref, table)
+    except (BenchError, dac.BenchError, WaveformError, OSError) as error:
         print(f"convert: {error}", file=sys.stderr)
         return 1
     for name, value in results.items():

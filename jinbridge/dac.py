@@ -17,7 +17,6 @@ from pathlib import Path
 SIDE_CODES = 16
 SEARCH_CODES = 32
 LSB_PER_UNIT = 32
-VCMT = 0.35
 
 LSB_ARRAY = (0, 1, 2, 3, 4, 11, 12, 13)
 STEP_PLATE = 5
@@ -100,6 +99,7 @@ def table_figures(table):
         "reach_heavy_lsb": -table[-1],
         "span_lsb": max(table) - min(table),
         "best_code": best_of(table),
+        "residue_lsb": abs(table[best_of(table)]),
     }
 
 
@@ -188,13 +188,12 @@ def deck(header_line, netlist_line):
     stop = SIDE_CODES * SEGMENT
     lines = ["jinbridge dac trim sweep", header_line, netlist_line, ""]
     lines += [
-        "* supplies, reference and the common-mode source in place of the bias cell",
+        "* supplies, reference and the bias cell's VCMT at this corner",
         "vvdd VDD 0 {vdd}",
+        "vvddb VDDB 0 {vdd}",
         "vvref vref_source 0 {vref}",
         "rvref vref_source VREF 50",
-        f"vvcmt vcmt_source 0 {VCMT}",
-        "rvcmt vcmt_source VCMT 1k",
-        "cvcmt VCMT 0 10p",
+        "xbias VDDB 0 VCMT pbias pcasc nbias ncasc bias",
         "vinp inp_source 0 0.45",
         "vinn inn_source 0 0.45",
         "rinp inp_source VINP 100",
