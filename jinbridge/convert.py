@@ -37,6 +37,7 @@ OUTPUTS = (
     + [f"code{i}" for i in range(10)]
     + ["valid", "cal_done"]
     + [f"trim{i}" for i in range(5)]
+    + ["cal_valid"]
 )
 
 TOP_PORTS = (
@@ -151,15 +152,16 @@ def figures(waves, vdd, vref, best_code):
     time = waves["time"]
     code_bits = need(waves, *[f"v(code{i})" for i in range(10)])
     trim_bits = need(waves, *[f"v(trim{i})" for i in range(5)])
-    valid, cal_done, sample_top = need(waves, "v(valid)", "v(cal_done)", "v(sample_top)")
+    valid, cal_valid, cal_done, sample_top = need(waves, "v(valid)", "v(cal_valid)", "v(cal_done)", "v(sample_top)")
     out = {}
 
     # calibration
     cal_rises = crossings(time, cal_done, vdd / 2, "rise")
     cal_end = cal_rises[0] if cal_rises.size else np.inf
     strobes = measure.strobe_times(time, valid, vdd)
+    cal_strobes = measure.strobe_times(time, cal_valid, vdd)
     raw = []
-    for when in strobes[strobes < cal_end]:
+    for when in cal_strobes[cal_strobes < cal_end]:
         word = measure.bus_value(time, code_bits, when, vdd)
         raw.append(("p" if word & 0x80 else "n", word & 0x7F))
     expected = CAL_TRIALS * PAIRS * 2
@@ -244,7 +246,7 @@ def main():
         best = best_trim_code(header, netlist, workdir / "trim")
         stop = sample_instants()[-1] + 12 * PERIOD
         waves_wanted = (
-            [f"v({name})" for name in ("sample_top", "valid", "cal_done", "inp_source", "inn_source", "vref_source")]
+            [f"v({name})" for name in ("sample_top", "valid", "cal_valid", "cal_done", "inp_source", "inn_source", "vref_source")]
             + [f"v(code{i})" for i in range(10)]
             + [f"v(trim{i})" for i in range(5)]
             + ["i(vvdd)", "i(vvddb)", "i(vvref)"]

@@ -3,7 +3,7 @@ module jinbridge_cosim #(
     parameter int PAIRS = 4
 ) (
     input  logic [2:0]  in,
-    output logic [55:0] out
+    output logic [56:0] out
 );
 
     jinbridge_sar #(
@@ -22,7 +22,8 @@ module jinbridge_cosim #(
         .CODE      (out[48:39]),
         .VALID     (out[49]),
         .CAL_DONE  (out[50]),
-        .TRIM      (out[55:51])
+        .TRIM      (out[55:51]),
+        .CAL_VALID (out[56])
     );
 
 endmodule

@@ -14,7 +14,8 @@ module jinbridge_sar #(
     output logic [9:0]  CODE,
     output logic        VALID,
     output logic        CAL_DONE,
-    output logic [4:0]  TRIM
+    output logic [4:0]  TRIM,
+    output logic        CAL_VALID
 );
 
     localparam int PAIR_BITS = (PAIRS > 1) ? $clog2(PAIRS) : 1;
@@ -35,7 +36,10 @@ module jinbridge_sar #(
     // plate codes, bit i drives plate i to VREF
     // plate 9 parks the sampled plates at midscale until the input gates close, so no plate
     // moves by more than half the full scale while a reset gate holds its top plate
-    localparam logic [13:0] SAMPLING_CODE = 14'b000_0_10000_10000;
+    // plate 0 at VREF on the P side alone moves the balance from 511.5 + Vdiff/LSB, where equal
+    // sampling codes and complementary trial codes put it, to 512 + Vdiff/LSB
+    localparam logic [13:0] SAMPLING_CODE_P = 14'b000_0_10000_10001;
+    localparam logic [13:0] SAMPLING_CODE_N = 14'b000_0_10000_10000;
     localparam logic [13:0] STEP_RESET_CODE = 14'b000_0_00001_00000;
     localparam logic [13:0] STEP_CODE = 14'b111_0_00000_11111;
     localparam logic [13:0] RESOLVE_BASE_CODE = 14'b000_0_10000_00000;
@@ -77,6 +81,7 @@ module jinbridge_sar #(
     logic [3:0]  trimp_next, trimn_next;
     logic [9:0]  code_next;
     logic        valid_next;
+    logic        cal_valid_next;
     logic        cal_done_next;
     logic [4:0]  trim_next;
 
@@ -112,6 +117,7 @@ module jinbridge_sar #(
         result_next = result;
         code_next = CODE;
         valid_next = 1'b0;
+        cal_valid_next = 1'b0;
         cal_done_next = CAL_DONE;
         trim_next = TRIM;
         trial_done = 1'b0;
@@ -155,7 +161,7 @@ module jinbridge_sar #(
             CALIBRATE: begin
                 if (period == CALIBRATE_LAST - 4'd1) begin
                     code_next = {2'b00, side, result_next[6:0]};
-                    valid_next = 1'b1;
+                    cal_valid_next = 1'b1;
                 end
                 if (period == CALIBRATE_LAST) begin
                     sum_next = sum + SUM_BITS'(result[6:0]) - SUM_BITS'(64);
@@ -199,8 +205,8 @@ module jinbridge_sar #(
         // the top plates sit at VCMT through the bias wait instead of floating from power-up
         top_window_next = (mode_next == BIAS_WAIT) || (period_next <= SAMPLE_LAST);
         latch_window_next = 1'b0;
-        dac_p_next = SAMPLING_CODE;
-        dac_n_next = SAMPLING_CODE;
+        dac_p_next = SAMPLING_CODE_P;
+        dac_n_next = SAMPLING_CODE_N;
 
         case (mode_next)
             CONVERT: begin
@@ -252,12 +258,13 @@ module jinbridge_sar #(
             sample_window <= 1'b0;
             top_window <= 1'b1;
             latch_window <= 1'b0;
-            DAC_P <= SAMPLING_CODE;
-            DAC_N <= SAMPLING_CODE;
+            DAC_P <= SAMPLING_CODE_P;
+            DAC_N <= SAMPLING_CODE_N;
             TRIMP <= '0;
             TRIMN <= '0;
             CODE <= '0;
             VALID <= 1'b0;
+            CAL_VALID <= 1'b0;
             CAL_DONE <= 1'b0;
             TRIM <= '0;
         end else begin
@@ -278,6 +285,7 @@ module jinbridge_sar #(
             TRIMN <= trimn_next;
             CODE <= code_next;
             VALID <= valid_next;
+            CAL_VALID <= cal_valid_next;
             CAL_DONE <= cal_done_next;
             TRIM <= trim_next;
         end

@@ -11,8 +11,8 @@ module jinbridge_sar_reset_tb;
 
     always #31.25 if (clock_on) clk = !clk;
 
-    wire [55:0] single_outputs;
-    wire [55:0] quad_outputs;
+    wire [56:0] single_outputs;
+    wire [56:0] quad_outputs;
 
     jinbridge_sar #(
         .PAIRS(1)
@@ -30,7 +30,8 @@ module jinbridge_sar_reset_tb;
         .CODE      (single_outputs[48:39]),
         .VALID     (single_outputs[49]),
         .CAL_DONE  (single_outputs[50]),
-        .TRIM      (single_outputs[55:51])
+        .TRIM      (single_outputs[55:51]),
+        .CAL_VALID (single_outputs[56])
     );
 
     jinbridge_sar #(
@@ -49,12 +50,13 @@ module jinbridge_sar_reset_tb;
         .CODE      (quad_outputs[48:39]),
         .VALID     (quad_outputs[49]),
         .CAL_DONE  (quad_outputs[50]),
-        .TRIM      (quad_outputs[55:51])
+        .TRIM      (quad_outputs[55:51]),
+        .CAL_VALID (quad_outputs[56])
     );
 
     task automatic count_unknowns(input string when);
         integer index;
-        for (index = 0; index < 56; index = index + 1) begin
+        for (index = 0; index < 57; index = index + 1) begin
             if (single_outputs[index] === 1'bx || single_outputs[index] === 1'bz) begin
                 if (unknowns < 10) $display("unknown: pairs 1 output bit %0d %0s at %0t ns", index, when, $time);
                 unknowns = unknowns + 1;

@@ -48,36 +48,52 @@ module jinbridge_sar_tb;
         join
     endtask
 
-    // known inputs at the middle of their code
-    task automatic conversions;
-        integer codes[0:13];
-        integer index, result_single, result_quad, found_single, found_quad;
+    task automatic conversion_case(input string name, input real input_lsb, input integer expected);
+        integer result_single, result_quad;
         real vdiff;
-        codes[0] = 0;
-        codes[1] = 1;
-        codes[2] = 2;
-        codes[3] = 31;
-        codes[4] = 32;
-        codes[5] = 33;
-        codes[6] = 255;
-        codes[7] = 256;
-        codes[8] = 511;
-        codes[9] = 512;
-        codes[10] = 513;
-        codes[11] = 768;
-        codes[12] = 1022;
-        codes[13] = 1023;
+        vdiff = input_lsb * LSB;
+        fork
+            single.convert(vdiff, result_single);
+            quad.convert(vdiff, result_quad);
+        join
+        case_result($sformatf("conversion %0s %0d", name, expected),
+                    result_single == expected && result_quad == expected,
+                    $sformatf("vdiff %.6f V (%.1f LSB), codes %0d and %0d", vdiff, input_lsb, result_single, result_quad));
+    endtask
+
+    // The transfer is floor(512 + Vdiff/LSB), so code D is centred at (D - 511.5) LSB and
+    // its lower transition lies at (D - 512) LSB, where 0.1 LSB either side catches a half-LSB shift.
+    task automatic conversions;
+        integer centres[0:13];
+        integer transitions[0:5];
+        integer index, found_single, found_quad;
+        centres[0] = 0;
+        centres[1] = 1;
+        centres[2] = 2;
+        centres[3] = 31;
+        centres[4] = 32;
+        centres[5] = 33;
+        centres[6] = 255;
+        centres[7] = 256;
+        centres[8] = 511;
+        centres[9] = 512;
+        centres[10] = 513;
+        centres[11] = 768;
+        centres[12] = 1022;
+        centres[13] = 1023;
+        transitions[0] = 1;
+        transitions[1] = 32;
+        transitions[2] = 256;
+        transitions[3] = 512;
+        transitions[4] = 513;
+        transitions[5] = 1023;
         set_model(0.0, 0.0, 0.0, 0.0);
         calibrate_both(found_single, found_quad);
-        for (index = 0; index < 14; index = index + 1) begin
-            vdiff = (codes[index] - 511) * LSB;
-            fork
-                single.convert(vdiff, result_single);
-                quad.convert(vdiff, result_quad);
-            join
-            case_result($sformatf("conversion %0d", codes[index]),
-                        result_single == codes[index] && result_quad == codes[index],
-                        $sformatf("vdiff %.6f V, codes %0d and %0d", vdiff, result_single, result_quad));
+        for (index = 0; index < 14; index = index + 1)
+            conversion_case("centre", centres[index] - 511.5, centres[index]);
+        for (index = 0; index < 6; index = index + 1) begin
+            conversion_case("above transition", transitions[index] - 512 + 0.1, transitions[index]);
+            conversion_case("below transition", transitions[index] - 512 - 0.1, transitions[index] - 1);
         end
     endtask
 
@@ -188,11 +204,30 @@ module jinbridge_sar_tb;
         end
     endtask
 
+    // every calibration that reaches CAL_DONE, counted apart from the reference sequence
+    task automatic strobe_checks;
+        case_result("calibration strobes",
+                    single.calibrations_counted > 0 && quad.calibrations_counted > 0
+                    && single.calibrations_miscounted == 0 && quad.calibrations_miscounted == 0,
+                    $sformatf("CAL_VALID strobes a calibration, pairs 1 %0d to %0d over %0d (expected 10), pairs 4 %0d to %0d over %0d (expected 40)",
+                              single.fewest_strobes, single.most_strobes, single.calibrations_counted,
+                              quad.fewest_strobes, quad.most_strobes, quad.calibrations_counted));
+        case_result("VALID low before CAL_DONE", single.valid_before_done == 0 && quad.valid_before_done == 0,
+                    $sformatf("VALID strobes before CAL_DONE, %0d and %0d", single.valid_before_done, quad.valid_before_done));
+        case_result("CAL_VALID low after CAL_DONE",
+                    single.cal_valid_after_done == 0 && quad.cal_valid_after_done == 0
+                    && single.conversions_checked > 0 && quad.conversions_checked > 0,
+                    $sformatf("CAL_VALID strobes after CAL_DONE, %0d and %0d, over %0d and %0d conversions",
+                              single.cal_valid_after_done, quad.cal_valid_after_done,
+                              single.conversions_checked, quad.conversions_checked));
+    endtask
+
     initial begin
         conversions();
         calibrations();
         noise_averaging();
         restarts();
+        strobe_checks();
         $display("half periods checked against the contract sequence: %0d and %0d", single.compares, quad.compares);
         case_result("sequence checks", single.failures == 0 && quad.failures == 0,
                     $sformatf("%0d and %0d mismatches", single.failures, quad.failures));

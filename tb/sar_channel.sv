@@ -19,7 +19,8 @@ module sar_channel #(
     localparam int CALIBRATE = 1;
     localparam int CONVERT = 2;
 
-    localparam logic [13:0] SAMPLING_CODE = 14'h0210;
+    localparam logic [13:0] SAMPLING_CODE_P = 14'h0211;
+    localparam logic [13:0] SAMPLING_CODE_N = 14'h0210;
 
     // bench controls
     logic   rst_n = 1'b0;
@@ -34,7 +35,7 @@ module sar_channel #(
 
     // sequencer
     logic        decision = 1'b0;
-    logic        sample, sample_top, latch_set, valid, cal_done;
+    logic        sample, sample_top, latch_set, valid, cal_valid, cal_done;
     logic [13:0] dac_p, dac_n;
     logic [3:0]  trimp, trimn;
     logic [9:0]  code;
@@ -56,7 +57,8 @@ module sar_channel #(
         .CODE      (code),
         .VALID     (valid),
         .CAL_DONE  (cal_done),
-        .TRIM      (trim)
+        .TRIM      (trim),
+        .CAL_VALID (cal_valid)
     );
 
     task automatic fail(input string what);
@@ -187,6 +189,7 @@ module sar_channel #(
     integer ref_trim = 0;
     integer ref_code = 0;
     logic   ref_valid = 1'b0;
+    logic   ref_cal_valid = 1'b0;
     logic   ref_cal_done = 1'b0;
 
     logic        exp_sample_high, exp_sample_low, exp_top_high, exp_top_low, exp_latch_low;
@@ -218,8 +221,8 @@ module sar_channel #(
         exp_top_high = ref_mode == WAIT;
         exp_top_low = ref_mode == WAIT;
         exp_latch_low = 1'b0;
-        exp_dac_p = SAMPLING_CODE;
-        exp_dac_n = SAMPLING_CODE;
+        exp_dac_p = SAMPLING_CODE_P;
+        exp_dac_n = SAMPLING_CODE_N;
         if (ref_mode == CONVERT) begin
             // the input gates close on the falling edge in period 0
             exp_sample_high = ref_period >= 1 && ref_period <= 4;
@@ -261,6 +264,7 @@ module sar_channel #(
         ref_trim = 0;
         ref_code = 0;
         ref_valid = 1'b0;
+        ref_cal_valid = 1'b0;
         ref_cal_done = 1'b0;
         ref_expect();
     endtask
@@ -268,6 +272,7 @@ module sar_channel #(
     task automatic ref_step;
         integer kept;
         ref_valid = 1'b0;
+        ref_cal_valid = 1'b0;
         if (ref_mode == WAIT) begin
             ref_edges = ref_edges + 1;
             // two edges release the reset, then 32 periods of bias wait
@@ -288,7 +293,7 @@ module sar_channel #(
             end
             if (ref_period == 11) begin
                 ref_code = ref_value + (ref_side ? 128 : 0);
-                ref_valid = 1'b1;
+                ref_cal_valid = 1'b1;
             end
             if (ref_period == 12) begin
                 ref_sum = ref_sum + ref_value - 64;
@@ -354,6 +359,7 @@ module sar_channel #(
         if (trimn !== 4'(trim_n_of(ref_trim))) fail($sformatf("TRIMN %0d, expected %0d", trimn, trim_n_of(ref_trim)));
         if (code !== ref_code[9:0]) fail($sformatf("CODE %0d, expected %0d", code, ref_code));
         if (valid !== ref_valid) fail($sformatf("VALID %b, expected %b", valid, ref_valid));
+        if (cal_valid !== ref_cal_valid) fail($sformatf("CAL_VALID %b, expected %b", cal_valid, ref_cal_valid));
         if (cal_done !== ref_cal_done) fail($sformatf("CAL_DONE %b, expected %b", cal_done, ref_cal_done));
     endtask
 
@@ -369,13 +375,45 @@ module sar_channel #(
         #5 compare(1'b0);
     end
 
+    // strobe counts, kept apart from the reference
+    integer calibration_strobes = 0;
+    integer calibrations_counted = 0;
+    integer calibrations_miscounted = 0;
+    integer fewest_strobes = -1;
+    integer most_strobes = -1;
+    integer valid_before_done = 0;
+    integer cal_valid_after_done = 0;
+    bit     done_seen = 1'b0;
+
+    task automatic count_strobes;
+        if (rst_n !== 1'b1) begin
+            calibration_strobes = 0;
+            done_seen = 1'b0;
+        end else begin
+            if (valid === 1'b1 && cal_done !== 1'b1) valid_before_done = valid_before_done + 1;
+            if (cal_valid === 1'b1 && cal_done === 1'b1) cal_valid_after_done = cal_valid_after_done + 1;
+            if (cal_valid === 1'b1 && cal_done !== 1'b1) calibration_strobes = calibration_strobes + 1;
+            if (cal_done === 1'b1 && !done_seen) begin
+                done_seen = 1'b1;
+                calibrations_counted = calibrations_counted + 1;
+                if (fewest_strobes < 0 || calibration_strobes < fewest_strobes) fewest_strobes = calibration_strobes;
+                if (calibration_strobes > most_strobes) most_strobes = calibration_strobes;
+                if (calibration_strobes != 10 * PAIRS) calibrations_miscounted = calibrations_miscounted + 1;
+            end
+        end
+    endtask
+
+    always @(posedge clk) begin
+        #5 count_strobes();
+    end
+
     // a second change of one output bit in the same time step is a glitch
-    wire [55:0] outputs = {trim, cal_done, valid, code, trimn, trimp, dac_n, dac_p, latch_set, sample_top, sample};
-    realtime last_change[0:55];
+    wire [56:0] outputs = {cal_valid, trim, cal_done, valid, code, trimn, trimp, dac_n, dac_p, latch_set, sample_top, sample};
+    realtime last_change[0:56];
 
     genvar bit_index;
     generate
-        for (bit_index = 0; bit_index < 56; bit_index = bit_index + 1) begin : glitch_watch
+        for (bit_index = 0; bit_index < 57; bit_index = bit_index + 1) begin : glitch_watch
             initial last_change[bit_index] = -1.0;
             always @(outputs[bit_index]) begin
                 if ($realtime == last_change[bit_index] && $realtime > 0)
@@ -395,8 +433,8 @@ module sar_channel #(
     endtask
 
     task automatic check_reset_values;
-        if (sample !== 1'b0 || sample_top !== 1'b1 || latch_set !== 1'b0 || dac_p !== SAMPLING_CODE
-            || dac_n !== SAMPLING_CODE || cal_done !== 1'b0 || valid !== 1'b0)
+        if (sample !== 1'b0 || sample_top !== 1'b1 || latch_set !== 1'b0 || dac_p !== SAMPLING_CODE_P
+            || dac_n !== SAMPLING_CODE_N || cal_done !== 1'b0 || valid !== 1'b0 || cal_valid !== 1'b0)
             fail("outputs not at their reset values right after RST_N fell");
     endtask
 

@@ -1,7 +1,11 @@
 import re
 from pathlib import Path
 
+import numpy as np
+import pytest
+
 from jinbridge import convert
+from jinbridge.waveform import WaveformError
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -38,5 +42,77 @@ def deck_bits():
 
 def test_deck_wires_each_wrapper_bit_to_its_own_net():
     expected = wrapper_bits()
-    assert len(expected) == 3 + 56
+    assert len(expected) == 3 + 57
     assert deck_bits() == expected
+
+
+VDD = 1.2
+PERIOD = convert.PERIOD
+# N side first, as the sequencer resolves them; bit 7 marks the P side
+RAW_WORDS = [0x0C0 - k if k % 2 else 0x040 + k for k in range(10)]
+RAMP_CODES = [3, 200, 400, 600, 800, 1020]
+
+
+def synthetic_waves(cal_words=RAW_WORDS, decoys=True):
+    """A calibration that leaves cal_words on CAL_VALID and six ramp codes on VALID. Decoy VALID
+    strobes carry code 1023 during calibration."""
+    time = np.arange(0.0, 200 * PERIOD, 1e-9)
+    code = np.zeros_like(time, dtype=int)
+    valid = np.zeros_like(time)
+    cal_valid = np.zeros_like(time)
+    sample_top = np.zeros_like(time)
+
+    def window(start, stop):
+        return (time >= start * PERIOD) & (time < stop * PERIOD)
+
+    for index, word in enumerate(cal_words):
+        start = 10 + 5 * index
+        code[window(start, start + 1)] = word
+        cal_valid[window(start, start + 1)] = VDD
+        if decoys:
+            code[window(start + 2, start + 3)] = 1023
+            valid[window(start + 2, start + 3)] = VDD
+    cal_done = np.where(time >= 70 * PERIOD, VDD, 0.0)
+    sample_top[window(0, 5.5)] = VDD
+    vdiff = np.zeros_like(time)
+    for index, value in enumerate(RAMP_CODES):
+        start = 80 + 16 * index
+        sample_top[window(start, start + 4.5)] = VDD
+        vdiff[window(start, start + 16)] = (value - 511.5) * 1.8 / 1024
+        code[window(start + 15, start + 16)] = value
+        valid[window(start + 15, start + 16)] = VDD
+
+    waves = {"time": time, "v(valid)": valid, "v(cal_valid)": cal_valid, "v(cal_done)": cal_done,
+             "v(sample_top)": sample_top, "v(inp_source)": 0.45 + vdiff / 2, "v(inn_source)": 0.45 - vdiff / 2,
+             "v(vref_source)": np.full_like(time, 0.9)}
+    for bit in range(10):
+        waves[f"v(code{bit})"] = np.where((code >> bit) & 1, VDD, 0.0)
+    for bit in range(5):
+        waves[f"v(trim{bit})"] = np.full_like(time, VDD if (15 >> bit) & 1 else 0.0)
+    for name in ("i(vvdd)", "i(vvddb)", "i(vvref)"):
+        waves[name] = np.full_like(time, -10e-6)
+    for name in convert.PLATES:
+        waves[name] = np.full_like(time, 0.3)
+    return waves
+
+
+def test_raw_results_come_on_their_own_strobe():
+    out = convert.figures(synthetic_waves(), VDD, 0.9, 15)
+    raw = [out[f"cal_trial{k // 2}_{'p' if word & 0x80 else 'n'}res0"] for k, word in enumerate(RAW_WORDS)]
+    assert raw == [word & 0x7F for word in RAW_WORDS]
+    assert out["cal_trial0_nres0"] == 0x40 and out["cal_trial0_pres0"] == 0x3F
+    assert [out[f"code{k}"] for k in range(6)] == RAMP_CODES
+    assert out["ramp_error_lsb"] == pytest.approx(0.0, abs=0.01)
+    assert out["trim_code"] == 15
+
+
+def test_raw_results_short_of_a_calibration_fail():
+    with pytest.raises(convert.BenchError):
+        convert.figures(synthetic_waves(RAW_WORDS[:9]), VDD, 0.9, 15)
+
+
+def test_missing_calibration_strobe_fails():
+    waves = synthetic_waves()
+    del waves["v(cal_valid)"]
+    with pytest.raises(WaveformError):
+        convert.figures(waves, VDD, 0.9, 15)

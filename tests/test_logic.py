@@ -94,6 +94,13 @@ def edge_ns(index, falling=False):
     ("sample_rise", edge_ns(NORMAL_EDGE, falling=True)),
     ("sample_fall", edge_ns(NORMAL_EDGE + 5)),
     ("cal_done_rise", edge_ns(NORMAL_EDGE)),
+    # the first raw result leaves in period 12 of the first calibration conversion, the tenth
+    # in the last one, and the first VALID in period 15 of the first conversion
+    ("cal_valid_rise", edge_ns(CALIBRATION_EDGE + 12)),
+    ("cal_valid_fall", edge_ns(CALIBRATION_EDGE + 13)),
+    ("cal_valid_last_rise", edge_ns(CALIBRATION_EDGE + 9 * 13 + 12)),
+    ("valid_rise", edge_ns(NORMAL_EDGE + 15)),
+    ("valid_fall", edge_ns(NORMAL_EDGE + 16)),
 ])
 def test_cosim_edges(smoke_figures, name, expected_ns):
     # bridges and the cosimulation each add 0.1 ns
@@ -109,6 +116,19 @@ def test_cosim_edges(smoke_figures, name, expected_ns):
     # a tied decision reads both sides alike, so a pair sums to -1 quarter unit, inside the
     # window the centred threshold keeps
     ("trimp3_end", VDD),
+    # one more LSB-array unit at VREF on the P side while sampling
+    ("dac_p0_sampling", VDD),
+    ("dac_n0_sampling", 0.0),
+    ("dac_p4_sampling", VDD),
 ])
 def test_cosim_levels(smoke_figures, name, expected):
     assert smoke_figures[name] == pytest.approx(expected, abs=0.01)
+
+
+@pytest.mark.parametrize("name, expected", [
+    ("cal_valid_periods_calibration", 10),
+    ("cal_valid_periods_conversion", 0),
+    ("valid_periods_calibration", 0),
+])
+def test_cosim_strobe_periods(smoke_figures, name, expected):
+    assert smoke_figures[name] == pytest.approx(expected, abs=0.05)

@@ -16,9 +16,9 @@ rdecision decision_source decision 100
 ainputs [decision rst_n clk] [d_decision d_rst_n d_clk] input_bridge
 .model input_bridge adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1e-10 fall_delay=1e-10
 
-* output vector is listed from out[55] down to out[0]
+* output vector is listed from out[56] down to out[0]
 asequencer [d_decision d_rst_n d_clk]
-+ [d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_cal_done d_valid d_code9
++ [d_cal_valid d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_cal_done d_valid d_code9
 + d_code8 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1
 + d_code0 d_trimn3 d_trimn2 d_trimn1 d_trimn0 d_trimp3 d_trimp2 d_trimp1
 + d_trimp0 d_dac_n13 d_dac_n12 d_dac_n11 d_dac_n10 d_dac_n9 d_dac_n8 d_dac_n7
@@ -29,14 +29,14 @@ asequencer [d_decision d_rst_n d_clk]
 .model sequencer d_cosim simulation={sequencer_library} delay=1e-10
 
 aoutputs
-+ [d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_cal_done d_valid d_code9
++ [d_cal_valid d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_cal_done d_valid d_code9
 + d_code8 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1
 + d_code0 d_trimn3 d_trimn2 d_trimn1 d_trimn0 d_trimp3 d_trimp2 d_trimp1
 + d_trimp0 d_dac_n13 d_dac_n12 d_dac_n11 d_dac_n10 d_dac_n9 d_dac_n8 d_dac_n7
 + d_dac_n6 d_dac_n5 d_dac_n4 d_dac_n3 d_dac_n2 d_dac_n1 d_dac_n0 d_dac_p13
 + d_dac_p12 d_dac_p11 d_dac_p10 d_dac_p9 d_dac_p8 d_dac_p7 d_dac_p6 d_dac_p5
 + d_dac_p4 d_dac_p3 d_dac_p2 d_dac_p1 d_dac_p0 d_latch_set d_sample_top d_sample]
-+ [trim4 trim3 trim2 trim1 trim0 cal_done valid code9
++ [cal_valid trim4 trim3 trim2 trim1 trim0 cal_done valid code9
 + code8 code7 code6 code5 code4 code3 code2 code1
 + code0 trimn3 trimn2 trimn1 trimn0 trimp3 trimp2 trimp1
 + trimp0 dac_n13 dac_n12 dac_n11 dac_n10 dac_n9 dac_n8 dac_n7
@@ -48,7 +48,7 @@ aoutputs
 + input_load=1e-15 t_rise=1e-10 t_fall=1e-10
 
 .control
-tran 0.1n 11u
+tran 0.1n 12u
 meas tran sample_top_wait find v(sample_top) at=1000n
 meas tran sample_top_rise when v(sample_top)=0.6 rise=1 td=2600n
 meas tran sample_top_fall when v(sample_top)=0.6 fall=1
@@ -63,5 +63,25 @@ meas tran dac_n9_first_reset find v(dac_n9) at=2300n
 meas tran code7_first_b find v(code7) at=3810n
 meas tran code0_first_b find v(code0) at=3810n
 meas tran trimp3_end find v(trimp3) at=10900n
+* sampling codes in period 2 of the first conversion
+meas tran dac_p0_sampling find v(dac_p0) at=10480n
+meas tran dac_n0_sampling find v(dac_n0) at=10480n
+meas tran dac_p4_sampling find v(dac_p4) at=10480n
+meas tran cal_valid_rise when v(cal_valid)=0.6 rise=1
+meas tran cal_valid_fall when v(cal_valid)=0.6 fall=1
+meas tran cal_valid_last_rise when v(cal_valid)=0.6 rise=10
+meas tran valid_rise when v(valid)=0.6 rise=1
+meas tran valid_fall when v(valid)=0.6 fall=1
+* strobe widths in clock periods, before and just after CAL_DONE rises at 10.34 us
+meas tran vdd_level find v(vdd) at=1u
+meas tran cal_valid_before integ v(cal_valid) from=0 to=10.36u
+meas tran cal_valid_after integ v(cal_valid) from=10.36u to=12u
+meas tran valid_before integ v(valid) from=0 to=10.36u
+let cal_valid_periods_calibration = cal_valid_before / (vdd_level * 62.5n)
+let cal_valid_periods_conversion = cal_valid_after / (vdd_level * 62.5n)
+let valid_periods_calibration = valid_before / (vdd_level * 62.5n)
+print cal_valid_periods_calibration
+print cal_valid_periods_conversion
+print valid_periods_calibration
 .endc
 .end
