@@ -36,10 +36,12 @@ module jinbridge_sar #(
     // plate codes, bit i drives plate i to VREF
     // plate 9 parks the sampled plates at midscale until the input gates close, so no plate
     // moves by more than half the full scale while a reset gate holds its top plate
-    // plate 0 at VREF on the P side alone moves the balance from 511.5 + Vdiff/LSB, where equal
-    // sampling codes and complementary trial codes put it, to 512 + Vdiff/LSB
-    localparam logic [13:0] SAMPLING_CODE_P = 14'b000_0_10000_10001;
-    localparam logic [13:0] SAMPLING_CODE_N = 14'b000_0_10000_10000;
+    // The N side samples one LSB-array unit below midscale (plates 0 to 3 at VREF). Equal
+    // sampling codes and complementary trial codes put the balance at 511.5 + Vdiff/LSB, and the
+    // missing unit moves it to 512 + Vdiff/LSB. Taking the unit from N rather than adding one on
+    // P keeps both bridge nodes to a 16-unit step at the first trial.
+    localparam logic [13:0] SAMPLING_CODE_P = 14'b000_0_10000_10000;
+    localparam logic [13:0] SAMPLING_CODE_N = 14'b000_0_10000_01111;
     localparam logic [13:0] STEP_RESET_CODE = 14'b000_0_00001_00000;
     localparam logic [13:0] STEP_CODE = 14'b111_0_00000_11111;
     localparam logic [13:0] RESOLVE_BASE_CODE = 14'b000_0_10000_00000;

@@ -19,8 +19,8 @@ module sar_channel #(
     localparam int CALIBRATE = 1;
     localparam int CONVERT = 2;
 
-    localparam logic [13:0] SAMPLING_CODE_P = 14'h0211;
-    localparam logic [13:0] SAMPLING_CODE_N = 14'h0210;
+    localparam logic [13:0] SAMPLING_CODE_P = 14'h0210;
+    localparam logic [13:0] SAMPLING_CODE_N = 14'h020f;
 
     // bench controls
     logic   rst_n = 1'b0;

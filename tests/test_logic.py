@@ -116,10 +116,12 @@ def test_cosim_edges(smoke_figures, name, expected_ns):
     # a tied decision reads both sides alike, so a pair sums to -1 quarter unit, inside the
     # window the centred threshold keeps
     ("trimp3_end", VDD),
-    # one more LSB-array unit at VREF on the P side while sampling
-    ("dac_p0_sampling", VDD),
-    ("dac_n0_sampling", 0.0),
+    # the N side samples one LSB-array unit below the P side
     ("dac_p4_sampling", VDD),
+    ("dac_p0_sampling", 0.0),
+    ("dac_n4_sampling", 0.0),
+    ("dac_n0_sampling", VDD),
+    ("dac_n3_sampling", VDD),
 ])
 def test_cosim_levels(smoke_figures, name, expected):
     assert smoke_figures[name] == pytest.approx(expected, abs=0.01)

@@ -64,9 +64,11 @@ meas tran code7_first_b find v(code7) at=3810n
 meas tran code0_first_b find v(code0) at=3810n
 meas tran trimp3_end find v(trimp3) at=10900n
 * sampling codes in period 2 of the first conversion
-meas tran dac_p0_sampling find v(dac_p0) at=10480n
-meas tran dac_n0_sampling find v(dac_n0) at=10480n
 meas tran dac_p4_sampling find v(dac_p4) at=10480n
+meas tran dac_p0_sampling find v(dac_p0) at=10480n
+meas tran dac_n4_sampling find v(dac_n4) at=10480n
+meas tran dac_n0_sampling find v(dac_n0) at=10480n
+meas tran dac_n3_sampling find v(dac_n3) at=10480n
 meas tran cal_valid_rise when v(cal_valid)=0.6 rise=1
 meas tran cal_valid_fall when v(cal_valid)=0.6 fall=1
 meas tran cal_valid_last_rise when v(cal_valid)=0.6 rise=10
