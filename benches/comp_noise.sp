@@ -1,4 +1,4 @@
-comparator noise, preamplifier with its bias and latch load
+comparator noise, preamplifier with its bias, the array and the latch load
 
 vdd vdd 0 {vdd}
 vddb vddb 0 {vdd}
@@ -10,9 +10,20 @@ bn src_n 0 v=v(vcmt)-v(drive)/2
 rsp src_p topp 100
 rsn src_n topn 100
 
-* stands for the array's top plate
-xctp topp 0 cap_cmim w=58.9u l=58.9u
-xctn topn 0 cap_cmim w=58.9u l=58.9u
+* the array in the first bit trial: P at code 512, N complementary, plate 4
+* at its sampling code, trim code 8 on both sides, trim resets off
+vref vref 0 {vref}
+vlow low 0 0
+vhigh high 0 {vdd}
+xarray topp topn xp xn
++ low low low low vref low low low low vref low low low low
++ low low low low vref vref vref vref vref low low low low low
++ low low low high low low low high
++ low low low low low low low low vcmt 0 dac_array
+
+* the sampler's bridge reset gates, off in a bit trial, hold XP and XN at dc
+xmrxp xp 0 vcmt 0 sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+xmrxn xn 0 vcmt 0 sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
 
 * latch held in reset, as while the preamplifier settles
 vset latch_set 0 0

@@ -1,12 +1,18 @@
-comparator offset from a slow input ramp
+comparator offset and memory from two-way input ramps
 
 .csparam half={vdd/2}
 vdd vdd 0 {vdd}
 vddb vddb 0 {vdd}
 xbias vddb 0 vcmt pbias pcasc nbias ncasc bias
 
-* -16 mV to +16 mV over 64 decisions, 0.5 mV a decision
-vdiff diff 0 pwl(0 -16m 200n -16m 4.2u 16m)
+* one pass: two decisions at bottom, one at low, up in steps decisions to
+* high_up, one at high_down, then down in steps decisions to low_down;
+* every break falls on a set edge, so each decision sees a known input
+.param period=62.5n edge=31.5n
+.param bottom=-16m low_up=-16m high_up=16m high_down=16m low_down=-16m steps=16
+vdiff diff 0 pwl(0 {bottom} {edge+period} {bottom} {edge+2*period} {low_up}
++ {edge+(2+steps)*period} {high_up} {edge+(3+steps)*period} {high_down}
++ {edge+(3+2*steps)*period} {low_down})
 bp src_p 0 v=v(vcmt)+v(diff)/2
 bn src_n 0 v=v(vcmt)-v(diff)/2
 rsp src_p topp 100
@@ -23,18 +29,113 @@ xpre topp topn outp outn pbias pcasc nbias ncasc vdd 0 preamp
 xlatch outp outn latch_set decision vdd 0 latch
 
 .control
-* a 0.5 ns step leaves the solver free between decisions; 50 ps gave the same offset
-* (0.65747 against 0.65749 mV, typical, no mismatch) in 4.5 times the time
-tran 0.5n 4.3u
-meas tran early find v(decision) at=190n
-meas tran trip when v(decision)=half rise=1 from=200n
-meas tran offset find v(diff) at=trip
-* a comparator that already says 1 at -16 mV is out of range, not a figure
-if early > half
-  echo "offset beyond -16 mV"
-else
-  let offset_mv = offset * 1e3
+save v(decision)
+let period = 62.5e-9
+let edge = 31.5e-9
+
+* the first pass sweeps the whole window; each later pass spans one step of
+* the pass before around each trip point, widened for the lag of a moving input
+let bottom = -16e-3
+let low_up = -16e-3
+let high_up = 16e-3
+let high_down = 16e-3
+let low_down = -16e-3
+let steps = 16
+let pass = 0
+let valid = 1
+
+while pass < 4
+  alterparam bottom = $&bottom
+  alterparam low_up = $&low_up
+  alterparam high_up = $&high_up
+  alterparam high_down = $&high_down
+  alterparam low_down = $&low_down
+  alterparam steps = $&steps
+  reset
+  let stop = edge + (3 + 2 * steps) * period + 20e-9
+  * a coarse largest step leaves the solver free between decisions; 0.5 ns
+  * stopped the slow_cold run with a vanishing timestep, 0.4 ns did not
+  tran 0.5n $&stop 0 0.4n
+
+  * window checks: the trips must lie strictly inside both ramps
+  let step_up = (high_up - low_up) / steps
+  let step_down = (high_down - low_down) / steps
+  let probe_bottom = edge + period + 30e-9
+  let probe_low = edge + 2 * period + 30e-9
+  let probe_high_up = edge + (2 + steps) * period + 30e-9
+  let probe_high_down = edge + (3 + steps) * period + 30e-9
+  let probe_end = stop - 1e-9
+  meas tran at_bottom find v(decision) at=$&probe_bottom
+  meas tran at_low find v(decision) at=$&probe_low
+  meas tran at_high_up find v(decision) at=$&probe_high_up
+  meas tran at_high_down find v(decision) at=$&probe_high_down
+  meas tran at_end find v(decision) at=$&probe_end
+  if at_bottom > half
+    echo "pass $&pass: decision high at the bottom of the window"
+    let valid = 0
+    break
+  end
+  if at_low > half
+    echo "pass $&pass: upward trip at or below the ramp start"
+    let valid = 0
+    break
+  end
+  if at_high_up < half
+    echo "pass $&pass: no upward trip inside the window"
+    let valid = 0
+    break
+  end
+  if at_high_down < half
+    echo "pass $&pass: downward trip at or above the ramp start"
+    let valid = 0
+    break
+  end
+  if at_end > half
+    echo "pass $&pass: no downward trip inside the window"
+    let valid = 0
+    break
+  end
+
+  * each decision leaves the latch a few ns after its set edge
+  meas tran rise_at when v(decision)=half rise=1 from=$&probe_low
+  meas tran fall_at when v(decision)=half fall=1 from=$&probe_high_down
+  let index_up = floor((rise_at - edge) / period)
+  let index_down = floor((fall_at - edge) / period)
+  let first_up = low_up + (index_up - 2) * step_up
+  let first_down = high_down - (index_down - 3 - steps) * step_down
+  let trip_up = first_up - step_up / 2
+  let trip_down = first_down + step_down / 2
+  echo "pass $&pass: up $&trip_up down $&trip_down, steps $&step_up $&step_down"
+
+  let margin_up = 0.3 * step_up
+  let margin_down = 0.3 * step_down
+  let low_up = first_up - step_up - margin_up
+  let high_up = first_up + margin_up
+  let high_down = first_down + step_down + margin_down
+  let low_down = first_down - margin_down
+  let bottom = low_down - 1e-3
+  if low_up < low_down
+    let bottom = low_up - 1e-3
+  end
+  let steps = 10
+  let pass = pass + 1
+end
+
+if valid > 0
+  let offset_mv = (trip_up + trip_down) / 2 * 1e3
+  let memory_signed = (trip_up - trip_down) / 2 * 1e3
+  let memory_mv = abs(memory_signed)
+  let resolution_mv = (step_up + step_down) / 2 * 1e3
   echo "offset_mv = $&offset_mv"
+  echo "resolution_mv = $&resolution_mv"
+  * memory_mv is a magnitude; a comparator that favours the opposite of its last
+  * decision is as wrong, and shows as memory_favours_last = 0
+  echo "memory_mv = $&memory_mv"
+  if memory_signed < 0
+    echo "memory_favours_last = 0"
+  else
+    echo "memory_favours_last = 1"
+  end
 end
 .endc
 

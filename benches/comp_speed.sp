@@ -33,12 +33,32 @@ xlatch outp outn latch_set decision vdd 0 latch
 tran 20p 190n
 meas tran first_high find v(decision) at=120n
 meas tran set_edge when v(latch_set)=half rise=3
-meas tran flip when v(decision)=half fall=1 from=125n
-let resolve = (flip - set_edge) * 1e9
+meas tran reset_edge when v(latch_set)=half fall=3
+meas tran held find v(decision) at=$&set_edge
+meas tran last find v(decision) at=189n
 if first_high < half
   echo "first decision wrong"
 else
-  echo "resolve_ns = $&resolve"
+  if held < half
+    echo "decision flipped before the set edge"
+  else
+    if last > half
+      echo "decision did not flip, or flipped back"
+    else
+      * only a flip inside the set phase that follows the small input counts
+      meas tran flip when v(decision)=half fall=1 from=125n
+      let resolve = (flip - set_edge) * 1e9
+      if flip < set_edge
+        echo "decision flipped before the set edge"
+      else
+        if flip > reset_edge
+          echo "decision flipped after the set phase"
+        else
+          echo "resolve_ns = $&resolve"
+        end
+      end
+    end
+  end
 end
 .endc
 

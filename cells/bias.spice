@@ -52,4 +52,14 @@ xmb4 cm_d1 cm_d1 VSS VSS sg13_lv_nmos w=2u l=1u ad=0.58p as=0.58p pd=4.58u ps=4.
 xmb5 VCMT cm_d1 VSS VSS sg13_lv_nmos w=8u l=1u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u $ four times mb4
 xcvcmt VCMT VSS cap_cmim w=40u l=40u $ output pole, dominant with the reset load
 
+* wire loads; the outputs run across the macro to the preamplifier and the sampler
+xwpb PBIAS VSS cparasitic c=30f
+xwpc PCASC VSS cparasitic c=30f
+xwnb NBIAS VSS cparasitic c=30f
+xwnc NCASC VSS cparasitic c=30f
+xwcm VCMT VSS cparasitic c=30f
+xwca core_a VSS cparasitic c=1f
+xwcg core_g VSS cparasitic c=1f
+xwcr cm_ref VSS cparasitic c=1f
+
 .ends bias

@@ -21,15 +21,22 @@ xmr2 lb clock VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u p
 xmr3 node_a clock VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u
 xmr4 node_b clock VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u
 
-* nand sr latch, holds through the reset phase
-xmq1p q la VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
-xmq2p q q_b VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
-xmq1n q la q_s VSS sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
-xmq2n q_s q_b VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
-xmqb1p q_b lb VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
-xmqb2p q_b q VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
-xmqb1n q_b lb qb_s VSS sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
-xmqb2n qb_s q VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+* isolation inverters, so la and lb see the same load after every reset
+* whatever the set-reset latch holds
+xmia_p set_a la VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ weak, for a low threshold: the loser's dip to about 0.7 V leaves set_a near 0
+xmia_n set_a la VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xmib_p set_b lb VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ mirror of xmia_p
+xmib_n set_b lb VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+
+* nor sr latch, holds through the reset phase
+xmq1p q_b_s set_a VDD VDD sg13_lv_pmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ series pmos pair at four times the nmos for a balanced nor
+xmq2p q_b q q_b_s VDD sg13_lv_pmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xmq1n q_b set_a VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u
+xmq2n q_b q VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u
+xmqb1p q_s set_b VDD VDD sg13_lv_pmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xmqb2p q q_b q_s VDD sg13_lv_pmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xmqb1n q set_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u
+xmqb2n q q_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u
 
 * output buffer and its mirror-image dummy
 xmop DECISION q_b VDD VDD sg13_lv_pmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
@@ -40,6 +47,8 @@ xmdn dummy q VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.5
 * wire loads
 xwla la VSS cparasitic c=1f
 xwlb lb VSS cparasitic c=1f
+xwsa set_a VSS cparasitic c=1f
+xwsb set_b VSS cparasitic c=1f
 xwck clock VSS cparasitic c=2f
 xwd DECISION VSS cparasitic c=10f
 

@@ -1,0 +1,135 @@
+vcmt buffer loop and its recovery from a reset kick
+
+vdd vdd 0 {vdd}
+vddb vddb 0 {vdd}
+vref vref 0 {vref}
+xbias vddb 0 vcmt pbias pcasc nbias ncasc bias
+
+* the reset load: sampler with its top-plate and bridge reset gates on, the
+* array behind them, plates and trim gates at their levels in a bit trial
+vinp inp_source 0 {vref/2}
+vinn inn_source 0 {vref/2}
+rinp inp_source vinp 100
+rinn inn_source vinn 100
+vsample sample 0 0
+vsampletop sample_top 0 {vdd}
+vlow low 0 0
+vhigh high 0 {vdd}
+xsampler vinp vinn bp5 bp6 bp7 bp8 bp9 bp10 bn5 bn6 bn7 bn8 bn9 bn10 topp topn xp xn vcmt
++ sample sample_top vdd 0 sampler
+xarray topp topn xp xn
++ low low low low vref low low low low vref low low low low
++ low low low low vref low low low low vref low low low low
++ low low low high low low low high
++ high high high low high high high low vcmt 0 dac_array
+vbp5 bp5 0 0
+vbp6 bp6 0 0
+vbp7 bp7 0 0
+vbp8 bp8 0 0
+vbp9 bp9 0 {vref}
+vbp10 bp10 0 0
+vbn5 bn5 0 0
+vbn6 bn6 0 0
+vbn7 bn7 0 0
+vbn8 bn8 0 0
+vbn9 bn9 0 {vref}
+vbn10 bn10 0 0
+
+* comparator input estimate
+xloadp topp 0 cparasitic c=20f
+xloadn topn 0 cparasitic c=20f
+
+* a second bias cell with VCMT on its own capacitor, as between resets
+vddb_idle vddb_idle 0 {vdd}
+xbias_idle vddb_idle 0 vcmt_idle pbias_idle pcasc_idle nbias_idle ncasc_idle bias
+
+* loop break: open at dc, and at 1 F it holds the mirror gate still at ac,
+* which removes the feedback from the output impedance; the two cells share
+* only ideal supplies, so one ac run serves both
+cbreak xbias.cm_d1 0 1e-18
+cbreak_idle xbias_idle.cm_d1 0 1e-18
+iprobe 0 vcmt dc 0 ac 1
+iprobe_idle 0 vcmt_idle dc 0 ac 1
+
+* reset kick: 4 pC in 2 ns with 0.2 ns edges, the charge of one top plate moved 0.8 V
+.param kick=0
+ikick 0 vcmt pwl(0 0 100n 0 100.2n {kick} 101.8n {kick} 102n 0)
+
+.control
+save v(vcmt) v(vcmt_idle)
+let margin = 1e6
+let recovery = 0
+let kick_charge = 4e-12
+let kick_time = 100e-9
+let sign = 1
+
+op
+let vcmt_v = v(vcmt)
+echo "vcmt_v = $&vcmt_v"
+
+* blackman: t = z_open / z_closed - 1
+ac dec 40 1k 10G
+let z_closed = v(vcmt)
+let z_closed_idle = v(vcmt_idle)
+alter cbreak 1
+alter cbreak_idle 1
+ac dec 40 1k 10G
+let loop = v(vcmt) / ac1.z_closed - 1
+let loop_idle = v(vcmt_idle) / ac1.z_closed_idle - 1
+let loop_db = db(loop)
+let loop_phase = 180 / pi * cph(loop)
+let loop_idle_db = db(loop_idle)
+let loop_idle_phase = 180 / pi * cph(loop_idle)
+meas ac crossover when loop_db=0 fall=1
+meas ac phase_at find loop_phase at=crossover
+meas ac crossover_idle when loop_idle_db=0 fall=1
+meas ac phase_idle_at find loop_idle_phase at=crossover_idle
+let margin_reset = 180 + phase_at
+let margin_idle = 180 + phase_idle_at
+let dc_loop_db = loop_db[0]
+echo "loop_gain_db = $&dc_loop_db"
+echo "crossover_reset_hz = $&crossover"
+echo "phase_margin_reset_deg = $&margin_reset"
+echo "crossover_idle_hz = $&crossover_idle"
+echo "phase_margin_idle_deg = $&margin_idle"
+let margin = margin_reset
+if margin_idle < margin
+  let margin = margin_idle
+end
+echo "phase_margin_deg = $&margin"
+
+* kicks of both signs, each timed from its start to the last point 1 mV away
+while sign > -2
+  let kick = sign * kick_charge / 1.8e-9
+  alterparam kick = $&kick
+  reset
+  tran 0.2n 900n
+  meas tran before find v(vcmt) at=99n
+  let away = abs(v(vcmt) - before) - 1e-3
+  meas tran at_end find away at=899n
+  if at_end > 0
+    echo "vcmt not back within 1 mV after the kick"
+    let recovery = 1e6
+  else
+    meas tran back when away=0 cross=last
+    let recovery_now = (back - kick_time) * 1e9
+    let swing_mv = vecmax(abs(v(vcmt) - before)) * 1e3
+    if sign > 0
+      echo "recovery_up_ns = $&recovery_now"
+      echo "swing_up_mv = $&swing_mv"
+    else
+      echo "recovery_down_ns = $&recovery_now"
+      echo "swing_down_mv = $&swing_mv"
+    end
+    if recovery_now > recovery
+      let recovery = recovery_now
+    end
+  end
+  let sign = sign - 2
+end
+if recovery < 1e6
+  echo "recovery_ns = $&recovery"
+end
+.endc
+
+.end
