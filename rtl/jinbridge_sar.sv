@@ -204,8 +204,10 @@ module jinbridge_sar #(
 
         // outputs for the period that starts at this edge
         sample_next = (mode_next == CONVERT) && (period_next <= SAMPLE_LAST);
-        // the top plates sit at VCMT through the bias wait instead of floating from power-up
-        top_window_next = (mode_next == BIAS_WAIT) || (period_next <= SAMPLE_LAST);
+        // The top plates sit at VCMT through the bias wait instead of floating from power-up.
+        // SAMPLE_TOP stays low in reset and in the first period of the wait, because the reset
+        // gates' bootstrap capacitor charges only while it is low.
+        top_window_next = (mode_next == BIAS_WAIT) ? (wait_count != 5'd0) : (period_next <= SAMPLE_LAST);
         latch_window_next = 1'b0;
         dac_p_next = SAMPLING_CODE_P;
         dac_n_next = SAMPLING_CODE_N;
@@ -258,7 +260,7 @@ module jinbridge_sar #(
             sum <= '0;
             result <= '0;
             sample_window <= 1'b0;
-            top_window <= 1'b1;
+            top_window <= 1'b0;
             latch_window <= 1'b0;
             DAC_P <= SAMPLING_CODE_P;
             DAC_N <= SAMPLING_CODE_N;

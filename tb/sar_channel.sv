@@ -217,9 +217,9 @@ module sar_channel #(
         integer trial_value;
         exp_sample_high = 1'b0;
         exp_sample_low = 1'b0;
-        // the top plates are held at VCMT through reset and the bias wait
-        exp_top_high = ref_mode == WAIT;
-        exp_top_low = ref_mode == WAIT;
+        // the top plates are held at VCMT through the bias wait, from its second period
+        exp_top_high = ref_mode == WAIT && ref_edges >= 4;
+        exp_top_low = ref_mode == WAIT && ref_edges >= 4;
         exp_latch_low = 1'b0;
         exp_dac_p = SAMPLING_CODE_P;
         exp_dac_n = SAMPLING_CODE_N;
@@ -433,7 +433,7 @@ module sar_channel #(
     endtask
 
     task automatic check_reset_values;
-        if (sample !== 1'b0 || sample_top !== 1'b1 || latch_set !== 1'b0 || dac_p !== SAMPLING_CODE_P
+        if (sample !== 1'b0 || sample_top !== 1'b0 || latch_set !== 1'b0 || dac_p !== SAMPLING_CODE_P
             || dac_n !== SAMPLING_CODE_N || cal_done !== 1'b0 || valid !== 1'b0 || cal_valid !== 1'b0)
             fail("outputs not at their reset values right after RST_N fell");
     endtask

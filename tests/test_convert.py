@@ -96,23 +96,38 @@ def synthetic_waves(cal_words=RAW_WORDS, decoys=True):
     return waves
 
 
+# a dac table whose best code is 14, with 0.12 LSB left at code 15
+TABLE = [0.12 * (14 - code) for code in range(32)]
+
+
 def test_raw_results_come_on_their_own_strobe():
-    out = convert.figures(synthetic_waves(), VDD, 0.9, 15)
+    out = convert.figures(synthetic_waves(), VDD, 0.9, TABLE)
     raw = [out[f"cal_trial{k // 2}_{'p' if word & 0x80 else 'n'}res0"] for k, word in enumerate(RAW_WORDS)]
     assert raw == [word & 0x7F for word in RAW_WORDS]
     assert out["cal_trial0_nres0"] == 0x40 and out["cal_trial0_pres0"] == 0x3F
     assert [out[f"code{k}"] for k in range(6)] == RAMP_CODES
     assert out["ramp_error_lsb"] == pytest.approx(0.0, abs=0.01)
     assert out["trim_code"] == 15
+    assert out["trim_best"] == 14
+    assert out["boundary_error_lsb"] == pytest.approx(0.12)
 
 
 def test_raw_results_short_of_a_calibration_fail():
     with pytest.raises(convert.BenchError):
-        convert.figures(synthetic_waves(RAW_WORDS[:9]), VDD, 0.9, 15)
+        convert.figures(synthetic_waves(RAW_WORDS[:9]), VDD, 0.9, TABLE)
 
 
 def test_missing_calibration_strobe_fails():
     waves = synthetic_waves()
     del waves["v(cal_valid)"]
     with pytest.raises(WaveformError):
-        convert.figures(waves, VDD, 0.9, 15)
+        convert.figures(waves, VDD, 0.9, TABLE)
+
+
+def test_input_moving_at_a_sampling_instant_fails():
+    waves = synthetic_waves()
+    time = waves["time"]
+    moving = (time > 83 * PERIOD) & (time < 86 * PERIOD)
+    waves["v(inp_source)"] = np.where(moving, waves["v(inp_source)"] + 1e-3 * (time / PERIOD - 83), waves["v(inp_source)"])
+    with pytest.raises(convert.BenchError):
+        convert.figures(waves, VDD, 0.9, TABLE)
