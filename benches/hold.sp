@@ -14,7 +14,9 @@ rinp inp_source VINP 100
 rinn inn_source VINN 100
 
 * sampling ends as in period 4 and 5 of a conversion; the first trial code then holds
-vsampletop SAMPLE_TOP 0 pwl(0 {vdd} 200n {vdd} 200.1n 0)
+* high at the operating point, then low from 5 to 20 ns, as the sequencer holds it after reset,
+* so the reset gates' bootstrap is charged
+vsampletop SAMPLE_TOP 0 pwl(0 {vdd} 5n {vdd} 5.1n 0 20n 0 20.1n {vdd} 200n {vdd} 200.1n 0)
 vsample SAMPLE 0 pwl(0 {vdd} 231.25n {vdd} 231.35n 0)
 vhigh code_high 0 {vdd}
 vlow code_low 0 0

@@ -20,7 +20,9 @@ rinn inn_source VINN 100
 
 * controls: bootstrap charges while SAMPLE is low, then the gates track with the top plates held
 vsample SAMPLE 0 pwl(0 0 20n 0 20.1n {vdd})
-vsampletop SAMPLE_TOP 0 {vdd}
+* high at the operating point, then low from 2 to 10 ns, as the sequencer holds it after reset,
+* so the reset gates' bootstrap is charged
+vsampletop SAMPLE_TOP 0 pwl(0 {vdd} 2n {vdd} 2.1n 0 10n 0 10.1n {vdd})
 vhigh code_high 0 {vdd}
 vlow code_low 0 0
 

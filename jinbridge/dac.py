@@ -26,6 +26,10 @@ RESET = 40e-9
 BEFORE_STEP = 10e-9
 SETTLE = 20e-9
 SEGMENT = RESET + BEFORE_STEP + 2 * SETTLE + 5e-9
+# SAMPLE_TOP is high at the operating point, which needs the top plates held, and then low for
+# a while, as the sequencer holds it after reset, so the reset gates' bootstrap is charged
+PRECHARGE_START = 5e-9
+PRECHARGE = 20e-9
 EDGE = 0.1e-9
 
 VALUE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$", re.IGNORECASE)
@@ -118,7 +122,7 @@ def parse_values(text):
 
 
 def segment_times(code):
-    start = code * SEGMENT
+    start = PRECHARGE + code * SEGMENT
     release = start + RESET
     step = release + BEFORE_STEP
     back = step + SETTLE
@@ -151,7 +155,7 @@ def pwl(changes):
 def control_waves():
     """Logic levels of every driven control line, as lists of (time, level) changes."""
     waves = {}
-    sample_top = []
+    sample_top = [(0, True), (PRECHARGE_START, False)]
     plate5, lsb = [], []
     trims = {bit: [] for bit in range(4)}
     for code in range(SIDE_CODES):
@@ -185,7 +189,7 @@ def include_line(source, workdir, name):
 
 def deck(header_line, netlist_line):
     waves = control_waves()
-    stop = SIDE_CODES * SEGMENT
+    stop = PRECHARGE + SIDE_CODES * SEGMENT
     lines = ["jinbridge dac trim sweep", header_line, netlist_line, ""]
     lines += [
         "* supplies, reference and the bias cell's VCMT at this corner",
