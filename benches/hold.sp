@@ -1,5 +1,8 @@
 hold of the lowest top plate over ten bit periods
 
+* the bootstrap nodes of the reset gates have no dc path while SAMPLE_TOP is high
+.option rshunt=1e13
+
 * supplies, reference and the bias cell's VCMT at this corner
 vvdd VDD 0 {vdd}
 vvddb VDDB 0 {vdd}

@@ -1,5 +1,8 @@
 sampler on-resistance across the input range
 
+* the bootstrap nodes of the reset gates have no dc path while SAMPLE_TOP is high
+.option rshunt=1e13
+
 * supplies, reference and the bias cell's VCMT
 vvdd VDD 0 {vdd}
 vvddb VDDB 0 {vdd}

@@ -192,6 +192,10 @@ def deck(header_line, netlist_line):
     stop = PRECHARGE + SIDE_CODES * SEGMENT
     lines = ["jinbridge dac trim sweep", header_line, netlist_line, ""]
     lines += [
+        "* the bootstrap nodes of the reset gates have no dc path while SAMPLE_TOP is high; 35 fA",
+        "* into a floating top plate moves it by under 1 uV in a segment",
+        ".option rshunt=1e13",
+        "",
         "* supplies, reference and the bias cell's VCMT at this corner",
         "vvdd VDD 0 {vdd}",
         "vvddb VDDB 0 {vdd}",
