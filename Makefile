@@ -1,14 +1,16 @@
 NGSPICE ?= ngspice
 NGSPICE_SCRIPTS ?= $(abspath $(dir $(shell command -v $(NGSPICE)))../share/ngspice/scripts)
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 RTL := rtl/jinbridge_sar.sv rtl/jinbridge_cosim.sv
 COSIM_DIR := build/cosim
 COSIM_PAIRS := 1 4
 
-.PHONY: all cosim test convert logic clean
+.PHONY: all cosim layout test convert logic clean
 
-all: cosim
+all: cosim layout
 
 test: cosim
 	$(PYTHON) -m pytest -q tests
@@ -33,6 +35,9 @@ $(COSIM_DIR)/jinbridge_cosim_pairs%.so: $(RTL)
 	@test -f $(COSIM_DIR)/pairs$*/.so || (cat $(COSIM_DIR)/pairs$*/vlnggen.log; echo "vlnggen made no library"; false)
 	cp $(COSIM_DIR)/pairs$*/.so $@.new
 	mv $@.new $@
+
+layout:
+	KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT_PYTHON) layout/dac_array.py
 
 logic:
 	$(PYTHON) -m jinbridge.logic

@@ -128,15 +128,7 @@ def array_lines():
             out.append(mos(f"mtg{low}{bit}", "n", lower, f"TG{side}{bit}", "VSS", "VSS", 0.3,
                            note="small junction keeps an idle trim capacitor light"))
             out.append(mos(f"mtr{low}{bit}", "n", lower, f"TR{side}{bit}", "VCMT", "VSS", 0.3, note="only resets, any size settles"))
-            out.append(f"xwt{low}{bit} {lower} VSS cparasitic c=2f")
 
-        out.append("")
-        out.append("* wire loads")
-        out.append(f"xw{low}top {top} VSS cparasitic c=30f $ strap over 32 units and the comparator input route")
-        out.append(f"xw{low}x {bridge} VSS cparasitic c=15f")
-        for plate, (face, units) in PLATES.items():
-            load = 3 + 1.5 * units
-            out.append(f"xw{low}{plate} B{side}{plate} VSS cparasitic c={load:g}f")
     out.append(".ends dac_array")
     return out
 
