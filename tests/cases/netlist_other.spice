@@ -1,0 +1,3 @@
+* another cell
+.subckt dac_array a b
+.ends dac_array

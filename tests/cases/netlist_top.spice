@@ -1,0 +1,3 @@
+* the tiny test layout
+.subckt top a b
+.ends top
