@@ -8,7 +8,7 @@ RTL := rtl/jinbridge_sar.sv rtl/jinbridge_cosim.sv
 COSIM_DIR := build/cosim
 COSIM_PAIRS := 1 4
 
-.PHONY: all cosim layout test convert logic clean
+.PHONY: all cosim layout layout_plot test convert logic clean
 
 all: cosim layout
 
@@ -38,6 +38,9 @@ $(COSIM_DIR)/jinbridge_cosim_pairs%.so: $(RTL)
 
 layout:
 	KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT_PYTHON) layout/dac_array.py
+
+layout_plot: layout
+	KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT_PYTHON) layout/plot.py
 
 logic:
 	$(PYTHON) -m jinbridge.logic
