@@ -23,8 +23,8 @@ UNIT_SIDE = 10.0
 TRIM_SIDE = 6.0
 TRIM_BITS = 4
 
-# bridge for nominal weight at side code 7.5 with the estimated node load, see mim_side()
-BRIDGE_FF = 170.8
+# bridge for nominal weight at side code 7.5 with the node load of the drawn array, see mim_side()
+BRIDGE_FF = 175.0
 
 DECOUPLING_SIDE = 41.0
 DECOUPLING_COUNT = 4
@@ -116,7 +116,7 @@ def array_lines():
         out.append("* bridge")
         out.append(
             f"xcb{low} {bridge} {top} cap_cmim w={um(bridge_side)} l={um(bridge_side)}"
-            f" $ {BRIDGE_FF:.1f} fF: nominal weight at side trim 7.5 with the bridge-node estimate"
+            f" $ {BRIDGE_FF:.1f} fF: nominal weight at side trim 7.5 with the drawn bridge-node load"
         )
 
         out.append("")

@@ -1,5 +1,6 @@
 """Draws the dac_array cell into build/layout/dac_array.gds."""
 
+import importlib.util
 import os
 import sys
 from pathlib import Path
@@ -13,6 +14,15 @@ import sg13g2_pycell_lib  # noqa: E402,F401
 ROOT = Path(__file__).resolve().parent.parent
 OUTPUT = ROOT / "build/layout/dac_array.gds"
 
+# capacitor sizes come from the script that types out the schematic
+_spec = importlib.util.spec_from_file_location("dac_array_schematic", ROOT / "cells/dac_array.py")
+schematic = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(schematic)
+
+
+def on_grid(microns):
+    return round(microns * 1000 / 5) * 5
+
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0),
     "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0),
@@ -21,15 +31,17 @@ LAYERS = {
 }
 TEXT = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal4": (50, 25), "TopMetal1": (126, 25)}
 
-# all lengths in nm
-PITCH = 15500
-UNIT = 10000
+# all lengths in nm; columns sit wider apart than rows, for the TopMetal1 shields between them
+PITCH_X = 18000
+PITCH_Y = 15500
+UNIT = on_grid(schematic.UNIT_SIDE)
 COLUMNS = 16
 ROWS = 8
-MIRROR = (ROWS - 1) * PITCH + UNIT
-TRIM = 6000
-BRIDGE = 10620
-TERMINATION = {11: 7055, 12: 4975, 13: 4975}
+MIRROR = (ROWS - 1) * PITCH_Y + UNIT
+TRIM = on_grid(schematic.TRIM_SIDE)
+BRIDGE = on_grid(schematic.mim_side(schematic.BRIDGE_FF))
+TERMINATION = {plate: on_grid(schematic.mim_side(units * schematic.UNIT_FF))
+               for plate, (_, units) in schematic.PLATES.items() if units < 1}
 
 # P-frame columns, mirrored about the middle row for side N
 NETS = {"P": {"TOP": (2, 6, 9, 13), "X": (0, 4, 11, 15)}, "N": {"TOP": (3, 7, 8, 12), "X": (1, 5, 10, 14)}}
@@ -48,18 +60,20 @@ TRACK_WIDTH = 500
 STACK_Y = -300
 
 TOP_BUS_Y = -23000
-X_BUS_Y = -29000
-BUS_WIDTH = 4000
-PLATE_BUS_Y = -35000
+BRIDGE_TOP = -32500
+X_BUS_Y = -46500
+BUS_WIDTH = 2000
+STRAP = (3500, 6500)
+PLATE_BUS_Y = -52000
 PLATE_BUS_STEP = 1400
 PLATE_BUS_WIDTH = 600
 LEFT = -24000
 SPINE = (-30000, -26000)
 VCMT_TRUNK = (-34500, -34000)
-PERIPHERY_TOP = -64000
-X_BAR = (-61000, -58000)
+PERIPHERY_TOP = -81000
+X_BAR = (-78000, -75000)
 X_SPUR = (-16000, -13000)
-SWITCH_Y = -80000
+SWITCH_Y = -97000
 
 
 class Drawing:
@@ -135,35 +149,33 @@ def via_stack(drawing, x, y, low, high, frame):
 
 
 def draw_grid(drawing):
-    """Grounded Metal5 and TopMetal1 meshes between the units, tied down to the Metal4 stripes."""
-    low, high = -2 * PITCH + 11600, COLUMNS * PITCH + 13900
+    """Grounded Metal5 mesh between the units and TopMetal1 shields between the columns."""
+    low_x, high_x = -2 * PITCH_X + 12850, COLUMNS * PITCH_X + 15150
+    low_y, high_y = -2 * PITCH_Y + 11600, ROWS * PITCH_Y + 13900
     for gap in range(-2, COLUMNS + 1):
-        x = gap * PITCH
-        drawing.box("Metal5", x + 11600, low, x + 13900, (ROWS + 0) * PITCH + 13900)
-        drawing.box("TopMetal1", x + 11750, low + 150, x + 13750, ROWS * PITCH + 13750)
-    for gap in range(-2, ROWS + 1):
-        y = gap * PITCH
-        drawing.box("Metal5", low, y + 11600, high, y + 13900)
-        drawing.box("TopMetal1", low + 150, y + 11750, high - 150, y + 13750)
-    for gap_x in range(-2, COLUMNS + 1):
-        x = gap_x * PITCH + 12750
-        for gap_y in range(-2, ROWS + 1):
-            drawing.square("TopVia1", x, gap_y * PITCH + 12750, 420)
+        x = gap * PITCH_X
+        drawing.box("Metal5", x + 12850, low_y, x + 15150, high_y)
+        drawing.box("TopMetal1", x + 13000, -PITCH_Y - 1000, x + 15000, ROWS * PITCH_Y + UNIT + 1000)
+        for gap_y in range(-1, ROWS):
+            drawing.square("TopVia1", x + 14000, gap_y * PITCH_Y + 12750, 420)
         for row in range(-1, ROWS + 1):
             for dx in (-205, 205):
                 for dy in (-205, 205):
-                    drawing.square("Via4", x + dx, row * PITCH + 5000 + dy, 190)
+                    drawing.square("Via4", x + 14000 + dx, row * PITCH_Y + 5000 + dy, 190)
+    for gap in range(-2, ROWS + 1):
+        y = gap * PITCH_Y
+        drawing.box("Metal5", low_x, y + 11600, high_x, y + 13900)
 
 
 def draw_unit(drawing, cell, column, row, frame):
-    drawing.place(cell, column * PITCH, row * PITCH, frame)
+    drawing.place(cell, column * PITCH_X, row * PITCH_Y, frame)
 
 
 def draw_dummy(drawing, cell, column, row):
-    x, y = column * PITCH, row * PITCH
+    x, y = column * PITCH_X, row * PITCH_Y
     drawing.place(cell, x, y, db.Trans())
-    drawing.box("Metal5", x - 1700, y + 4000, x - 500, y + 6000)
-    drawing.box("TopMetal1", x - 1850, y + 4000, x, y + 6000)
+    drawing.box("Metal5", x - 3000, y + 4000, x - 500, y + 6000)
+    drawing.box("TopMetal1", x - 3100, y + 4000, x, y + 6000)
 
 
 def draw_array(drawing, side, unit, tracks):
@@ -174,24 +186,23 @@ def draw_array(drawing, side, unit, tracks):
         for column in NETS[side][face]:
             plates = [plate_at(face, column, row) for row in range(ROWS)]
             order = sorted({p for p in plates if p is not None}, reverse=True)
-            x0 = column * PITCH
+            x0 = column * PITCH_X
             for row, plate in enumerate(plates):
                 if plate is None:
                     continue
                 draw_unit(drawing, unit, column, row, frame)
                 tx = x0 + TRACK_X + TRACK_STEP * order.index(plate)
-                y = row * PITCH + STACK_Y
+                y = row * PITCH_Y + STACK_Y
                 stacks.append((tx, y))
                 drawing.square("Via4", tx, y, 190, frame)
                 drawing.square("Metal4", tx, y, 480, frame)
                 drawing.square("Via3", tx, y, 190, frame)
                 for via_y in (3450, 6550):
-                    drawing.square("TopVia2", x0 + 5000, row * PITCH + via_y, 900, frame)
+                    drawing.square("TopVia2", x0 + 5000, row * PITCH_Y + via_y, 900, frame)
                 tracks.setdefault((side, plate), []).append((tx, y))
             bus_y = TOP_BUS_Y if face == "TOP" else X_BUS_Y
-            drawing.box("TopMetal2", x0 + 3000, bus_y - BUS_WIDTH // 2, x0 + 7000, ROWS * PITCH + UNIT, frame)
-            for via_x in (4000, 6000):
-                drawing.square("TopVia2", x0 + via_x, bus_y, 900, frame)
+            drawing.box("TopMetal2", x0 + STRAP[0], bus_y - BUS_WIDTH // 2, x0 + STRAP[1], ROWS * PITCH_Y + UNIT, frame)
+            drawing.square("TopVia2", x0 + 5000, bus_y, 900, frame)
     return stacks
 
 
@@ -219,15 +230,28 @@ def draw_plate_buses(drawing, side, tracks):
 
 
 def draw_top_buses(drawing, side):
+    """Top-plate and bridge-node buses, with the bridge between them off the end of the top-plate bus."""
     frame = frame_of(side)
     top_columns, x_columns = NETS[side]["TOP"], NETS[side]["X"]
-    top_right = max(top_columns) * PITCH + 7000
-    x_right = max(x_columns) * PITCH + 7000
-    drawing.box("TopMetal1", 11900, TOP_BUS_Y - BUS_WIDTH // 2, top_right, TOP_BUS_Y + BUS_WIDTH // 2, frame)
+    top_right = max(top_columns) * PITCH_X + STRAP[1]
+    x_right = max(x_columns) * PITCH_X + STRAP[1]
+    pad = (min(top_columns) * PITCH_X + STRAP[0] - 12500, min(top_columns) * PITCH_X + STRAP[0] - 10000)
+    drawing.box("TopMetal1", pad[0], TOP_BUS_Y - BUS_WIDTH // 2, top_right, TOP_BUS_Y + BUS_WIDTH // 2, frame)
     drawing.box("TopMetal1", X_SPUR[0], X_BUS_Y - BUS_WIDTH // 2, x_right, X_BUS_Y + BUS_WIDTH // 2, frame)
     drawing.label("TopMetal1", f"TOP{side}", top_right - 1000, TOP_BUS_Y, frame)
     drawing.label("TopMetal1", f"X{side}", x_right - 1000, X_BUS_Y, frame)
     drawing.box("TopMetal1", X_SPUR[0], X_BAR[0], X_SPUR[1], X_BUS_Y, frame)
+
+    # the bridge island keeps 8.5 um from the top-plate bus, beyond Magic's coupling halo
+    left = pad[0] - 4340 - BRIDGE
+    bottom = BRIDGE_TOP - BRIDGE
+    drawing.place(drawing.pcell("cmim", w=f"{BRIDGE / 1000:g}u", l=f"{BRIDGE / 1000:g}u"), left, bottom, frame)
+    drawing.box("TopMetal1", left + BRIDGE // 2 - 1000, bottom + 1000, left + BRIDGE // 2 + 1000,
+                X_BUS_Y + BUS_WIDTH // 2, frame)
+    drawing.box("Metal5", left + BRIDGE, BRIDGE_TOP - 1500, pad[1], BRIDGE_TOP + 500, frame)
+    drawing.box("Metal5", pad[0], BRIDGE_TOP - 1500, pad[1], TOP_BUS_Y - 5500, frame)
+    drawing.box("TopMetal1", pad[0], TOP_BUS_Y - 7500, pad[1], TOP_BUS_Y, frame)
+    drawing.square("TopVia1", (pad[0] + pad[1]) // 2, TOP_BUS_Y - 6500, 420, frame)
 
 
 def free_x(used, near, low, high):
@@ -269,23 +293,11 @@ def draw_switch_pair(drawing, side, bit, x, frame, nmos, tap):
 
 
 def draw_periphery(drawing, side, used, tracks):
-    """Bridge, termination pieces, trim capacitors and their switches of one side, below its buses."""
+    """Termination pieces, trim capacitors and their switches of one side, below its buses."""
     frame = frame_of(side)
     top = PERIPHERY_TOP
 
-    bridge = drawing.pcell("cmim", w=f"{BRIDGE / 1000:g}u", l=f"{BRIDGE / 1000:g}u")
-    drawing.place(bridge, 0, top - BRIDGE, frame)
-    drawing.box("TopMetal1", BRIDGE // 2 - 1000, top - 1000, BRIDGE // 2 + 1000, X_BAR[0], frame)
-    pad_y = top - 5300
-    drawing.box("Metal5", BRIDGE, pad_y - 1200, 14600, pad_y + 1200, frame)
-    drawing.box("TopMetal1", 12400, pad_y - 1000, 14400, pad_y + 1000, frame)
-    drawing.square("TopVia1", 13400, pad_y, 420, frame)
-    drawing.square("TopVia2", 13400, pad_y, 900, frame)
-    drawing.box("TopMetal2", 11900, pad_y - 1500, 14900, TOP_BUS_Y + BUS_WIDTH // 2, frame)
-    for via_y in (TOP_BUS_Y - 1000, TOP_BUS_Y + 1000):
-        drawing.square("TopVia2", 13400, via_y, 900, frame)
-
-    x = 18000
+    x = 0
     for plate, size in TERMINATION.items():
         cell = drawing.pcell("cmim", w=f"{size / 1000:g}u", l=f"{size / 1000:g}u")
         drawing.place(cell, x, top - size, frame)
@@ -328,13 +340,13 @@ def draw_periphery(drawing, side, used, tracks):
 
 def draw_shield(drawing, stacks):
     """Metal4 stripes under the array and the buses, with a hole round every bottom-plate stack."""
-    right = COLUMNS * PITCH + 14000
+    right = COLUMNS * PITCH_X + 16000
     stripes = db.Region()
     for row in range(-1, ROWS + 1):
-        stripes.insert(db.Box(SPINE[0], row * PITCH - 2200, right, row * PITCH + 12200))
+        stripes.insert(db.Box(SPINE[0], row * PITCH_Y - 2200, right, row * PITCH_Y + 12200))
     for frame in (frame_of("P"), frame_of("N")):
-        stripes.insert(db.Box(SPINE[0], -32500, right, -18800).transformed(frame))
-        stripes.insert(db.Box(SPINE[0], -54000, right, -33500).transformed(frame))
+        stripes.insert(db.Box(SPINE[0], -48000, right, -18800).transformed(frame))
+        stripes.insert(db.Box(SPINE[0], -71500, right, -49000).transformed(frame))
     holes = db.Region()
     for x, y, frame in stacks:
         holes.insert(db.Box(x - 540, y - 540, x + 540, y + 540).transformed(frame))
@@ -347,7 +359,7 @@ def draw_shield(drawing, stacks):
 
 def main():
     drawing = Drawing()
-    unit = drawing.pcell("cmim", w="10u", l="10u")
+    unit = drawing.pcell("cmim", w=f"{UNIT / 1000:g}u", l=f"{UNIT / 1000:g}u")
 
     for column in range(-1, COLUMNS + 1):
         for row in range(-1, ROWS + 1):
