@@ -23,6 +23,7 @@ _spec.loader.exec_module(schematic)
 def on_grid(microns):
     return round(microns * 1000 / 5) * 5
 
+
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0),
     "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0),
@@ -74,6 +75,7 @@ PERIPHERY_TOP = -81000
 X_BAR = (-78000, -75000)
 X_SPUR = (-16000, -13000)
 SWITCH_Y = -97000
+GROUP_GAP = 2000
 
 
 class Drawing:
@@ -89,7 +91,7 @@ class Drawing:
     def pcell(self, name, **params):
         key = (name, tuple(sorted(params.items())))
         if key not in self.cells:
-            variant = self.layout.create_cell(name, "SG13_dev", {k: v for k, v in params.items()})
+            variant = self.layout.create_cell(name, "SG13_dev", dict(params))
             if variant is None:
                 raise RuntimeError(f"the kit has no PCell {name}")
             index = self.layout.convert_cell_to_static(variant.cell_index())
@@ -301,7 +303,8 @@ def draw_periphery(drawing, side, used, tracks):
     for plate, size in TERMINATION.items():
         cell = drawing.pcell("cmim", w=f"{size / 1000:g}u", l=f"{size / 1000:g}u")
         drawing.place(cell, x, top - size, frame)
-        drawing.box("TopMetal1", x + size // 10 * 5 - 1000, top - 1000, x + size // 10 * 5 + 1000, X_BAR[0], frame)
+        middle = x + size // 2 // 5 * 5
+        drawing.box("TopMetal1", middle - 1000, top - 1000, middle + 1000, X_BAR[0], frame)
         track = free_x(used, x + size // 2, x, x + size)
         stack_y = top - size - 300
         drawing.square("Via4", track, stack_y, 190, frame)
@@ -314,7 +317,6 @@ def draw_periphery(drawing, side, used, tracks):
     nmos = drawing.pcell("nmos", w="0.3u", l="0.13u", ng="1")
     tap = drawing.pcell("ptap1", w="0.78u", l="0.78u")
     x += 2000
-    right = x
     for bit in range(4):
         count = 2 ** bit
         start = x
@@ -327,12 +329,12 @@ def draw_periphery(drawing, side, used, tracks):
         stack_y = top - TRIM - 300
         drawing.box("Metal2", stack_x - 240, SWITCH_Y - 520, stack_x + 240, stack_y, frame)
         via_stack(drawing, stack_x, stack_y, "Metal2", "Metal5", frame)
-        right = x
-        x += 2000 - 1800 + 1200
+        right = x - 1800
+        x = right + GROUP_GAP + 1200
 
-    drawing.box("TopMetal1", X_SPUR[0], X_BAR[0], right, X_BAR[1], frame)
-    drawing.box("Metal4", SPINE[0], SWITCH_Y - 150, right, SWITCH_Y + 450, frame)
-    drawing.box("Metal2", VCMT_TRUNK[0], SWITCH_Y - 1700, right, SWITCH_Y - 1100, frame)
+    drawing.box("TopMetal1", X_SPUR[0], X_BAR[0], right + 1800, X_BAR[1], frame)
+    drawing.box("Metal4", SPINE[0], SWITCH_Y - 150, right + 1800, SWITCH_Y + 450, frame)
+    drawing.box("Metal2", VCMT_TRUNK[0], SWITCH_Y - 1700, right + 1800, SWITCH_Y - 1100, frame)
     drawing.square("Via2", (VCMT_TRUNK[0] + VCMT_TRUNK[1]) // 2, SWITCH_Y - 1400, 190, frame)
     if side == "P":
         drawing.label("Metal2", "VCMT", VCMT_TRUNK[0] + 250, SWITCH_Y - 1400, frame)
