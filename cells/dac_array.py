@@ -24,7 +24,7 @@ TRIM_SIDE = 6.0
 TRIM_BITS = 4
 
 # bridge for nominal weight at side code 7.5 with the node load of the drawn array, see mim_side()
-BRIDGE_FF = 175.0
+BRIDGE_FF = 175.5
 
 DECOUPLING_SIDE = 41.0
 DECOUPLING_COUNT = 4
