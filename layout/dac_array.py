@@ -24,6 +24,10 @@ def on_grid(microns):
     return round(microns * 1000 / 5) * 5
 
 
+def middle(length):
+    return length // 2 // 5 * 5
+
+
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0),
     "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0),
@@ -248,7 +252,7 @@ def draw_top_buses(drawing, side):
     left = pad[0] - 4340 - BRIDGE
     bottom = BRIDGE_TOP - BRIDGE
     drawing.place(drawing.pcell("cmim", w=f"{BRIDGE / 1000:g}u", l=f"{BRIDGE / 1000:g}u"), left, bottom, frame)
-    drawing.box("TopMetal1", left + BRIDGE // 2 - 1000, bottom + 1000, left + BRIDGE // 2 + 1000,
+    drawing.box("TopMetal1", left + middle(BRIDGE) - 1000, bottom + 1000, left + middle(BRIDGE) + 1000,
                 X_BUS_Y + BUS_WIDTH // 2, frame)
     drawing.box("Metal5", left + BRIDGE, BRIDGE_TOP - 1500, pad[1], BRIDGE_TOP + 500, frame)
     drawing.box("Metal5", pad[0], BRIDGE_TOP - 1500, pad[1], TOP_BUS_Y - 5500, frame)
@@ -303,8 +307,8 @@ def draw_periphery(drawing, side, used, tracks):
     for plate, size in TERMINATION.items():
         cell = drawing.pcell("cmim", w=f"{size / 1000:g}u", l=f"{size / 1000:g}u")
         drawing.place(cell, x, top - size, frame)
-        middle = x + size // 2 // 5 * 5
-        drawing.box("TopMetal1", middle - 1000, top - 1000, middle + 1000, X_BAR[0], frame)
+        stub = x + middle(size)
+        drawing.box("TopMetal1", stub - 1000, top - 1000, stub + 1000, X_BAR[0], frame)
         track = free_x(used, x + size // 2, x, x + size)
         stack_y = top - size - 300
         drawing.square("Via4", track, stack_y, 190, frame)
