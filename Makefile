@@ -1,14 +1,16 @@
 NGSPICE ?= ngspice
 NGSPICE_SCRIPTS ?= $(abspath $(dir $(shell command -v $(NGSPICE)))../share/ngspice/scripts)
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 RTL := rtl/jinbridge_sar.sv rtl/jinbridge_cosim.sv
 COSIM_DIR := build/cosim
 COSIM_PAIRS := 1 4
 
-.PHONY: all cosim test convert logic crossings clean
+.PHONY: all cosim layout layout_plot test convert logic crossings clean
 
-all: cosim
+all: cosim layout
 
 test: cosim
 	$(PYTHON) -m pytest -q tests
@@ -35,8 +37,14 @@ $(COSIM_DIR)/jinbridge_cosim_pairs%.so: $(RTL)
 	mv $@.new $@
 
 # each block's shortest bench at the crossings of the specified ranges, outside CI
-crossings: cosim
+crossings: cosim layout
 	$(PYTHON) -m jinbridge.crossings
+
+layout:
+	KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT_PYTHON) layout/dac_array.py
+
+layout_plot: layout
+	KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT_PYTHON) layout/plot.py
 
 logic:
 	$(PYTHON) -m jinbridge.logic

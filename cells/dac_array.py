@@ -23,8 +23,8 @@ UNIT_SIDE = 10.0
 TRIM_SIDE = 6.0
 TRIM_BITS = 4
 
-# bridge for nominal weight at side code 7.5 with the estimated node load, see mim_side()
-BRIDGE_FF = 170.8
+# bridge for nominal weight at side code 7.5 with the node load of the drawn array, see mim_side()
+BRIDGE_FF = 175.5
 
 DECOUPLING_SIDE = 41.0
 DECOUPLING_COUNT = 4
@@ -116,7 +116,7 @@ def array_lines():
         out.append("* bridge")
         out.append(
             f"xcb{low} {bridge} {top} cap_cmim w={um(bridge_side)} l={um(bridge_side)}"
-            f" $ {BRIDGE_FF:.1f} fF: nominal weight at side trim 7.5 with the bridge-node estimate"
+            f" $ {BRIDGE_FF:.1f} fF: nominal weight at side trim 7.5 with the drawn bridge-node load"
         )
 
         out.append("")
@@ -128,15 +128,7 @@ def array_lines():
             out.append(mos(f"mtg{low}{bit}", "n", lower, f"TG{side}{bit}", "VSS", "VSS", 0.3,
                            note="small junction keeps an idle trim capacitor light"))
             out.append(mos(f"mtr{low}{bit}", "n", lower, f"TR{side}{bit}", "VCMT", "VSS", 0.3, note="only resets, any size settles"))
-            out.append(f"xwt{low}{bit} {lower} VSS cparasitic c=2f")
 
-        out.append("")
-        out.append("* wire loads")
-        out.append(f"xw{low}top {top} VSS cparasitic c=30f $ strap over 32 units and the comparator input route")
-        out.append(f"xw{low}x {bridge} VSS cparasitic c=15f")
-        for plate, (face, units) in PLATES.items():
-            load = 3 + 1.5 * units
-            out.append(f"xw{low}{plate} B{side}{plate} VSS cparasitic c={load:g}f")
     out.append(".ends dac_array")
     return out
 
