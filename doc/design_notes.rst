@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry is a failure met while the first transistor cut of the converter was built, with its cause and the fix that was made. Figures name the run that showed them.
+Each entry is a failure met while the converter was built, with its cause and the fix that was made. Figures name the run that showed them and whether it simulated the schematic or the extracted array. Entries of the first transistor cut come first in each section.
 
 Sequencer
 ---------
@@ -23,6 +23,15 @@ Output bits past bit 30 of the cosimulated wrapper
 Cosimulation smoke test at other supplies
    The input bridge of the cosimulation smoke test switched at a fixed 0.6 V, which is not the middle of the supply at the slow and fast corners. Its threshold is now half of the supply parameter.
 
+Transfer half an LSB low
+   Equal sampling codes on both sides and a complementary N code balance at 511.5 + Vdiff/LSB. One more LSB-array unit at VREF in the P side's sampling code gave the specified transfer (``signoff sim signoff/jinbridge.toml convert --corner typ``, schematic, ramp_error_lsb 0.520 against 1.52), but XP's lowest point moved from -0.071 to -0.096 V, because the P side's LSB array then steps 17 units at the first trial. The N side now samples one unit below midscale instead (plates 0 to 3 at VREF), which gives the same transfer with both bridge nodes stepping 16 units (same run, XP -0.071 V). The logic bench's conversion cases sit at (D - 511.5) LSB and at 0.1 LSB on either side of six transitions.
+
+VALID strobed the raw calibration results
+   VALID rose for each of the 40 raw results of a calibration at four pairs. It is now raised in conversions only, and the raw results leave on CAL_VALID. A copy of the sequencer that still strobes VALID in calibration fails the logic bench with 1359 and 5433 early strobes at one and four pairs.
+
+Reset bootstrap never charged from power-up
+   With the reset gates bootstrapped (see Sampler and DAC), the first calibration conversion of the convert run at slow_cold (``signoff sim signoff/jinbridge.toml convert --corner slow_cold``, schematic) read 0 on the N side, so trim_settled was 0. SAMPLE_TOP was held high from reset through the bias wait, and a bootstrap capacitor charges only while it is low. A power-up deck of the sampler, DAC and bias (schematic, run outside the project's benches) left the gate at 0.335 V with the top plates at 0.324 V against a VCMT of 0.369 V. The sequencer now holds SAMPLE_TOP low while RST_N is low and through the first period of the bias wait. The top plates float only in reset and for that one period.
+
 Comparator
 ----------
 
@@ -35,8 +44,18 @@ Sampler and DAC
 Ramp error from the top-plate reset gates
    With the bench wired right, the first convert run at typ (``signoff sim signoff/jinbridge.toml convert --corner typ``, schematic) calibrated but missed ramp_typ with 2.92 LSB; every code of the moving ramp read 1.2 to 2.9 LSB low, while the first one, taken while the input still stood, was within 0.1 LSB. The SAR itself closed to within 1.2 LSB of its residue in every conversion. The input slope drives C dV/dt through the reset gate of each top plate while the top plate is held, and at 1.2 kOhm this left about 2 mV of the wrong sign on the sampled top plates. The gates on TOPP and TOPN were widened from 1.5 to 6 um (about 300 Ohm, dummies and their driver scaled with them), and the same run then gave 1.52 LSB.
 
+Top plates unsettled after a full-scale code change
+   Once the ramp stood still around its sampling instants (see Benches), the top-plate reset gates were cut from 6 to 1.5 um to leak less. The convert run at slow_cold (``signoff sim signoff/jinbridge.toml convert --corner slow_cold``, schematic) then gave ramp_error_lsb 79.06 and top_headroom -0.086 V. Only the first conversion after calibration was wrong (code 107 where 28 is right). Calibration ends with the N side's MSB plates at VSS and its LSB array at VREF, so the parking code and then the input each lift TOPN by about 0.4 V at the start of sampling. With VDD - VCMT of 0.71 V on its gate, the reset gate is near threshold at ss, 1.08 V and -40 C, and TOPN settled with a time constant of about 100 ns, still 131 mV from TOPP when SAMPLE_TOP fell. A full-scale step between two samples of a real input makes the same code change. A deck of that sampling phase (schematic, run outside the project's benches) left a differential residue of -157 mV with 1.5 um gates and -0.0008 mV with 6 um gates.
+
+   The gate of the four reset gates is now bootstrapped to VCMT + VDD, as the input gates are to VIN + VDD, by one bootstrap circuit. The same deck gave -0.0004 mV at 1.5 um and -0.0006 mV at 1 um, with TOPN peaking at 0.94 V, and the top-plate gates are now 1 um. The convert run at slow_cold then gave ramp_error_lsb 0.633 and top_headroom 0.131 V, and took 9.3 minutes of CPU against 15.1.
+
+Operating point of the bootstrapped reset gates
+   The dac bench at typ (``signoff sim signoff/jinbridge.toml dac --corner typ``, schematic) stopped on a failed operating point. While SAMPLE_TOP is high, the bootstrap capacitor's nodes have no dc path, and while it is low, the top plates have none. The dac, hold and sampler benches now start with SAMPLE_TOP high at the operating point, take it low for 15 ns to charge the bootstrap, as the sequencer does after reset, and put a 10 TOhm shunt on every node (``.option rshunt``), which moves a floating top plate by under 1 uV in a segment. The dac table at typ came out as before to 0.0003 LSB.
+
 Hold droop at fast_hot
-   The top plate sits 80 mV below VSS after the first trial of a full-scale input, where a reset gate at 0 V conducts in subthreshold. The hold bench at fast_hot (``signoff sim signoff/jinbridge.toml hold --corner fast_hot``, schematic) gave 0.98 LSB of droop with the 1.5 um gates and 5.07 LSB with the 6 um gates that the ramp needs, against 0.25 LSB. A DC simulation of one kit device at ff and 85 C (schematic, a deck run outside the project's benches), with 0.43 V across it and its source 80 mV below its gate, gave 71 nA at 6 um by 0.13 um. At the same on-resistance a longer gate leaks more, 1056 nA at 0.25 um, because the kit's short devices have the higher threshold. A stack of two 12 um gates, again at the same on-resistance, gave 67 nA, because the node between them rises only 40 mV. Neither was taken. This is open in signoff/pending.
+   The top plate sits 80 mV below VSS after the first trial of a full-scale input, where a reset gate at 0 V conducts in subthreshold. The hold bench at fast_hot (``signoff sim signoff/jinbridge.toml hold --corner fast_hot``, schematic) gave 0.98 LSB of droop with the 1.5 um gates and 5.07 LSB with the 6 um gates that the ramp needs, against 0.25 LSB. A DC simulation of one kit device at ff and 85 C (schematic, a deck run outside the project's benches), with 0.43 V across it and its source 80 mV below its gate, gave 71 nA at 6 um by 0.13 um. At the same on-resistance a longer gate leaks more, 1056 nA at 0.25 um, because the kit's short devices have the higher threshold. A stack of two 12 um gates, again at the same on-resistance, gave 67 nA, because the node between them rises only 40 mV. Neither was taken.
+
+   The hold bench now takes VCMT from the bias cell, 0.324 V at fast_hot against the ideal 0.35 V it used, so the held top plate sits at -0.107 V. With the 1 um bootstrapped reset gates the same run gave 1.21 LSB. The droop stays open in signoff/pending until VCMT, the swing or the gate's off level is taken up.
 
 Top plates below VSS at the end of sampling
    The same runs gave plate_low of -0.24 V at typ. When SAMPLE falls, the plates going to VSS were on in about 0.3 ns, through NMOS switches with the full supply on their gates, and the plates going to VREF took about 2 ns, through PMOS switches with only VREF across them. A plate still open in the break rides down with its top plate. The gate pull-ups that close the VSS switches were first made about six times weaker (channel length 0.8 um in the NAND and NOR drivers of the sampled plates, 1.5 um in the others), and plate_low became -0.17 V at typ. The switches themselves still differed, so the NMOS plate switches were then cut from 0.5 to 0.125 um a unit, an eighth of the PMOS, for about the same on-resistance. A copy of the hold bench that prints the lowest TOPP in the 50 ns after SAMPLE falls (schematic, run outside the project's benches) gave -0.221, -0.239 and -0.191 V before this change at typ, slow_cold and fast_hot and -0.082, -0.080 and -0.082 V after it, where -0.080 V is the settled level, and the held level 25 ns later was the same to 0.1 mV.

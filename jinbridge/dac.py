@@ -263,6 +263,21 @@ def levels_from(values, side):
     return levels
 
 
+def log_problem(log):
+    """The first line of an ngspice log that voids the run, or None.
+
+    Gmin stepping may fail on the way to an operating point that source stepping then finds, which
+    is no failure; an operating point that no dc method finds falls back to a transient one.
+    """
+    for line in log.splitlines():
+        lowered = line.lower().strip()
+        if lowered.startswith("error") or "timestep too small" in lowered:
+            return line.strip()
+        if "source stepping failed" in lowered or "transient op" in lowered:
+            return line.strip()
+    return None
+
+
 def simulate(header, netlist, workdir):
     """Runs the sweep in workdir and returns the P and N side error tables."""
     workdir = Path(workdir)
@@ -276,10 +291,9 @@ def simulate(header, netlist, workdir):
     (workdir / "dac.log").write_text(log)
     if result.returncode != 0:
         raise BenchError(f"ngspice exited with {result.returncode}; see {workdir / 'dac.log'}")
-    for line in log.splitlines():
-        lowered = line.lower().strip()
-        if lowered.startswith("error") or "timestep too small" in lowered or "failed" in lowered:
-            raise BenchError(f"ngspice: {line.strip()}")
+    problem = log_problem(log)
+    if problem:
+        raise BenchError(f"ngspice: {problem}")
     values = parse_values(log)
     return side_errors(levels_from(values, "p")), side_errors(levels_from(values, "n"))
 

@@ -171,3 +171,20 @@ def test_deck_measures_every_level():
         for code in range(16):
             for label in ("before", "stepped", "returned"):
                 assert f".meas tran {side}_{label}_{code:02d} find v(top{side})" in text
+
+
+def test_operating_point_found_by_source_stepping_is_no_failure():
+    log = ("Note: Starting dynamic gmin stepping\\nWarning: Dynamic gmin stepping failed\\n"
+           "Note: Starting true gmin stepping\\nWarning: True gmin stepping failed\\n"
+           "Note: Starting source stepping\\nNote: Source stepping completed\\n").replace("\\\\n", "\\n")
+    assert dac.log_problem(log) is None
+
+
+def test_operating_point_that_falls_back_to_a_transient_one_fails():
+    log = ("Warning: True gmin stepping failed\\nNote: Starting source stepping\\n"
+           "Warning: source stepping failed\\nNote: Transient op started\\n").replace("\\\\n", "\\n")
+    assert "source stepping failed" in dac.log_problem(log)
+
+
+def test_error_line_fails():
+    assert dac.log_problem("Error: no such vector as v(topp)\\n".replace("\\\\n", "\\n")).startswith("Error")
