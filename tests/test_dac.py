@@ -174,17 +174,26 @@ def test_deck_measures_every_level():
 
 
 def test_operating_point_found_by_source_stepping_is_no_failure():
-    log = ("Note: Starting dynamic gmin stepping\\nWarning: Dynamic gmin stepping failed\\n"
-           "Note: Starting true gmin stepping\\nWarning: True gmin stepping failed\\n"
-           "Note: Starting source stepping\\nNote: Source stepping completed\\n").replace("\\\\n", "\\n")
+    log = "\n".join([
+        "Note: Starting dynamic gmin stepping",
+        "Warning: Dynamic gmin stepping failed",
+        "Note: Starting true gmin stepping",
+        "Warning: True gmin stepping failed",
+        "Note: Starting source stepping",
+        "Note: Source stepping completed",
+    ])
     assert dac.log_problem(log) is None
 
 
 def test_operating_point_that_falls_back_to_a_transient_one_fails():
-    log = ("Warning: True gmin stepping failed\\nNote: Starting source stepping\\n"
-           "Warning: source stepping failed\\nNote: Transient op started\\n").replace("\\\\n", "\\n")
+    log = "\n".join([
+        "Warning: True gmin stepping failed",
+        "Note: Starting source stepping",
+        "Warning: source stepping failed",
+        "Note: Transient op started",
+    ])
     assert "source stepping failed" in dac.log_problem(log)
 
 
 def test_error_line_fails():
-    assert dac.log_problem("Error: no such vector as v(topp)\\n".replace("\\\\n", "\\n")).startswith("Error")
+    assert dac.log_problem("Error: no such vector as v(topp)").startswith("Error")
