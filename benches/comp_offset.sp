@@ -124,7 +124,8 @@ end
 if valid > 0
   let offset_mv = (trip_up + trip_down) / 2 * 1e3
   let memory_signed = (trip_up - trip_down) / 2 * 1e3
-  let memory_mv = abs(memory_signed)
+  * rounded to 0.1 uV, well under the resolution, so rounding noise prints as 0
+  let memory_mv = floor(abs(memory_signed) * 1e4 + 0.5) / 1e4
   let resolution_mv = (step_up + step_down) / 2 * 1e3
   echo "offset_mv = $&offset_mv"
   echo "resolution_mv = $&resolution_mv"

@@ -1,12 +1,13 @@
 vcmt buffer loop and its recovery from a reset kick
 
+.csparam vref_level={vref}
 vdd vdd 0 {vdd}
 vddb vddb 0 {vdd}
 vref vref 0 {vref}
 xbias vddb 0 vcmt pbias pcasc nbias ncasc bias
 
 * the reset load: sampler with its top-plate and bridge reset gates on, the
-* array behind them, plates and trim gates at their levels in a bit trial
+* array behind them, plates and trim gates at their levels while sampling
 vinp inp_source 0 {vref/2}
 vinn inn_source 0 {vref/2}
 rinp inp_source vinp 100
@@ -15,19 +16,13 @@ vsample sample 0 0
 vsampletop sample_top 0 {vdd}
 vlow low 0 0
 vhigh high 0 {vdd}
-xsampler vinp vinn bp5 bp6 bp7 bp8 bp9 bp10 bn5 bn6 bn7 bn8 bn9 bn10 topp topn xp xn vcmt
+xsampler vinp vinn msb msb msb msb msb msb bn5 bn6 bn7 bn8 bn9 bn10 topp topn xp xn vcmt
 + sample sample_top vdd 0 sampler
 xarray topp topn xp xn
-+ low low low low vref low low low low vref low low low low
++ low low low low vref msb msb msb msb msb msb low low low
 + low low low low vref low low low low vref low low low low
 + low low low high low low low high
 + high high high low high high high low vcmt 0 dac_array
-vbp5 bp5 0 0
-vbp6 bp6 0 0
-vbp7 bp7 0 0
-vbp8 bp8 0 0
-vbp9 bp9 0 {vref}
-vbp10 bp10 0 0
 vbn5 bn5 0 0
 vbn6 bn6 0 0
 vbn7 bn7 0 0
@@ -51,15 +46,17 @@ cbreak_idle xbias_idle.cm_d1 0 1e-18
 iprobe 0 vcmt dc 0 ac 1
 iprobe_idle 0 vcmt_idle dc 0 ac 1
 
-* reset kick: 4 pC in 2 ns with 0.2 ns edges, the charge of one top plate moved 0.8 V
-.param kick=0
-ikick 0 vcmt pwl(0 0 100n 0 100.2n {kick} 101.8n {kick} 102n 0)
+* reset kick: the P side's MSB plates and sampling unit step by VREF with the
+* reset gates on, 32 units or about 4.4 pC through the top plate's reset gate,
+* as when a top plate left 0.9 V away is reset
+.param plate_from=0 plate_to=0
+vmsb msb_source 0 pwl(0 {plate_from} 100n {plate_from} 100.5n {plate_to})
+rmsb msb_source msb 50
 
 .control
 save v(vcmt) v(vcmt_idle)
 let margin = 1e6
 let recovery = 0
-let kick_charge = 4e-12
 let kick_time = 100e-9
 let sign = 1
 
@@ -100,8 +97,13 @@ echo "phase_margin_deg = $&margin"
 
 * kicks of both signs, each timed from its start to the last point 1 mV away
 while sign > -2
-  let kick = sign * kick_charge / 1.8e-9
-  alterparam kick = $&kick
+  if sign > 0
+    alterparam plate_from = 0
+    alterparam plate_to = $&vref_level
+  else
+    alterparam plate_from = $&vref_level
+    alterparam plate_to = 0
+  end
   reset
   tran 0.2n 900n
   meas tran before find v(vcmt) at=99n
