@@ -11,19 +11,17 @@ rsp src_p topp 100
 rsn src_n topn 100
 
 * the array in the first bit trial: P at code 512, N complementary, plate 4
-* at its sampling code, trim code 8 on both sides, trim resets off
+* at its sampling code, trim resets off; every trim bit is set and the bridge
+* nodes are left without their off reset gates, because a plate or node held
+* only by an off gate stopped the operating point
 vref vref 0 {vref}
 vlow low 0 0
 vhigh high 0 {vdd}
 xarray topp topn xp xn
 + low low low low vref low low low low vref low low low low
 + low low low low vref vref vref vref vref low low low low low
-+ low low low high low low low high
++ high high high high high high high high
 + low low low low low low low low vcmt 0 dac_array
-
-* the sampler's bridge reset gates, off in a bit trial, hold XP and XN at dc
-xmrxp xp 0 vcmt 0 sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
-xmrxn xn 0 vcmt 0 sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
 
 * latch held in reset, as while the preamplifier settles
 vset latch_set 0 0

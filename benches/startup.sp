@@ -51,7 +51,8 @@ while run < 2
   let stop = ramp + 3e-6
   alterparam ramp = $&ramp
   reset
-  tran $&step $&stop
+  * from a discharged circuit, as at power-up
+  tran $&step $&stop uic
 
   let size = length(time)
   if run > 0
