@@ -5,14 +5,16 @@ vdd vdd 0 {vdd}
 vddb vddb 0 {vdd}
 xbias vddb 0 vcmt pbias pcasc nbias ncasc bias
 
-* one pass: two decisions at bottom, one at low, up in steps decisions to
-* high_up, one at high_down, then down in steps decisions to low_down;
-* every break falls on a set edge, so each decision sees a known input
+* one pass: two decisions at bottom, one at low_up, up in steps decisions to
+* high_up, one at top, one at high_down, down in steps decisions to low_down,
+* one at bottom; every break falls on a set edge, so each decision sees a
+* known input, and top and bottom lie beyond both trip points
 .param period=62.5n edge=31.5n
-.param bottom=-16m low_up=-16m high_up=16m high_down=16m low_down=-16m steps=16
+.param bottom=-16m low_up=-16m high_up=16m top=16m high_down=16m low_down=-16m steps=16
 vdiff diff 0 pwl(0 {bottom} {edge+period} {bottom} {edge+2*period} {low_up}
-+ {edge+(2+steps)*period} {high_up} {edge+(3+steps)*period} {high_down}
-+ {edge+(3+2*steps)*period} {low_down})
++ {edge+(2+steps)*period} {high_up} {edge+(3+steps)*period} {top}
++ {edge+(4+steps)*period} {high_down} {edge+(4+2*steps)*period} {low_down}
++ {edge+(5+2*steps)*period} {bottom})
 bp src_p 0 v=v(vcmt)+v(diff)/2
 bn src_n 0 v=v(vcmt)-v(diff)/2
 rsp src_p topp 100
@@ -38,6 +40,7 @@ let edge = 31.5e-9
 let bottom = -16e-3
 let low_up = -16e-3
 let high_up = 16e-3
+let top = 16e-3
 let high_down = 16e-3
 let low_down = -16e-3
 let steps = 16
@@ -48,26 +51,28 @@ while pass < 4
   alterparam bottom = $&bottom
   alterparam low_up = $&low_up
   alterparam high_up = $&high_up
+  alterparam top = $&top
   alterparam high_down = $&high_down
   alterparam low_down = $&low_down
   alterparam steps = $&steps
   reset
-  let stop = edge + (3 + 2 * steps) * period + 20e-9
+  let stop = edge + (5 + 2 * steps) * period + 20e-9
   * a coarse largest step leaves the solver free between decisions; 0.5 ns
   * stopped the slow_cold run with a vanishing timestep, 0.4 ns did not
   tran 0.5n $&stop 0 0.4n
 
-  * window checks: the trips must lie strictly inside both ramps
+  * window checks: the decisions at both ends of each ramp, and at top and
+  * bottom, must be the settled ones
   let step_up = (high_up - low_up) / steps
   let step_down = (high_down - low_down) / steps
   let probe_bottom = edge + period + 30e-9
   let probe_low = edge + 2 * period + 30e-9
-  let probe_high_up = edge + (2 + steps) * period + 30e-9
-  let probe_high_down = edge + (3 + steps) * period + 30e-9
+  let probe_top = edge + (3 + steps) * period + 30e-9
+  let probe_high_down = edge + (4 + steps) * period + 30e-9
   let probe_end = stop - 1e-9
   meas tran at_bottom find v(decision) at=$&probe_bottom
   meas tran at_low find v(decision) at=$&probe_low
-  meas tran at_high_up find v(decision) at=$&probe_high_up
+  meas tran at_top find v(decision) at=$&probe_top
   meas tran at_high_down find v(decision) at=$&probe_high_down
   meas tran at_end find v(decision) at=$&probe_end
   if at_bottom > half
@@ -80,8 +85,8 @@ while pass < 4
     let valid = 0
     break
   end
-  if at_high_up < half
-    echo "pass $&pass: no upward trip inside the window"
+  if at_top < half
+    echo "pass $&pass: decision low at the top of the window"
     let valid = 0
     break
   end
@@ -91,18 +96,29 @@ while pass < 4
     break
   end
   if at_end > half
-    echo "pass $&pass: no downward trip inside the window"
+    echo "pass $&pass: decision high at the end of the window"
     let valid = 0
     break
   end
 
-  * each decision leaves the latch a few ns after its set edge
+  * each decision leaves the latch a few ns after its set edge; a comparator
+  * that favours the other decision toggles after its first trip
   meas tran rise_at when v(decision)=half rise=1 from=$&probe_low
   meas tran fall_at when v(decision)=half fall=1 from=$&probe_high_down
   let index_up = floor((rise_at - edge) / period)
   let index_down = floor((fall_at - edge) / period)
+  if index_up > 2 + steps
+    echo "pass $&pass: no upward trip inside the window"
+    let valid = 0
+    break
+  end
+  if index_down > 4 + 2 * steps
+    echo "pass $&pass: no downward trip inside the window"
+    let valid = 0
+    break
+  end
   let first_up = low_up + (index_up - 2) * step_up
-  let first_down = high_down - (index_down - 3 - steps) * step_down
+  let first_down = high_down - (index_down - 4 - steps) * step_down
   let trip_up = first_up - step_up / 2
   let trip_down = first_down + step_down / 2
   echo "pass $&pass: up $&trip_up down $&trip_down, steps $&step_up $&step_down"
@@ -113,6 +129,10 @@ while pass < 4
   let high_up = first_up + margin_up
   let high_down = first_down + step_down + margin_down
   let low_down = first_down - margin_down
+  let top = high_up
+  if high_down > high_up
+    let top = high_down
+  end
   let bottom = low_down - 1e-3
   if low_up < low_down
     let bottom = low_up - 1e-3
@@ -124,7 +144,7 @@ end
 if valid > 0
   let offset_mv = (trip_up + trip_down) / 2 * 1e3
   let memory_signed = (trip_up - trip_down) / 2 * 1e3
-  * rounded to 0.1 uV, well under the resolution, so rounding noise prints as 0
+  * rounded to 0.1 uV, far below the resolution, so floating-point residue prints as 0
   let memory_mv = floor(abs(memory_signed) * 1e4 + 0.5) / 1e4
   let resolution_mv = (step_up + step_down) / 2 * 1e3
   echo "offset_mv = $&offset_mv"
