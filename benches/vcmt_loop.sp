@@ -1,6 +1,11 @@
 vcmt buffer loop and its recovery from a reset kick
 
-.csparam vref_level={vref}
+.csparam low_level={vref/4}
+.csparam high_level={3*vref/4}
+
+* the bootstrap nodes of the reset gates have no dc path while SAMPLE_TOP is high
+.option rshunt=1e13
+
 vdd vdd 0 {vdd}
 vddb vddb 0 {vdd}
 vref vref 0 {vref}
@@ -13,22 +18,18 @@ vinn inn_source 0 {vref/2}
 rinp inp_source vinp 100
 rinn inn_source vinn 100
 vsample sample 0 0
-vsampletop sample_top 0 {vdd}
+* high at the operating point, then low from 5 to 20 ns, as the sequencer holds it after reset,
+* so the reset gates' bootstrap is charged before the kick
+vsampletop sample_top 0 pwl(0 {vdd} 5n {vdd} 5.1n 0 20n 0 20.1n {vdd})
 vlow low 0 0
 vhigh high 0 {vdd}
-xsampler vinp vinn msb msb msb msb msb msb bn5 bn6 bn7 bn8 bn9 bn10 topp topn xp xn vcmt
+xsampler vinp vinn msb msb msb msb msb msb msb_n msb_n msb_n msb_n msb_n msb_n topp topn xp xn vcmt
 + sample sample_top vdd 0 sampler
 xarray topp topn xp xn
 + low low low low vref msb msb msb msb msb msb low low low
-+ low low low low vref low low low low vref low low low low
++ low low low low vref msb_n msb_n msb_n msb_n msb_n msb_n low low low
 + low low low high low low low high
 + high high high low high high high low vcmt 0 dac_array
-vbn5 bn5 0 0
-vbn6 bn6 0 0
-vbn7 bn7 0 0
-vbn8 bn8 0 0
-vbn9 bn9 0 {vref}
-vbn10 bn10 0 0
 
 * comparator input estimate
 xloadp topp 0 cparasitic c=20f
@@ -46,15 +47,18 @@ cbreak_idle xbias_idle.cm_d1 0 1e-18
 iprobe 0 vcmt dc 0 ac 1
 iprobe_idle 0 vcmt_idle dc 0 ac 1
 
-* reset kick: the P side's MSB plates and sampling unit step by VREF with the
-* reset gates on, 32 units or about 4.4 pC through the top plate's reset gate,
-* as when a top plate left 0.9 V away is reset
+* reset kick: the largest step a sampled plate makes while its top plate is reset is half the
+* full scale, so the MSB plates and sampling unit of both sides step by VREF/2 in opposite
+* directions, as a full-scale input step between two samples moves them, about 2.2 pC through
+* each top plate's reset gate
 .param plate_from=0 plate_to=0
 vmsb msb_source 0 pwl(0 {plate_from} 100n {plate_from} 100.5n {plate_to})
 rmsb msb_source msb 50
+vmsb_n msb_n_source 0 pwl(0 {vref - plate_from} 100n {vref - plate_from} 100.5n {vref - plate_to})
+rmsb_n msb_n_source msb_n 50
 
 .control
-save v(vcmt) v(vcmt_idle)
+save v(vcmt) v(vcmt_idle) v(xsampler.rst)
 let margin = 1e6
 let recovery = 0
 let kick_time = 100e-9
@@ -62,7 +66,9 @@ let sign = 1
 
 op
 let vcmt_v = v(vcmt)
+let reset_gate_v = v(xsampler.rst)
 echo "vcmt_v = $&vcmt_v"
+echo "reset_gate_op_v = $&reset_gate_v"
 
 * blackman: t = z_open / z_closed - 1
 ac dec 40 1k 10G
@@ -98,11 +104,11 @@ echo "phase_margin_deg = $&margin"
 * kicks of both signs, each timed from its start to the last point 1 mV away
 while sign > -2
   if sign > 0
-    alterparam plate_from = 0
-    alterparam plate_to = $&vref_level
+    alterparam plate_from = $&low_level
+    alterparam plate_to = $&high_level
   else
-    alterparam plate_from = $&vref_level
-    alterparam plate_to = 0
+    alterparam plate_from = $&high_level
+    alterparam plate_to = $&low_level
   end
   reset
   tran 0.2n 900n
