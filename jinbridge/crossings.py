@@ -65,7 +65,7 @@ def run_bench(bench, corners, log_dir):
     results = []
     for corner in corners:
         log = log_dir / f"{bench}.{corner}.log"
-        command = ["signoff", "sim", CONFIG, bench, "--corner", corner]
+        command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0"]
         with log.open("w") as out:
             status = subprocess.run(command, cwd=ROOT, stdout=out, stderr=subprocess.STDOUT).returncode
         table = ROOT / "build" / "signoff" / f"{NAME}.sim.{bench}" / "spec" / "table.md"
@@ -87,7 +87,7 @@ def document(results):
         "=========",
         "",
         "Each block's shortest bench was run once at the crossings of the specified ranges that lie beyond the three "
-        "sign-off corners, by ``make crossings`` (``signoff sim crossings/jinbridge_crossings.toml BENCH --corner C``, "
+        "sign-off corners, by ``make crossings`` (``signoff sim crossings/jinbridge_crossings.toml BENCH --corner C --samples 0``, "
         "schematic cells with the extracted DAC array where the configuration gives its layout). The crossing of slow "
         "process and cold is the slow_cold sign-off corner itself, so it is not repeated here. Every row is listed as "
         "the run reported it, met or not.",
