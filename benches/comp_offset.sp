@@ -57,9 +57,9 @@ while pass < 4
   alterparam steps = $&steps
   reset
   let stop = edge + (5 + 2 * steps) * period + 20e-9
-  * a coarse largest step leaves the solver free between decisions; 0.5 ns
-  * stopped the slow_cold run with a vanishing timestep, 0.4 ns did not
-  tran 0.5n $&stop 0 0.4n
+  * a coarse largest step leaves the solver free between decisions; 0.5 and
+  * 0.4 ns each stopped a run with a vanishing timestep just after a set edge
+  tran 0.5n $&stop 0 0.25n
 
   * window checks: the decisions at both ends of each ramp, and at top and
   * bottom, must be the settled ones
