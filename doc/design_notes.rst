@@ -38,19 +38,22 @@ Comparator
 Preamplifier noise
    The first preamplifier ran 11 tail units and 5 units in each top current source, and its noise estimate (``signoff sim signoff/jinbridge.toml comp_noise --corner typ``, schematic) was 280.5 uVrms against the specification's 250 uVrms. The top sources add their noise current to the output with no gain in front of it, so they were cut to 2 units a side, the tail was raised to 14 units and the folding sinks cut from 8 to 6 units. The same run then gave 202.4 uVrms.
 
+Comparator memory
+   The NAND set-reset latch that holds DECISION hung on the regenerating nodes la and lb and loaded them by the state it held, so the last winner fell first again. The comparator offset bench, changed to ramp up and then down in four passes that narrow to 0.008 mV steps, gave a memory of 0.550, 0.423 and 0.696 mV at typ, slow_cold and fast_hot (``signoff sim signoff/jinbridge.toml comp_offset --corner C --samples 0``, schematic) against an offset of about 0.01 mV. Each regenerating node now drives one small inverter with a weak PMOS, so its threshold sits below the loser's dip to 0.71 V, and a NOR latch on the inverter outputs holds the decision. The same runs gave 0.0039 mV at every corner. Over 20 seeds at typ the offset has a sigma of 2.14 mV (mean ±3 sigma from -6.64 to 6.19 mV), and the first cut's figure of -6.02 to 7.13 mV included the memory.
+
+   The memory was also the cause of the calibration away from the DAC table (see Sampler and DAC). The cal_probe bench, which holds the trim at codes 8 and 24 for one calibration pair each (``signoff sim signoff/jinbridge.toml cal_probe --corner typ``, schematic), read 0.875 and -0.875 LSB against the dac table's 1.207 and -1.338 LSB with the old latch, and 1.125 and -1.375 LSB with the new one. At fast_hot the reading error was 0.075 LSB.
+
+Solver stalls near the set edge
+   comp_offset stopped on a vanishing timestep at node xbias.core_a with a largest step of 0.5 ns at slow_cold and of 0.4 ns at typ and at seed 11 of 20, each within about 1 ns of a set edge. The cause is not found. The bias core does not ring after a 20 uA kick into core_a, and seed 11 ran clean with ideal bias sources in place of the bias cell. With a largest step of 0.25 ns all three corners and 20 seeds completed.
+
+Resolve time before the set edge
+   comp_speed measured from the set edge to the first fall of DECISION, so a latch that flips at the reset edge printed a negative time (-30.87 ns on a scratch latch whose DECISION follows la). The bench now prints no resolve time unless DECISION is still high at the set edge and flips inside that set phase.
+
 Sampler and DAC
 ---------------
 
 Ramp error from the top-plate reset gates
-   With the bench wired right, the first convert run at typ (``signoff sim signoff/jinbridge.toml convert --corner typ``, schematic) calibrated but missed ramp_typ with 2.92 LSB; every code of the moving ramp read 1.2 to 2.9 LSB low, while the first one, taken while the input still stood, was within 0.1 LSB. The SAR itself closed to within 1.2 LSB of its residue in every conversion. The input slope drives C dV/dt through the reset gate of each top plate while the top plate is held, and at 1.2 kOhm this left about 2 mV of the wrong sign on the sampled top plates. The gates on TOPP and TOPN were widened from 1.5 to 6 um (about 300 Ohm, dummies and their driver scaled with them), and the same run then gave 1.52 LSB.
-
-Top plates unsettled after a full-scale code change
-   Once the ramp stood still around its sampling instants (see Benches), the top-plate reset gates were cut from 6 to 1.5 um to leak less. The convert run at slow_cold (``signoff sim signoff/jinbridge.toml convert --corner slow_cold``, schematic) then gave ramp_error_lsb 79.06 and top_headroom -0.086 V. Only the first conversion after calibration was wrong (code 107 where 28 is right). Calibration ends with the N side's MSB plates at VSS and its LSB array at VREF, so the parking code and then the input each lift TOPN by about 0.4 V at the start of sampling. With VDD - VCMT of 0.71 V on its gate, the reset gate is near threshold at ss, 1.08 V and -40 C, and TOPN settled with a time constant of about 100 ns, still 131 mV from TOPP when SAMPLE_TOP fell. A full-scale step between two samples of a real input makes the same code change. A deck of that sampling phase (schematic, run outside the project's benches) left a differential residue of -157 mV with 1.5 um gates and -0.0008 mV with 6 um gates.
-
-   The gate of the four reset gates is now bootstrapped to VCMT + VDD, as the input gates are to VIN + VDD, by one bootstrap circuit. The same deck gave -0.0004 mV at 1.5 um and -0.0006 mV at 1 um, with TOPN peaking at 0.94 V, and the top-plate gates are now 1 um. The convert run at slow_cold then gave ramp_error_lsb 0.633 and top_headroom 0.131 V, and took 9.3 minutes of CPU against 15.1.
-
-Operating point of the bootstrapped reset gates
-   The dac bench at typ (``signoff sim signoff/jinbridge.toml dac --corner typ``, schematic) stopped on a failed operating point. While SAMPLE_TOP is high, the bootstrap capacitor's nodes have no dc path, and while it is low, the top plates have none. The dac, hold and sampler benches now start with SAMPLE_TOP high at the operating point, take it low for 15 ns to charge the bootstrap, as the sequencer does after reset, and put a 10 TOhm shunt on every node (``.option rshunt``), which moves a floating top plate by under 1 uV in a segment. The dac table at typ came out as before to 0.0003 LSB.
+   With the bench wired right, the first convert run at typ (``signoff sim signoff/jinbridge.toml convert --corner typ``, schematic) calibrated but missed ramp_typ with 2.92 LSB; every code of the moving ramp read 1.2 to 2.9 LSB low, while the first one, taken while the input still stood, was within 0.1 LSB. The SAR itself closed to within 1.2 LSB of its residue in every conversion. The input slope drives C dV/dt through the reset gate of each top plate while the top plate is held, and at 1.2 kOhm this left about 2 mV of the wrong sign on the sampled top plates. The gates on TOPP and TOPN were widened from 1.5 to 6 um (about 300 Ohm, dummies and their driver scaled with them), and the same run then gave 1.52 LSB. The error came from the bench's moving input, not from the converter (see Benches), and the gates were narrowed again once the input stood still.
 
 Hold droop at fast_hot
    The top plate sits 80 mV below VSS after the first trial of a full-scale input, where a reset gate at 0 V conducts in subthreshold. The hold bench at fast_hot (``signoff sim signoff/jinbridge.toml hold --corner fast_hot``, schematic) gave 0.98 LSB of droop with the 1.5 um gates and 5.07 LSB with the 6 um gates that the ramp needs, against 0.25 LSB. A DC simulation of one kit device at ff and 85 C (schematic, a deck run outside the project's benches), with 0.43 V across it and its source 80 mV below its gate, gave 71 nA at 6 um by 0.13 um. At the same on-resistance a longer gate leaks more, 1056 nA at 0.25 um, because the kit's short devices have the higher threshold. A stack of two 12 um gates, again at the same on-resistance, gave 67 nA, because the node between them rises only 40 mV. Neither was taken.
@@ -66,13 +69,51 @@ Top plates above VDD when sampling starts
    The same runs first gave top_headroom of -0.057 V at slow_cold. In the first conversion after calibration the sampled plates went from the calibration codes, 0 V on one side, to an input of 0.875 V. The input gates closed on the same edge as the reset gates, and at 1.08 V and -40 C a reset gate with its source at VCMT has little overdrive, so TOPN rose to 1.14 V. Closing the input gates half a period after the reset gates alone made it worse (-0.096 V), because the input gates move a plate far faster than a reset gate can hold its top plate. A copy of the hold bench with the reset gates on and the plates stepping 0.9 V (schematic, run outside the project's benches) gave 1.15 V on the top plate at slow_cold, and still 0.97 V with a 12 um PMOS reset gate added in parallel. The sequencer now also parks the sampled plates at midscale (plate 9 at VREF) while the top plates are reset, so no plate moves by more than half the full scale while its top plate is held, and the same copy gave 0.77 V. The convert runs then gave top_headroom of 0.350, 0.082 and 0.483 V at typ, slow_cold and fast_hot.
 
 Calibration away from the DAC table at fast_hot
-   At fast_hot the convert run ended calibration at code 20, where the dac bench at the same corner gives 15 as the best code, so trim_settled is 0. The raw results of the calibration conversions follow the trim less steeply than the dac bench's table does. Each raw result should read 64 plus four times the table's error in LSB; at fast_hot codes 16, 20 and 24 gave 64, 64 and 60 on both sides where the table gives about 63.5, 61 and 58.6, and at typ they gave 64, 63 and 60. The reset level of the top plates, which then sat 30 to 140 mV above VCMT after each reset because the VCMT replica had about 50 kOhm behind 2.4 pF, was the first suspect. VCMT is now buffered (see Bias), and every raw result at typ and fast_hot came out the same as before, so the reset level is not the cause. The cause is not yet found, and this is open in signoff/pending.
+   At fast_hot the convert run ended calibration at code 20, where the dac bench at the same corner gives 15 as the best code, so trim_settled is 0. The raw results of the calibration conversions follow the trim less steeply than the dac bench's table does. Each raw result should read 64 plus four times the table's error in LSB; at fast_hot codes 16, 20 and 24 gave 64, 64 and 60 on both sides where the table gives about 63.5, 61 and 58.6, and at typ they gave 64, 63 and 60. The reset level of the top plates, which then sat 30 to 140 mV above VCMT after each reset because the VCMT replica had about 50 kOhm behind 2.4 pF, was the first suspect. VCMT is now buffered (see Bias), and every raw result at typ and fast_hot came out the same as before, so the reset level is not the cause. The cause was the comparator's memory (see Comparator). With the isolated latch, the bootstrapped reset gates and the extracted array, the convert runs (``signoff sim signoff/jinbridge.toml convert --corner C``) ended calibration at 15, 15 and 14 at typ, slow_cold and fast_hot, each the best code of the dac table at its corner.
+
+Top plates unsettled after a full-scale code change
+   Once the ramp stood still around its sampling instants (see Benches), the top-plate reset gates were cut from 6 to 1.5 um to leak less. The convert run at slow_cold (``signoff sim signoff/jinbridge.toml convert --corner slow_cold``, schematic) then gave ramp_error_lsb 79.06 and top_headroom -0.086 V. Only the first conversion after calibration was wrong (code 107 where 28 is right). Calibration ends with the N side's MSB plates at VSS and its LSB array at VREF, so the parking code and then the input each lift TOPN by about 0.4 V at the start of sampling. With VDD - VCMT of 0.71 V on its gate, the reset gate is near threshold at ss, 1.08 V and -40 C, and TOPN settled with a time constant of about 100 ns, still 131 mV from TOPP when SAMPLE_TOP fell. A full-scale step between two samples of a real input makes the same code change. A deck of that sampling phase (schematic, run outside the project's benches) left a differential residue of -157 mV with 1.5 um gates and -0.0008 mV with 6 um gates.
+
+   The gate of the four reset gates is now bootstrapped to VCMT + VDD, as the input gates are to VIN + VDD, by one bootstrap circuit. The same deck gave -0.0004 mV at 1.5 um and -0.0006 mV at 1 um, with TOPN peaking at 0.94 V, and the top-plate gates are now 1 um. The convert run at slow_cold then gave ramp_error_lsb 0.633 and top_headroom 0.131 V, and took 9.3 minutes of CPU against 15.1.
+
+Operating point of the bootstrapped reset gates
+   The dac bench at typ (``signoff sim signoff/jinbridge.toml dac --corner typ``, schematic) stopped on a failed operating point. While SAMPLE_TOP is high, the bootstrap capacitor's nodes have no dc path, and while it is low, the top plates have none. The dac, hold and sampler benches now start with SAMPLE_TOP high at the operating point, take it low for 15 ns to charge the bootstrap, as the sequencer does after reset, and put a 10 TOhm shunt on every node (``.option rshunt``), which moves a floating top plate by under 1 uV in a segment. The dac table at typ came out as before to 0.0003 LSB.
+
+Layout
+------
+
+Open bottom plates of the termination
+   The first extraction of the drawn array (``signoff extract signoff/dac_array.toml dac_array``) left plates BP11 to BP13 unconnected, because their Metal3 track was drawn from the wrong side of its bus via. The route was fixed.
+
+Open top plates of the smaller capacitors
+   The same extraction left two XP top plates open. The TopMetal1 stubs stopped at the MIM edge, and the kit's PCell draws TopMetal1 inset on the smaller capacitors. The stubs now overlap the plate by 1 um.
+
+Off-grid stubs
+   The kit's DRC deck (``signoff run signoff/dac_array.toml --only drc``) found 24 and then 8 off-grid shapes, from stubs centred on half of an odd size. Every coordinate now goes through a 5 nm grid helper.
+
+Trim range lost to the bridge-node wiring
+   The dac bench on the first extracted array (``signoff sim signoff/jinbridge.toml dac --corner typ``) put the best code at 26 with trim_reach_heavy at 0.58 LSB. Two TopMetal1 buses 2 um apart over 200 um gave 17.8 fF between TOPP and XP (each fF is about 0.17 LSB), and a TopMetal1 mesh gave 246 fF from X to VSS. The buses were made 2 um wide and placed more than 8 um apart, and the mesh was removed. The two sides then coupled through the sidewalls of the TopMetal1 islands (TOPP to XN 8.8 fF, TOPP to TOPN 9.1 fF), and their tables differed by 0.77 LSB. TopMetal1 shields now run between the columns alone, at an 18 um column pitch, and the coupling between sides is 0.04 fF or less.
+
+Bridge sized for the estimated node load
+   With the shields, the same bench put the best code at 10 with trim_reach_light at 1.56 LSB, because the drawn XP node carries 195 fF to VSS against the 31 fF estimate. The bridge was raised from 170.8 to 175.5 fF, which puts the table's balance at side code 7.5. The same bench then gave the best code 15 with reaches of 2.41 and 2.18 LSB at typ, and 2.53 and 2.10 LSB at slow_cold. A 175.0 fF bridge moved the best code to 14 while calibration still ended at 16 on the first latch.
+
+Notch after the bridge grew
+   The larger bridge left a 1.21 um notch between its top plate and the X bus (TM1.b). The X bus moved 1 um down.
+
+Plate weights of zero
+   The first plate-weight deck printed every weight as 0, because ``alter @vb$side$plate[acmag]`` did nothing without braces around the variables. It is written ``{$side}`` now, and its tests include a binary array and one side short of a plate-9 unit, in either order.
 
 Bias
 ----
 
 VCMT lifted by the reset charge
    At slow_cold the convert run (``signoff sim signoff/jinbridge.toml convert --corner slow_cold``, schematic) missed ramp_corners with 3.52 LSB, and the code errors fell from -3.5 to -1.2 LSB with the time since calibration. Each reset dumps several pC into VCMT, and the replica node had about 50 kOhm behind it, so VCMT sat up to 140 mV high for microseconds. A source follower now drives VCMT from the replica, and a 1:4 NMOS mirror of the follower's tail sinks the charge. The preamplifier loop bench (``signoff sim signoff/jinbridge.toml preamp_loop --corner C``, schematic) gave VCMT of 0.341, 0.369 and 0.324 V at typ, slow_cold and fast_hot, and a 4 pC kick on VCMT settled within about 200 ns. The convert run at slow_cold then gave 1.94 LSB.
+
+Start-up measured on the supply current
+   The start-up bench took the total current from VDDB, which includes the charging of the decoupling capacitors, and printed 0 us because that current was at 90% before the supply was. It now measures the drain current of one preamplifier tail unit on PBIAS and VCMT, each within 2% or 2 mV of its value, with a 200 ns and a 100 us supply ramp from a discharged circuit. The bias current follows the supply by about 1.5% for each percent, so on the slow ramp each figure is compared with a dc sweep at the same supply rather than with its final value, which gave 8.6 to 8.9 us that only timed the ramp. Times before the supply reaches 90% are printed as they are and counted in settled_early. ``signoff sim signoff/jinbridge.toml startup --corner typ`` (schematic) gave 0.23 us at -40 C.
+
+VCMT slow to recover from a reset kick
+   The first VCMT loop bench stepped one side's 32 sampled units by VREF with the reset gates on, about 4.4 pC through one top-plate reset gate, and VCMT took 561, 785 and 429 ns to return within 1 mV at typ, slow_cold and fast_hot (``signoff sim signoff/jinbridge.toml vcmt_loop --corner C``, schematic), against three of the 4.5 sampling periods (187.5 ns). No sampled plate makes that step while its top plate is reset, because the sequencer parks the plates at midscale first, and a full-scale input step moves the two sides in opposite directions. The kick now steps both sides' sampled plates by VREF/2 in opposite directions, and the bench charges the reset bootstrap first. It then gave 126 and 270 ns at typ and slow_cold. The buffer's tail was doubled to about 44 uA and its pair made four times wider, and the same runs gave 81 and 148 ns with phase margins of 100 and 102 deg.
 
 Benches
 -------
@@ -81,3 +122,6 @@ Convert bench over its CPU budget
    With a 0.1 ns print step the convert bench took 1389 s of CPU at typ, over the 20 minutes allowed a corner. ngspice takes the print step as its largest step, so the step was raised to 0.5 ns and the solver's own error control sets the step through the switching edges. At typ every raw code of calibration and every ramp code came out the same as with 0.1 ns, and the run took 677 s. The comparator offset bench was changed the same way, from 50 ps to 0.5 ns: without mismatch at typ it gave 0.65747 mV against 0.65749 mV, in 23 s instead of 105 s.
 
    With the VCMT buffer the three corners took 20.8, 23.0 and 20.9 minutes of CPU (typ, slow_cold, fast_hot) on this machine. ngspice lowers trtol to 1 whenever the deck holds an XSPICE device, so the bench now sets xtrtol to 7, the value for analog decks, and a largest step of 1 ns. With the same circuit at typ (``signoff sim signoff/jinbridge.toml convert --corner typ``, schematic) the run took 18.6 minutes before and 12.2 minutes after, and every raw code, every ramp code and plate_low came out the same, with power 108.06 against 108.01 uW.
+
+Ramp read the sampling path's delay
+   The ramp moved at 0.34 mV/ns through each sampling instant, so the delay of the sampling path (1.9 ns at typ and 4.4 ns at slow_cold) read as up to 0.85 LSB of code error. The six levels now stand still from two and a half periods before SAMPLE_TOP falls until a period after, past the opening of the input gates, and move to the next level while the conversion runs. The bench fails if the input moves by more than 1 uV in that window. With the other changes of this cut the convert runs (``signoff sim signoff/jinbridge.toml convert --corner C``, schematic with the extracted array) gave ramp_error_lsb 0.367 at every corner, where an error-free converter gives at most 0.5.
