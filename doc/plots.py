@@ -1,4 +1,4 @@
-"""Types out the datasheet plots in doc/plots/ from the logs of two schematic runs at typ.
+"""Types out the datasheet plots in doc/plots/ from the logs of two runs at typ, schematic cells with the extracted DAC array.
 
     signoff sim signoff/jinbridge.toml dac --corner typ
     signoff sim signoff/jinbridge.toml sampler --corner typ
@@ -41,7 +41,7 @@ def trim_table():
     axes.axhline(0, color="grey", linewidth=0.8)
     axes.set_xlabel("search code (TRIM)")
     axes.set_ylabel("32-code weight error (LSB)")
-    axes.set_title("Bridge trim, schematic, typ")
+    axes.set_title("Bridge trim, extracted array, typ")
     axes.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(OUT / "trim_table.png")
@@ -57,7 +57,7 @@ def sampler_ron():
     axes.plot([mv / 1000 for mv, _ in points], [ohm for _, ohm in points], "o-", markersize=3)
     axes.set_xlabel("input (V)")
     axes.set_ylabel("Ron (Ohm)")
-    axes.set_title("Input gate on-resistance, schematic, typ")
+    axes.set_title("Input gate on-resistance, extracted array, typ")
     axes.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(OUT / "sampler_ron.png")
