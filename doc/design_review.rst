@@ -46,7 +46,7 @@ The plan was reviewed by reading and hand calculation before any circuit was dra
      - A 1 us wait after reset equals the start-up limit, so a slow start at -40 C lets the first trials run on a weak preamplifier.
      - moderate
      - A 32-period (2 us) wait. The convert bench ramps the supply before RST_N is released.
-     - convert prints the bias current when calibration starts. startup at -40 and 85 C (bias_startup). The crossing of fast and hot at 1.08 V is not yet run.
+     - convert prints the bias current when calibration starts. startup at -40 and 85 C (bias_startup). The crossing of fast and hot at 1.08 V is run by make crossings (doc/crossings.rst), where startup and cal_probe hold.
    * - 8
      - At ss, 1.08 V and -40 C both devices of a plain transmission gate are near threshold for inputs of 0.5 to 0.6 V, and the Ron bump sets the distortion above the noise budget.
      - serious
