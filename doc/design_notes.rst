@@ -80,7 +80,7 @@ Operating point of the bootstrapped reset gates
    The dac bench at typ (``signoff sim signoff/jinbridge.toml dac --corner typ``, schematic) stopped on a failed operating point. While SAMPLE_TOP is high, the bootstrap capacitor's nodes have no dc path, and while it is low, the top plates have none. The dac, hold and sampler benches now start with SAMPLE_TOP high at the operating point, take it low for 15 ns to charge the bootstrap, as the sequencer does after reset, and put a 10 TOhm shunt on every node (``.option rshunt``), which moves a floating top plate by under 1 uV in a segment. The dac table at typ came out as before to 0.0003 LSB.
 
 Preamplifier headroom at the low end of the supply
-   The crossings run (``make crossings``, doc/crossings.rst, schematic with the extracted array) gave a smallest saturation margin of -60.8 mV at ff, 1.08 V and 85 C, and the preamplifier loop bench at typ and 1.08 V (``signoff sim signoff/jinbridge.toml preamp_loop --corner typ --at vdd=1.08``) gave 20.8 mV, against 50 mV. The output common mode follows NCASC, about 0.65 V at ff and 85 C, and PCASC sits 0.74 V below VDD, so the PMOS output cascodes have under 0.1 V across them and the common-mode amplifier's tail is in triode too. Widening the PCASC diode from 1 to 2 um (a sweep of copies of the bench, outside the project's benches) left the common-mode amplifier's tail short (28.6 mV at typ and 1.08 V, -40.7 mV at ff), and 3 um moved the shortfall to the top sources (3.3 mV at slow_cold). The common-mode level is not changed yet, and the rows preamp_headroom_supply and vcmt_supply hold both supply ends at every corner, listed in signoff/pending.
+   The crossings run (``make crossings``, doc/crossings.rst, schematic with the extracted array) gave a smallest saturation margin of -60.8 mV at ff, 1.08 V and 85 C, and the preamplifier loop bench at typ and 1.08 V (``signoff sim signoff/jinbridge.toml preamp_loop --corner typ --at vdd=1.08``) gave 20.8 mV, against 50 mV. The output common mode follows NCASC, about 0.65 V at ff and 85 C, and PCASC sits 0.74 V below VDD, so the PMOS output cascodes have under 0.1 V across them and the common-mode amplifier's tail is in triode too. Widening the PCASC diode from 1 to 2 um (a sweep of copies of the bench, outside the project's benches) left the common-mode amplifier's tail short (28.6 mV at typ and 1.08 V, -40.7 mV at ff), and 3 um moved the shortfall to the top sources (3.3 mV at slow_cold). Widening the common-mode amplifier's pair four and eight times with the 2 um diode cut the common-mode loop's phase margin to 17 to 39 deg and left -3.4 mV at ff. Lowering the output common mode instead, by narrowing the replica of the load diode on NCASC from 8 to 4 and 2 um, gave 60.3 and 97.4 mV at typ and 1.08 V, but -14.3 and -0.3 mV at ff and 1.08 V, where the NMOS output cascodes then run short, and 41.7 mV at ff and 1.32 V. With this stack of devices the common-mode window at ff, 85 C and 1.08 V is closed, so none of the three was taken. The rows preamp_headroom_supply and vcmt_supply hold both supply ends at every corner and are listed in signoff/pending with these attempts.
 
 VCMT over the supply range
    The same runs gave VCMT from 0.285 V (ff, wcs passives, 1.08 V) to 0.422 V (ss, bcs passives, 1.32 V), against 0.30 to 0.40 V. The replica builds VCMT as I·R + Vgs above VSS, so it does not track VDD minus the input pair's Vsg as planned.
