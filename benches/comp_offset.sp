@@ -1,5 +1,9 @@
 comparator offset and memory from two-way input ramps
 
+* a 10 TOhm shunt on every node: seed 14 stopped on a vanishing timestep at xbias.core_a
+* without it, and ran clean with the same offset to 1 uV with it
+.option rshunt=1e13
+
 .csparam half={vdd/2}
 vdd vdd 0 {vdd}
 vddb vddb 0 {vdd}

@@ -20,7 +20,9 @@ rinn inn_source VINN 100
 * high at the operating point, then low from 5 to 20 ns, as the sequencer holds it after reset,
 * so the reset gates' bootstrap is charged
 vsampletop SAMPLE_TOP 0 pwl(0 {vdd} 5n {vdd} 5.1n 0 20n 0 20.1n {vdd} 200n {vdd} 200.1n 0)
-vsample SAMPLE 0 pwl(0 {vdd} 231.25n {vdd} 231.35n 0)
+* the input gates close at 25 ns, once the reset holds the top plates, so the operating point
+* has no bootstrap node without a dc path
+vsample SAMPLE 0 pwl(0 0 25n 0 25.1n {vdd} 231.25n {vdd} 231.35n 0)
 vhigh code_high 0 {vdd}
 vlow code_low 0 0
 vplate5 code_plate5 0 pwl(0 0 890n 0 890.1n {vdd})
