@@ -56,7 +56,7 @@ The plan was reviewed by reading and hand calculation before any circuit was dra
      - A plate-9 route crossing the top-plate strap adds about 0.25 LSB to every seed, which the DNL budget has no line for.
      - serious
      - A 0.1 LSB budget line for extraction, with the bottom plates under a grounded shield.
-     - array_weights on the extracted array at every corner (msb_error in the dac_array configuration). The model bench with the extracted weights is not yet built.
+     - array_weights on the extracted array at every corner (msb_error in the dac_array configuration, plate_weights in the converter's). The model bench with the extracted weights is not yet built.
    * - 10
      - Comparator noise gives a single pair of calibration conversions about 0.2 LSB rms, so a trial 1.5 steps from the crossing decides wrongly about 4% of the time.
      - moderate
