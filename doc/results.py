@@ -15,7 +15,7 @@ WITH_ARRAY = {"convert", "cal_probe", "dac", "hold", "sampler", "comp_noise", "v
 
 
 def rows_of(config):
-    """(name, figure, limit text, unit, corners) of every [[spec]] row, in the order the files give them."""
+    """(name, figure, limit text, unit, corners, seeded) of every [[spec]] row, in the order the files give them."""
     config = Path(config)
     data = tomllib.loads(config.read_text())
     files = data.get("include", [])
@@ -35,39 +35,45 @@ def rows_of(config):
             limit += " (stretch)"
         if "samples" in spec:
             limit += f", {spec['samples']} seeds"
-        rows.append((spec["name"], spec["figure"], limit, spec.get("unit", ""), spec.get("corners", list(CORNERS))))
+        corners = spec.get("corners", ["typ"] if "samples" in spec else list(CORNERS))
+        rows.append((spec["name"], spec["figure"], limit, spec.get("unit", ""), corners, "samples" in spec))
     return rows
 
 
 def values_of(path):
-    """{row: {where: value}} from a values.csv, which must have its header."""
+    """{row: [(where, value)]} from a values.csv, which must have its header."""
     table = {}
     with open(path, newline="") as handle:
         reader = csv.DictReader(handle)
         if reader.fieldnames != ["row", "where", "value", "unit", "netlist"]:
             raise ValueError(f"{path}: columns {reader.fieldnames}")
         for record in reader:
-            table.setdefault(record["row"], {})[record["where"]] = float(record["value"])
+            table.setdefault(record["row"], []).append((record["where"], float(record["value"])))
     return table
 
 
-def cell(values, corner):
-    found = {where: value for where, value in values.items() if where == corner or where.startswith(corner + " ")}
+def cell(values, corner, seeded):
+    found = [(where, value) for where, value in values if where == corner or where.startswith((corner + " ", corner + ","))]
     if not found:
         return "not measured"
-    return " / ".join(f"{value:.4g}" for value in found.values())
+    if seeded:
+        numbers = [value for _, value in found]
+        if len(numbers) == 2 and "3sigma" in found[0][0]:
+            return f"{numbers[0]:.4g} to {numbers[1]:.4g} (mean ±3 sigma)"
+        return f"{min(numbers):.4g} to {max(numbers):.4g} over {len(numbers)} seeds"
+    return " / ".join(f"{value:.4g}" for _, value in found)
 
 
 def table(config, csv_path):
     values = values_of(csv_path)
     lines = ["| row | limit | unit | typ | slow_cold | fast_hot | view |", "|---|---|---|---|---|---|---|"]
-    for name, figure, limit, unit, corners in rows_of(config):
+    for name, figure, limit, unit, corners, seeded in rows_of(config):
         bench = figure.split(".")[0]
         view = "schematic, extracted array" if bench in WITH_ARRAY else "schematic"
-        if bench in ("logic", "flow", "model"):
-            view = {"logic": "RTL", "flow": "flow", "model": "model"}[bench]
-        measured = values.get(name, {})
-        cells = [cell(measured, corner) if corner in corners else "" for corner in CORNERS]
+        if bench in ("logic", "flow", "model", "lu_b", "wide_space"):
+            view = {"logic": "RTL", "flow": "flow", "model": "model", "lu_b": "drawn layout", "wide_space": "drawn layout"}[bench]
+        measured = values.get(name, [])
+        cells = [cell(measured, corner, seeded) if corner in corners else "" for corner in CORNERS]
         lines.append(f"| {name} | {limit} | {unit} | " + " | ".join(cells) + f" | {view} |")
     return "\n".join(lines)
 

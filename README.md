@@ -26,7 +26,7 @@ VINP, VINN ──► sampler (bootstrapped input gates and top-plate reset gates
 | dac_drivers | cells/dac_drivers.spice | break-before-make plate switches to VREF and VSS, tri-stated on the sampled plates |
 | preamp | cells/preamp.spice | PMOS-input folded cascode with continuous-time common-mode feedback |
 | latch | cells/latch.spice | regenerative latch with separate reset and set phases, an inverter a side between the regenerating nodes and the output latch |
-| bias | cells/bias.spice | rsil beta multiplier with start-up, cascoded mirrors and the VCMT replica |
+| bias | cells/bias.spice | rsil beta multiplier with start-up, cascoded mirrors, the VCMT replica and its follower buffer |
 | jinbridge | cells/jinbridge.spice | top cell, wires the leaves only |
 | jinbridge_sar | rtl/jinbridge_sar.sv | conversion timing, 32-period bias wait, calibration search, RST_N restart |
 
@@ -51,36 +51,65 @@ The layout is typed out by `make layout` (build/layout/dac_array.gds, never comm
 
 ## Results
 
-Every figure below is from a schematic simulation (no extracted layout exists yet) in one whole run of `signoff run signoff/jinbridge.toml`, at the typical corner unless the row says otherwise. `signoff sim signoff/jinbridge.toml BENCH --corner C` reruns one bench at one corner.
+Every figure below comes from one whole run of .ci/run on a clean clone of the revision that added the plate_weights row (`signoff run signoff/jinbridge.toml` and `signoff run signoff/dac_array.toml`, 21.8 minutes of wall time on an 8-core machine). "schematic, extracted array" marks a bench that simulates the capacitance-only extraction of the drawn DAC array with every other block as its schematic. Two values in a cell are the row's two `at` settings (temperature -40 and 85 C for bias_startup, supply 1.08 and 1.32 V for the _supply rows). "not measured" marks a bench that is not built yet, and an empty cell a corner that the row does not cover. Rows that are not met are listed with their reasons in signoff/pending, and the table is typed out by `python3 doc/results.py build/signoff/jinbridge/spec/values.csv signoff/jinbridge.toml`.
 
-| figure | value | limit | bench |
-|---|---|---|---|
-| calibration, trim code found and best code of the DAC table | 16 and 15, settled | settled, within one of best | convert |
-| ramp error, six conversions from -0.85 to +0.85 V | 1.52 LSB | 2 LSB | convert |
-| ramp error at slow_cold and fast_hot | 1.94 and 1.52 LSB | 2 LSB | convert |
-| calibration at fast_hot | code 20 against best 15, not settled (open) | settled | convert |
-| power, VDD and VREF over the ramp | 110.0 uW | 200 uW | convert |
-| bias supply current when calibration starts | 36.8 uA | reported | convert |
-| lowest voltage of TOPP, TOPN, XP and XN, worst corner | -0.092 V (fast_hot) | -0.15 V | convert |
-| VDD less the highest top-plate voltage, worst corner | 0.082 V (slow_cold) | 0 V | convert |
-| comparator noise, estimate | 202.5 uVrms (214.4 at fast_hot) | 250 uVrms (150 stretch, not met) | comp_noise |
-| comparator resolve time at slow_cold | 1.30 ns | 12 ns | comp_speed |
-| comparator offset, 20 seeds, mean ±3 sigma | -6.02 to 7.13 mV (sigma 2.19 mV) | reported | comp_offset |
-| preamp common-mode loop phase margin | 57.7 deg (51.8 at fast_hot) | 45 deg | preamp_loop |
-| preamp smallest saturation margin | 86.7 mV (57.9 at fast_hot) | 50 mV | preamp_loop |
-| VCMT | 0.341 V (0.324 to 0.369 over corners) | 0.30 to 0.40 V | preamp_loop |
-| bias start-up at -40 and 85 C | 0 us (bias settles before the supply reaches 90%) | 1 us | startup |
-| input gate Ron bump, 0 to 0.9 V | 8.1 Ohm (20.4 at slow_cold) | 150 Ohm | sampler |
-| top plate droop over ten bit periods | 0.136 LSB (5.07 at fast_hot, open) | 0.25 LSB | hold |
-| largest trim step | 0.183 LSB | 0.25 LSB | dac |
-| trim reach, light and heavy bridge | 2.63 and 2.17 LSB | 2 LSB each | dac |
+| row | limit | unit | typ | slow_cold | fast_hot | view |
+|---|---|---|---|---|---|---|
+| calibration_typ | at least 1 | flag | 1 |  |  | schematic, extracted array |
+| ramp_typ | at most 2 | LSB | 0.3667 |  |  | schematic, extracted array |
+| calibration_corners | at least 1 | flag | 1 | 1 | 1 | schematic, extracted array |
+| ramp_corners | at most 2 | LSB | 0.3667 | 0.3667 | 0.3667 | schematic, extracted array |
+| model_agreement | at most 1 | LSB | not measured | not measured | not measured | schematic, extracted array |
+| power | at most 200 | uW | 139.8 |  |  | schematic, extracted array |
+| dnl | at most 0.7, 20 seeds | LSB | not measured |  |  | model |
+| dnl_uncalibrated | printed (stretch), 20 seeds | LSB | not measured |  |  | model |
+| sndr | at least 57 | dB | not measured | not measured | not measured | model |
+| sndr_stretch | at least 60 (stretch) | dB | not measured | not measured | not measured | model |
+| comparator_noise | at most 250 | uVrms | 202.4 | 198.9 | 213.7 | schematic, extracted array |
+| comparator_noise_stretch | at most 150 (stretch) | uVrms | 202.4 | 198.9 | 213.7 | schematic, extracted array |
+| comparator_speed | at most 12 | ns |  | 1.539 |  | schematic |
+| comparator_offset | printed (stretch), 20 seeds | mV | -6.636 to 6.182 (mean ±3 sigma) |  |  | schematic |
+| preamp_stability | at least 45 | deg | 53.38 | 63 | 46.73 | schematic |
+| bias_startup | at most 1 | us | 0.2282 / 0.1889 | 0.4403 / 0.459 | 0.1705 / 0.27 | schematic |
+| logic_bench | at most 0 | count | 1 |  |  | RTL |
+| logic_reset | at most 0 | count | 0 |  |  | RTL |
+| flow_violations | at most 0 | count | not measured |  |  | flow |
+| flow_slack_slow | at least 0 | ns | not measured |  |  | flow |
+| flow_slack_fast | at least 0 | ns | not measured |  |  | flow |
+| plate_low | at least -0.15 | V | -0.0648 | -0.02846 | -0.07436 | schematic, extracted array |
+| top_headroom | at least 0 | V | 0.4216 | 0.2021 | 0.5623 | schematic, extracted array |
+| boundary_error | at most 0.25 | LSB | 0.04931 | 0.02821 | 0.00264 | schematic, extracted array |
+| calibration_reading | at most 0.25 | LSB | 0.07394 | 0.06531 | 0.1371 | schematic, extracted array |
+| preamp_headroom | at least 50 | mV | 87.27 | 98.52 | 65.21 | schematic |
+| vcmt | at least 0.3, at most 0.4 | V | 0.3503 | 0.3809 | 0.3312 | schematic |
+| comparator_memory | at most 0.05 | mV | 0.0039 | 0.0039 | 0.0039 | schematic |
+| vcmt_stability | at least 45 | deg | 99.84 | 101.7 | 97.62 | schematic, extracted array |
+| vcmt_recovery | at most 187.5 | ns | 80.6 | 148.2 | 44.16 | schematic, extracted array |
+| preamp_headroom_supply | at least 50 | mV | 20.76 / 158.2 | 98.52 / 130.9 | -60.8 / 65.21 | schematic |
+| vcmt_supply | at least 0.3, at most 0.4 | V | 0.3318 / 0.3675 | 0.3809 / 0.4131 | 0.2935 / 0.3312 | schematic |
+| sampler_bump | at most 150 | Ohm | 8.502 | 21.29 | 8.862 | schematic, extracted array |
+| hold_droop | at most 0.25 | LSB | 0.009061 | 0.0001036 | 0.7006 | schematic, extracted array |
+| trim_step | at most 0.25 | LSB | 0.1742 | 0.1754 | 0.1734 | schematic, extracted array |
+| trim_reach_light | at least 2 | LSB | 2.413 | 2.51 | 2.27 | schematic, extracted array |
+| trim_reach_heavy | at least 2 | LSB | 2.182 | 2.12 | 2.283 | schematic, extracted array |
+| trim_residue | at most 0.125, 20 seeds | LSB | 0.02917 to 0.0805 over 20 seeds |  |  | schematic, extracted array |
+| trim_best_inside | at least 1, at most 30, 20 seeds | code | 14 to 15 over 20 seeds |  |  | schematic, extracted array |
+| plate_weights | at most 0.1 | LSB | 0.008744 | 0.007963 | 0.009696 | schematic, extracted array |
 
-The convert bench took 13.2, 15.1 and 13.6 minutes of CPU at typ, slow_cold and fast_hot, each corner run by `signoff sim signoff/jinbridge.toml convert --corner C` with the three side by side on one machine.
+The drawn array's own configuration:
+
+| row | limit | unit | typ | slow_cold | fast_hot | view |
+|---|---|---|---|---|---|---|
+| msb_error | at most 0.1 | LSB | 0.008744 | 0.007963 | 0.009696 | schematic, extracted array |
+| substrate_ties | at most 0 | count | 0 |  |  | drawn layout |
+| wide_line_space | at most 0 | count | 0 |  |  | drawn layout |
+
+Calibration ended on the best code of the dac table at every corner of the same run: 15 at typ and slow_cold and 14 at fast_hot. The six ramp codes were 28, 221, 415, 608, 802 and 995 at every corner. The convert bench took 7.1, 8.3 and 7.1 minutes of CPU at typ, slow_cold and fast_hot, each run by `signoff sim signoff/jinbridge.toml convert --corner C` with the three side by side. Power at fast_hot is 209 uW, which the specification does not bound.
 
 ![Trim table](doc/plots/trim_table.png)
 ![Sampler on-resistance](doc/plots/sampler_ron.png)
 
-The plots are typed out by doc/plots.py from the logs of `signoff sim signoff/jinbridge.toml dac --corner typ` and `signoff sim signoff/jinbridge.toml sampler --corner typ`. Open items, with their reasons and best figures, are listed in signoff/pending.
+The plots are typed out by doc/plots.py from the logs of `signoff sim signoff/jinbridge.toml dac --corner typ --samples 0` and `signoff sim signoff/jinbridge.toml sampler --corner typ`, on the extracted array. The crossings of the specified ranges beyond the three corners are in doc/crossings.rst.
 
 ## Set-up
 
@@ -93,7 +122,6 @@ make test        # runs the pytest tests of the measurement code and the layout 
 make crossings   # runs each block's shortest bench at the crossings of the specified ranges, outside CI
 ```
 
-The crossings and their results, failures too, are in doc/crossings.rst.
 
 `.ci/run` installs what it needs, builds everything from source, runs `make test`, prints signoff/pending and runs `signoff run` on every configuration in signoff/.
 
