@@ -67,7 +67,7 @@ Block: sampler and DAC.
    * - fast_hot_low
      - change of the lowest top plate over ten bit periods with its reset gate off
      - at most 0.25
-     - 1.8091 LSB
+     - 1.8034 LSB
      - missed on the schematic (fast_hot_low)
    * - slow_cold_high
      - change of the lowest top plate over ten bit periods with its reset gate off
@@ -77,12 +77,12 @@ Block: sampler and DAC.
    * - slow_bcs
      - change of the lowest top plate over ten bit periods with its reset gate off
      - at most 0.25
-     - 0.0001165 LSB
+     - 9.8103e-05 LSB
      - met on the schematic (slow_bcs)
    * - fast_wcs
      - change of the lowest top plate over ten bit periods with its reset gate off
      - at most 0.25
-     - 0.78961 LSB
+     - 0.78598 LSB
      - missed on the schematic (fast_wcs)
 
 dac
@@ -214,7 +214,7 @@ Block: comparator.
    * - slow_cold_high
      - half the difference of the upward and downward trip points of a two-way input ramp, as a magnitude
      - at most 0.05
-     - 0.0002 mV
+     - 0.0039 mV
      - met on the schematic (slow_cold_high)
    * - slow_bcs
      - half the difference of the upward and downward trip points of a two-way input ramp, as a magnitude

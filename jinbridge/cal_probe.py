@@ -6,7 +6,6 @@ reads the bridge weight error of its held code, which is compared with the dac b
 same corner.
 """
 
-import os
 import sys
 from pathlib import Path
 
@@ -79,19 +78,13 @@ def figures(results, table):
 
 def main():
     try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        workdir = Path(os.environ["SIGNOFF_DIR"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        vref = float(os.environ["SIGNOFF_VREF"])
+        header, netlist, workdir, vdd, vref = convert.environment()
     except KeyError as missing:
         print(f"cal_probe: {missing} is not set", file=sys.stderr)
         return 2
     root = Path.cwd()
-    cosim = root / "build" / "cosim" / "jinbridge_cosim_pairs1.so"
     try:
-        if not cosim.is_file():
-            raise convert.BenchError(f"{cosim} is missing; run make cosim")
+        cosim = convert.sequencer(root)
         table = convert.trim_table(header, netlist, workdir / "trim")
         wanted = [f"v(code{i})" for i in range(10)] + [STROBE, "v(cal_done)"]
         text = convert.deck(header, netlist, root, cosim, vdd, vref, stop_time(), wanted, held_trim=schedule())

@@ -279,21 +279,34 @@ def trim_table(header, netlist, workdir):
     return dac.search_table(*dac.simulate(header, netlist, workdir))
 
 
+def environment():
+    """Header, netlist, run folder, supply and reference that signoff gives a command bench."""
+    return (
+        os.environ["SIGNOFF_HEADER"],
+        os.environ["SIGNOFF_NETLIST"],
+        Path(os.environ["SIGNOFF_DIR"]),
+        float(os.environ["SIGNOFF_VDD"]),
+        float(os.environ["SIGNOFF_VREF"]),
+    )
+
+
+def sequencer(root):
+    """The cosimulated sequencer with one calibration pair a trial."""
+    cosim = root / "build" / "cosim" / "jinbridge_cosim_pairs1.so"
+    if not cosim.is_file():
+        raise BenchError(f"{cosim} is missing; run make cosim")
+    return cosim
+
+
 def main():
     try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        workdir = Path(os.environ["SIGNOFF_DIR"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        vref = float(os.environ["SIGNOFF_VREF"])
+        header, netlist, workdir, vdd, vref = environment()
     except KeyError as missing:
         print(f"convert: {missing} is not set", file=sys.stderr)
         return 2
     root = Path.cwd()
-    cosim = root / "build" / "cosim" / "jinbridge_cosim_pairs1.so"
     try:
-        if not cosim.is_file():
-            raise BenchError(f"{cosim} is missing; run make cosim")
+        cosim = sequencer(root)
         table = trim_table(header, netlist, workdir / "trim")
         stop = sample_instants()[-1] + 12 * PERIOD
         waves_wanted = (
