@@ -46,6 +46,9 @@ Comparator memory
 Solver stalls near the set edge
    comp_offset stopped on a vanishing timestep at node xbias.core_a with a largest step of 0.5 ns at slow_cold and of 0.4 ns at typ and at seed 11 of 20, each within about 1 ns of a set edge. The bias core does not ring after a 20 uA kick into core_a, and seed 11 ran clean with ideal bias sources in place of the bias cell. With a largest step of 0.25 ns the whole sign-off run still stopped at seed 14 (``signoff run signoff/jinbridge.toml`` on a clean clone). A copy of that seed's deck ran clean with a 10 TOhm shunt on every node (``.option rshunt``) and gave the same offset to 1 uV, so the bench carries the shunt, and ``signoff sim signoff/jinbridge.toml comp_offset --corner typ --samples 20`` completed every seed (mean ±3 sigma from -6.64 to 6.18 mV).
 
+Operating point of the loaded noise bench
+   With the comparator noise bench loaded by the DAC array instead of a capacitor stand-in, its operating point failed at typ and slow_cold (``signoff sim signoff/jinbridge.toml comp_noise --corner C``, schematic): gmin and source stepping failed and ngspice fell back to a transient operating point. The trim capacitors' lower plates floated behind off switches, and the bridge nodes were tied through off-gate stand-ins. The bench now sets every trim bit and leaves the bridge nodes on their capacitors alone, and the estimate came out as with the stand-in (202.5, 198.8 and 214.4 uVrms at typ, slow_cold and fast_hot).
+
 Resolve time before the set edge
    comp_speed measured from the set edge to the first fall of DECISION, so a latch that flips at the reset edge printed a negative time (-30.87 ns on a scratch latch whose DECISION follows la). The bench now prints no resolve time unless DECISION is still high at the set edge and flips inside that set phase.
 
@@ -78,6 +81,8 @@ Top plates unsettled after a full-scale code change
 
 Operating point of the bootstrapped reset gates
    The dac bench at typ (``signoff sim signoff/jinbridge.toml dac --corner typ``, schematic) stopped on a failed operating point. While SAMPLE_TOP is high, the bootstrap capacitor's nodes have no dc path, and while it is low, the top plates have none. The dac, hold and sampler benches now start with SAMPLE_TOP high and SAMPLE low at the operating point, take it low for 15 ns to charge the bootstrap, as the sequencer does after reset, and put a 10 TOhm shunt on every node (``.option rshunt``), which moves a floating top plate by under 1 uV in a segment. The dac table at typ came out as before to 0.0003 LSB.
+
+   On the extracted array the convert run at typ (``signoff sim signoff/jinbridge.toml convert --corner typ``) then stopped in its own dac table run, because the bench failed on any log line with "failed" in it, and ngspice logs "gmin stepping failed" on its way to an operating point that source stepping then finds. The bench now fails only on errors, a vanishing timestep, or an operating point that no dc method finds and that falls back to a transient one, with tests on each kind of log.
 
 Preamplifier headroom at the low end of the supply
    The crossings run (``make crossings``, doc/crossings.rst, schematic with the extracted array) gave a smallest saturation margin of -60.8 mV at ff, 1.08 V and 85 C, and the preamplifier loop bench at typ and 1.08 V (``signoff sim signoff/jinbridge.toml preamp_loop --corner typ --at vdd=1.08``) gave 20.8 mV, against 50 mV. The output common mode follows NCASC, about 0.65 V at ff and 85 C, and PCASC sits 0.74 V below VDD, so the PMOS output cascodes have under 0.1 V across them and the common-mode amplifier's tail is in triode too. Widening the PCASC diode from 1 to 2 um (a sweep of copies of the bench, outside the project's benches) left the common-mode amplifier's tail short (28.6 mV at typ and 1.08 V, -40.7 mV at ff), and 3 um moved the shortfall to the top sources (3.3 mV at slow_cold). Widening the common-mode amplifier's pair four and eight times with the 2 um diode cut the common-mode loop's phase margin to 17 to 39 deg and left -3.4 mV at ff. Lowering the output common mode instead, by narrowing the replica of the load diode on NCASC from 8 to 4 and 2 um, gave 60.3 and 97.4 mV at typ and 1.08 V, but -14.3 and -0.3 mV at ff and 1.08 V, where the NMOS output cascodes then run short, and 41.7 mV at ff and 1.32 V. With this stack of devices the common-mode window at ff, 85 C and 1.08 V is closed, so none of the three was taken. The rows preamp_headroom_supply and vcmt_supply hold both supply ends at every corner and are listed in signoff/pending with these attempts.
