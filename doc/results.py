@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
-"""Types out the README's results table from the spec/values.csv of one `signoff run`.
+"""Types out the results tables of the README and the datasheet from the spec/values.csv of one
+`signoff run` of each configuration, between the marker lines of each file.
 
-    python3 doc/results.py build/signoff/jinbridge/spec/values.csv signoff/jinbridge.toml
+    python3 doc/results.py build/signoff
 """
 
 import csv
@@ -9,9 +10,18 @@ import sys
 import tomllib
 from pathlib import Path
 
+ROOT = Path(__file__).resolve().parent.parent
+
 CORNERS = ("typ", "slow_cold", "fast_hot")
 # benches whose decks or commands simulate the dac_array cell, extracted once it has a layout
 WITH_ARRAY = {"convert", "cal_probe", "dac", "hold", "sampler", "comp_noise", "vcmt_loop", "array_weights"}
+VIEWS = {"logic": "RTL", "flow": "flow", "model": "model, extracted array", "lu_b": "drawn layout",
+         "wide_space": "drawn layout"}
+CONFIGS = ("jinbridge", "dac_array")
+MARKERS = {
+    "README.md": ("<!-- results: typed out by doc/results.py -->", "<!-- end of results -->"),
+    "doc/datasheet.rst": (".. results: typed out by doc/results.py", ".. end of results"),
+}
 
 
 def rows_of(config):
@@ -22,7 +32,7 @@ def rows_of(config):
     files = [files] if isinstance(files, str) else files
     specs = list(data.get("spec", []))
     for name in files:
-        specs += tomllib.loads(Path(name).read_text()).get("spec", [])
+        specs += tomllib.loads((ROOT / name).read_text()).get("spec", [])
     rows = []
     for spec in specs:
         bounds = []
@@ -36,8 +46,24 @@ def rows_of(config):
         if "samples" in spec:
             limit += f", {spec['samples']} seeds"
         corners = spec.get("corners", ["typ"] if "samples" in spec else list(CORNERS))
-        rows.append((spec["name"], spec["figure"], limit, spec.get("unit", ""), corners, "samples" in spec))
+        bounds = (spec.get("min"), spec.get("max"), bool(spec.get("stretch")))
+        rows.append((spec["name"], spec["figure"], limit, spec.get("unit", ""), corners, "samples" in spec, bounds))
     return rows
+
+
+def margin(values, bounds):
+    """Distance of the worst value inside its limit, negative outside; blank for a printed row."""
+    low, high, stretch = bounds
+    numbers = [value for _, value in values]
+    if not numbers or (low is None and high is None):
+        return ""
+    found = []
+    if low is not None:
+        found.append(min(numbers) - low)
+    if high is not None:
+        found.append(high - max(numbers))
+    text = f"{min(found):.3g}"
+    return text + " (stretch)" if stretch else text
 
 
 def values_of(path):
@@ -64,25 +90,61 @@ def cell(values, corner, seeded):
     return " / ".join(f"{value:.4g}" for _, value in found)
 
 
-def table(config, csv_path):
+HEADER = ["row", "limit", "unit", "typ", "slow_cold", "fast_hot", "margin", "view"]
+
+
+def records(config, csv_path):
     values = values_of(csv_path)
-    lines = ["| row | limit | unit | typ | slow_cold | fast_hot | view |", "|---|---|---|---|---|---|---|"]
-    for name, figure, limit, unit, corners, seeded in rows_of(config):
+    out = []
+    for name, figure, limit, unit, corners, seeded, bounds in rows_of(config):
         bench = figure.split(".")[0]
-        view = "schematic, extracted array" if bench in WITH_ARRAY else "schematic"
-        if bench in ("logic", "flow", "model", "lu_b", "wide_space"):
-            view = {"logic": "RTL", "flow": "flow", "model": "model", "lu_b": "drawn layout", "wide_space": "drawn layout"}[bench]
+        view = VIEWS.get(bench, "schematic, extracted array" if bench in WITH_ARRAY else "schematic")
         measured = values.get(name, [])
         cells = [cell(measured, corner, seeded) if corner in corners else "" for corner in CORNERS]
-        lines.append(f"| {name} | {limit} | {unit} | " + " | ".join(cells) + f" | {view} |")
-    return "\n".join(lines)
+        out.append([name, limit, unit] + cells + [margin(measured, bounds), view])
+    return out
+
+
+def markdown(rows):
+    lines = ["| " + " | ".join(HEADER) + " |", "|" + "---|" * len(HEADER)]
+    lines += ["| " + " | ".join(row) + " |" for row in rows]
+    return lines
+
+
+def restructured(rows):
+    lines = [".. csv-table::", "   :header: " + ", ".join(HEADER), ""]
+    for row in rows:
+        lines.append("   " + ", ".join('"' + text.replace('"', '""') + '"' for text in row))
+    return lines
+
+
+def fill(path, tables):
+    """Puts the tables between the file's own marker lines, which must be there once each."""
+    start, stop = MARKERS[path]
+    text = (ROOT / path).read_text().splitlines()
+    if text.count(start) != 1 or text.count(stop) != 1 or text.index(start) > text.index(stop):
+        raise ValueError(f"{path}: the marker lines {start!r} and {stop!r} are not there once each, in order")
+    body = []
+    for title, rows in tables:
+        body += ["", title, ""]
+        body += markdown(rows) if path.endswith(".md") else restructured(rows)
+    body.append("")
+    text = text[: text.index(start) + 1] + body + text[text.index(stop):]
+    (ROOT / path).write_text("\n".join(text) + "\n")
 
 
 def main(argv):
-    if len(argv) != 3:
+    if len(argv) != 2:
         print(__doc__.strip(), file=sys.stderr)
         return 2
-    print(table(argv[2], argv[1]))
+    run = Path(argv[1])
+    tables = []
+    for config in CONFIGS:
+        rows = records(ROOT / "signoff" / f"{config}.toml", run / config / "spec" / "values.csv")
+        title = "The converter's configuration:" if config == "jinbridge" else "The drawn array's own configuration:"
+        tables.append((title, rows))
+    for path in MARKERS:
+        fill(path, tables)
     return 0
 
 

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from jinbridge import dac, measure
+from jinbridge import dac, measure, model, parameters
 from jinbridge.waveform import WaveformError, crossings, extremes, need, read_wrdata
 
 PERIOD = 62.5e-9
@@ -248,6 +248,8 @@ def figures(waves, vdd, vref, table):
         if high - low > 1e-6:
             raise BenchError(f"the input moved by {(high - low) * 1e3:.3f} mV around sampling instant {k}")
         vdiffs.append(float(np.interp(falls[k], time, inp - inn)))
+        out[f"vinp{k}_v"] = float(np.interp(falls[k], time, inp))
+        out[f"vinn{k}_v"] = float(np.interp(falls[k], time, inn))
         out[f"code{k}"] = codes[-1]
         out[f"vdiff{k}_mv"] = vdiffs[-1] * 1e3
     out["ramp_error_lsb"] = measure.ramp_error_lsb(codes, vdiffs)
@@ -257,9 +259,10 @@ def figures(waves, vdd, vref, table):
     stop = start + RAMP_POINTS * 16 * PERIOD
     ivdd, ivddb, iref, vref_node = need(waves, "i(vvdd)", "i(vvddb)", "i(vvref)", "v(vref_source)")
     supply = np.full_like(time, vdd)
-    out["power_uw"] = 1e6 * measure.supply_power(
-        time, [(supply, -ivdd), (supply, -ivddb), (vref_node, -iref)], start, stop
-    )
+    sources = {"vdd": (supply, -ivdd), "vddb": (supply, -ivddb), "vref": (vref_node, -iref)}
+    out["power_uw"] = 1e6 * measure.supply_power(time, list(sources.values()), start, stop)
+    for name, source in sources.items():
+        out[f"power_{name}_uw"] = 1e6 * measure.supply_power(time, [source], start, stop)
 
     # plate extremes from the start of calibration
     lows, highs = {}, {}
@@ -272,6 +275,16 @@ def figures(waves, vdd, vref, table):
     out["plate_low_v"] = min(lows.values())
     out["top_headroom_v"] = vdd - max(highs["topp"], highs["topn"])
     return out
+
+
+def agreement(results, converter):
+    """Model codes for the ramp's sampled levels at the trim code that calibration found, against the
+    transistors' codes: the largest difference and the model's codes."""
+    levels_p = np.array([results[f"vinp{k}_v"] for k in range(RAMP_POINTS)])
+    levels_n = np.array([results[f"vinn{k}_v"] for k in range(RAMP_POINTS)])
+    codes = np.array([results[f"code{k}"] for k in range(RAMP_POINTS)])
+    predicted = converter.convert(levels_p, levels_n, results["trim_code"])
+    return int(np.max(np.abs(predicted - codes))), [int(code) for code in predicted]
 
 
 def trim_table(header, netlist, workdir):
@@ -318,7 +331,15 @@ def main():
         )
         waves = simulate(workdir, deck(header, netlist, root, cosim, vdd, vref, stop, waves_wanted))
         results = figures(waves, vdd, vref, table)
-    except (BenchError, dac.BenchError, WaveformError, OSError) as error:
+        if "ramp_error_lsb" in results:
+            converter = model.converter_from_simulations(
+                header, netlist, workdir / "model", vref, float(os.environ["SIGNOFF_TEMP"])
+            )
+            results["agreement_lsb"], predicted = agreement(results, converter)
+            for index, code in enumerate(predicted):
+                results[f"model_code{index}"] = code
+    except (BenchError, dac.BenchError, WaveformError, OSError, KeyError, ValueError,
+            model.ModelError, parameters.ParameterError) as error:
         print(f"convert: {error}", file=sys.stderr)
         return 1
     for name, value in results.items():
