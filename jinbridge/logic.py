@@ -31,16 +31,49 @@ def figure(text, name):
     return int(values[0])
 
 
-def bench_failures(text):
-    """Failures of the RTL bench, which must agree with its own FAIL lines."""
-    failures = figure(text, "failures")
-    listed = len(re.findall(r"^FAIL ", text, re.MULTILINE))
-    passed = len(re.findall(r"^ok ", text, re.MULTILINE))
-    if passed + listed == 0:
+BENCH_LINES = {
+    "case": re.compile(r"^(?P<verdict>ok  |FAIL) (?P<name>[^:]+): .+$"),
+    "listed": re.compile(r"^(?P<verdict>MISS|PASS) listed: (?P<name>[^:]+): .+ \(.+\)$"),
+    "mismatch": re.compile(r"^mismatch pairs\d+ at \d+(\.\d+)? ns: .+$"),
+    "compares": re.compile(r"^half periods checked against the contract sequence: \d+ and \d+$"),
+    "figure": re.compile(r"^(failures|listed_misses) = \S*$"),
+    "finish": re.compile(r"^\S+:\d+: \$finish called at \d+ \(\w+\)$"),
+}
+
+
+def bench_cases(text):
+    """Verdict of every case line, by name; any line of another form is an error."""
+    cases = {}
+    for line in text.splitlines():
+        if not line.strip():
+            continue
+        kind = next((kind for kind, pattern in BENCH_LINES.items() if pattern.match(line)), None)
+        if kind is None:
+            raise LogicBenchError(f"unparsed bench line: {line!r}")
+        if kind in ("case", "listed"):
+            match = BENCH_LINES[kind].match(line)
+            name = match["name"]
+            if name in cases:
+                raise LogicBenchError(f"case reported twice: {name}")
+            verdict = match["verdict"].strip()
+            cases[name] = verdict if kind == "case" else f"{verdict} listed"
+    if not cases:
         raise LogicBenchError("the bench reported no case")
-    if (failures == 0) != (listed == 0):
-        raise LogicBenchError(f"failures = {failures} but {listed} FAIL lines")
-    return failures
+    return cases
+
+
+def bench_result(text):
+    """(failures, listed misses) of the RTL bench, which must agree with its own case lines."""
+    cases = bench_cases(text)
+    failures = figure(text, "failures")
+    listed_misses = figure(text, "listed_misses")
+    failed = sum(verdict == "FAIL" for verdict in cases.values())
+    missed = sum(verdict == "MISS listed" for verdict in cases.values())
+    if failures != failed:
+        raise LogicBenchError(f"failures = {failures} but {failed} FAIL lines")
+    if listed_misses != missed:
+        raise LogicBenchError(f"listed_misses = {listed_misses} but {missed} MISS lines")
+    return failures, listed_misses
 
 
 def reset_unknowns(text):
@@ -83,16 +116,17 @@ def main():
         find_tools()
         bench_text = run(work, "bench", build(work, "bench"))
         reset_text = run(work, "reset", build(work, "reset"))
-        failures = bench_failures(bench_text)
+        failures, listed_misses = bench_result(bench_text)
         unknowns = reset_unknowns(reset_text)
     except LogicBenchError as error:
         print(f"logic bench: {error}", file=sys.stderr)
         return 2
 
     for line in bench_text.splitlines():
-        if line.startswith("FAIL"):
+        if line.startswith(("FAIL", "MISS listed", "PASS listed")):
             print(line, file=sys.stderr)
     print(f"failures = {failures}")
+    print(f"listed_misses = {listed_misses}")
     print(f"reset_unknowns = {unknowns}")
     return 0
 

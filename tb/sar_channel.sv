@@ -63,7 +63,7 @@ module sar_channel #(
 
     task automatic fail(input string what);
         failures = failures + 1;
-        if (reported < 20) $display("FAIL %0s at %0t ns: %0s", NAME, $time, what);
+        if (reported < 20) $display("mismatch %0s at %.2f ns: %0s", NAME, $realtime, what);
         reported = reported + 1;
     endtask
 
@@ -407,6 +407,84 @@ module sar_channel #(
         #5 count_strobes();
     end
 
+    // Every conversion is one SAMPLE pulse, and its VALID comes 14.5 periods after SAMPLE rises.
+    // Every calibration conversion is one fall of SAMPLE_TOP before CAL_DONE, and its CAL_VALID
+    // comes 7.5 periods after it, with CODE read back from the resolving side's plates.
+    localparam realtime PERIOD = 62.5;
+    localparam logic [13:0] STEP_CODE = 14'h381f;
+
+    integer   valid_strobes = 0;
+    integer   valid_unmatched = 0;
+    integer   conversions_unstrobed = 0;
+    integer   cal_valid_strobes = 0;
+    integer   cal_valid_unmatched = 0;
+    integer   cal_valid_wrong_code = 0;
+    integer   calibration_conversions_unstrobed = 0;
+    integer   calibration_conversions = 0;
+    bit       conversion_open = 1'b0;
+    bit       calibration_open = 1'b0;
+    realtime  conversion_start, calibration_start;
+
+    always @(negedge rst_n) begin
+        conversion_open = 1'b0;
+        calibration_open = 1'b0;
+        calibration_conversions = 0;
+    end
+
+    always @(posedge sample) begin
+        if (rst_n === 1'b1) begin
+            if (conversion_open) conversions_unstrobed = conversions_unstrobed + 1;
+            conversion_open = 1'b1;
+            conversion_start = $realtime;
+        end
+    end
+
+    always @(negedge sample_top) begin
+        if (rst_n === 1'b1 && cal_done === 1'b0) begin
+            if (calibration_open) calibration_conversions_unstrobed = calibration_conversions_unstrobed + 1;
+            calibration_open = 1'b1;
+            calibration_start = $realtime;
+        end
+    end
+
+    function automatic bit resolved_code_matches(input logic [13:0] stepped, input logic [13:0] resolving,
+                                                 input logic [9:0] value, input bit side);
+        logic [6:0] raw;
+        raw = {resolving[4:0], resolving[11], resolving[12]};
+        resolved_code_matches = stepped === STEP_CODE && resolving[10:5] === 6'b010000 && resolving[13] === 1'b0
+                                && value === {2'b00, side, raw};
+    endfunction
+
+    function automatic bit after(input realtime start, input realtime delay);
+        after = $realtime - start > delay - 0.5 && $realtime - start < delay + 0.5;
+    endfunction
+
+    task automatic check_strobes;
+        bit side;
+        if (rst_n !== 1'b1) return;
+        if (valid === 1'b1) begin
+            valid_strobes = valid_strobes + 1;
+            if (conversion_open && after(conversion_start, 14.5 * PERIOD + 5.0)) conversion_open = 1'b0;
+            else valid_unmatched = valid_unmatched + 1;
+        end
+        if (cal_valid === 1'b1) begin
+            cal_valid_strobes = cal_valid_strobes + 1;
+            if (calibration_open && after(calibration_start, 7.5 * PERIOD + 5.0)) begin
+                calibration_open = 1'b0;
+                side = calibration_conversions % 2;
+                calibration_conversions = calibration_conversions + 1;
+                if (side ? !resolved_code_matches(dac_n, dac_p, code, side) : !resolved_code_matches(dac_p, dac_n, code, side))
+                    cal_valid_wrong_code = cal_valid_wrong_code + 1;
+            end else begin
+                cal_valid_unmatched = cal_valid_unmatched + 1;
+            end
+        end
+    endtask
+
+    always @(posedge clk) begin
+        #5 check_strobes();
+    end
+
     // a second change of one output bit in the same time step is a glitch
     wire [56:0] outputs = {cal_valid, trim, cal_done, valid, code, trimn, trimp, dac_n, dac_p, latch_set, sample_top, sample};
     realtime last_change[0:56];
@@ -434,17 +512,24 @@ module sar_channel #(
 
     task automatic check_reset_values;
         if (sample !== 1'b0 || sample_top !== 1'b0 || latch_set !== 1'b0 || dac_p !== SAMPLING_CODE_P
-            || dac_n !== SAMPLING_CODE_N || cal_done !== 1'b0 || valid !== 1'b0 || cal_valid !== 1'b0)
+            || dac_n !== SAMPLING_CODE_N || trimp !== 4'd0 || trimn !== 4'd0 || code !== 10'd0
+            || valid !== 1'b0 || cal_valid !== 1'b0 || cal_done !== 1'b0 || trim !== 5'd0)
             fail("outputs not at their reset values right after RST_N fell");
     endtask
+
+    // Two synchroniser edges and 32 bias-wait periods come before calibration, so CAL_DONE
+    // rises on the edge 34 + 130 * PAIRS after the release.
+    localparam int RELEASE_TO_DONE = 34 + 130 * PAIRS;
 
     task automatic wait_cal_done(output bit done);
         integer periods;
         done = 1'b0;
-        for (periods = 0; periods < 40 + 130 * PAIRS && !done; periods = periods + 1) begin
+        for (periods = 0; periods < RELEASE_TO_DONE + 6 && !done; periods = periods + 1) begin
             @(posedge clk);
             #6 done = cal_done;
         end
+        if (done && periods != RELEASE_TO_DONE)
+            fail($sformatf("CAL_DONE rose %0d periods after the release, expected %0d", periods, RELEASE_TO_DONE));
     endtask
 
     task automatic calibrate(output integer found);
@@ -455,18 +540,22 @@ module sar_channel #(
         found = done ? trim : -1;
     endtask
 
-    task automatic reset_during(input integer mode, input integer period, input integer trial, output integer found);
+    // RST_N falls 20 ns after the rising edge that starts the point, or in the clock's low half
+    task automatic reset_during(input integer mode, input integer period, input integer trial, input integer side,
+                                input bit low_half, output integer found);
         integer periods;
         bit reached, done;
         restart();
         reached = 1'b0;
         for (periods = 0; periods < 80 + 130 * PAIRS && !reached; periods = periods + 1) begin
             @(posedge clk);
-            #1 reached = ref_mode == mode && (mode == WAIT ? ref_edges == 10 : ref_period == period)
-                         && (trial < 0 || ref_trial == trial);
+            #1 reached = ref_mode == mode && (mode == WAIT ? ref_edges == period : ref_period == period)
+                         && (trial < 0 || ref_trial == trial) && (side < 0 || ref_side == side);
         end
-        if (!reached) fail($sformatf("mode %0d period %0d never reached", mode, period));
-        #19 rst_n = 1'b0;
+        if (!reached) fail($sformatf("mode %0d period %0d trial %0d side %0d never reached", mode, period, trial, side));
+        #19;
+        if (low_half) #31.25;
+        rst_n = 1'b0;
         #1 check_reset_values();
         repeat (2) @(posedge clk);
         #17 rst_n = 1'b1;

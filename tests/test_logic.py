@@ -23,23 +23,60 @@ def read(name):
     return (CASES / name).read_text()
 
 
-def test_bench_failures_are_read():
-    assert logic.bench_failures(read("logic_bench_output.txt")) == 2
+def test_bench_failures_and_listed_misses_are_read():
+    assert logic.bench_result(read("logic_bench_output.txt")) == (2, 1)
 
 
-def test_bench_count_must_agree_with_its_fail_lines():
+def test_failure_that_is_not_listed_is_counted():
+    assert logic.bench_result(read("logic_bench_unlisted_failure.txt")) == (1, 1)
+
+
+def test_listed_case_that_passes_is_reported():
+    assert logic.bench_result(read("logic_bench_listed_passes.txt")) == (0, 0)
+    cases = logic.bench_cases(read("logic_bench_listed_passes.txt"))
+    assert cases["calibration bridge 0.50 -1.20 LSB offset 5.0 LSB"] == "PASS listed"
+
+
+@pytest.mark.parametrize("name", [
+    # a listed miss that failures counts too
+    "logic_bench_listed_counted.txt",
+    # one case both listed and failed
+    "logic_bench_listed_and_failed.txt",
+    # a listed miss left out of listed_misses
+    "logic_bench_listed_uncounted.txt",
+    "logic_bench_inconsistent.txt",
+    "logic_bench_truncated.txt",
+    "logic_bench_garbled.txt",
+    "logic_bench_garbled_line.txt",
+    "logic_bench_no_listed_figure.txt",
+    "logic_bench_repeated_case.txt",
+])
+def test_bad_bench_output_fails(name):
     with pytest.raises(LogicBenchError):
-        logic.bench_failures(read("logic_bench_inconsistent.txt"))
+        logic.bench_result(read(name))
 
 
-def test_bench_cut_short_fails():
-    with pytest.raises(LogicBenchError):
-        logic.bench_failures(read("logic_bench_truncated.txt"))
+def test_main_prints_both_counts(tmp_path, monkeypatch, capsys):
+    outputs = {"bench": read("logic_bench_unlisted_failure.txt"), "reset": read("logic_reset_output.txt")}
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(logic, "find_tools", lambda: None)
+    monkeypatch.setattr(logic, "build", lambda work, name: name)
+    monkeypatch.setattr(logic, "run", lambda work, name, image: outputs[image])
+    assert logic.main() == 0
+    printed = capsys.readouterr()
+    assert re.search(r"^failures = 1$", printed.out, re.MULTILINE)
+    assert re.search(r"^listed_misses = 1$", printed.out, re.MULTILINE)
+    assert re.search(r"^MISS listed: calibration bridge 0.50 -1.20 LSB", printed.err, re.MULTILINE)
 
 
-def test_garbled_count_fails():
-    with pytest.raises(LogicBenchError):
-        logic.bench_failures(read("logic_bench_garbled.txt"))
+def test_main_fails_on_garbled_bench_output(tmp_path, monkeypatch, capsys):
+    outputs = {"bench": read("logic_bench_garbled_line.txt"), "reset": read("logic_reset_output.txt")}
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(logic, "find_tools", lambda: None)
+    monkeypatch.setattr(logic, "build", lambda work, name: name)
+    monkeypatch.setattr(logic, "run", lambda work, name, image: outputs[image])
+    assert logic.main() != 0
+    assert "failures" not in capsys.readouterr().out
 
 
 def test_repeated_figure_fails():
