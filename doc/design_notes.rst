@@ -9,7 +9,9 @@ Sequencer
 Trim search settled two codes low
    The self-checking sequencer bench (``signoff sim signoff/jinbridge.toml logic``) failed 51 cases, nearly all with the trim code two below the best one. Each raw calibration result is a truncated successive-approximation result, so it reads half a quarter unit low on average and a pair reads one unit low. The trial bit was then kept when the pair sum plus the number of pairs was above zero, and the same bench failed 9 cases.
 
-   The search still ended on the last code whose weight was heavy, which can be a whole step from the code nearest the balance, and the quarter-unit window of a pair adds up to another step. The threshold now also takes half a search step (0.7 quarter unit a pair) below the balance, so the trial bit is kept when the pair sum plus ceil(1.7 times the number of pairs) is above zero. The same bench then failed one case, listed as open under logic_bench. In it the two sides' bridges are 1.7 LSB apart and the comparator offset is 5 LSB. Each conversion counts the offset in the unit of the side that resolves it, and those units differ by 5%, so 0.27 LSB of offset is left in the pair sum on top of the quarter-unit window. Sides drawn alike differ only by bridge mismatch, where this term stays below 0.03 LSB.
+   The search still ended on the last code whose weight was heavy, which can be a whole step from the code nearest the balance, and the quarter-unit window of a pair adds up to another step. The threshold now also takes half a search step (0.7 quarter unit a pair) below the balance, so the trial bit is kept when the pair sum plus ceil(1.7 times the number of pairs) is above zero. The same bench then failed one case. In it the two sides' bridges are 1.7 LSB apart and the comparator offset is 5 LSB. Each conversion counts the offset in the unit of the side that resolves it, and those units differ by 5%, so 0.27 LSB of offset is left in the pair sum on top of the quarter-unit window. Sides drawn alike differ only by bridge mismatch, where this term stays below 0.03 LSB.
+
+   A third attempt searched the rule itself on a Python copy of the bench's charge model, run outside the project's benches, which reproduces the bench's raw results. At search codes 12 to 16 this case gives exactly the raw results of two sides alike at -0.07 LSB with 5.48 LSB of offset, whose ideal code is 15, and among the codes the search visits they differ by one count at code 8, which changes no decision. Any rule on the raw results therefore ends both cases on the same code. A single threshold swept from 0 to 4 quarter units a pair left at best this one case failing (1.1 to 2.0, which includes the 1.7 in use), separate thresholds for the last trials did the same, and ending on the visited code measured nearest the balance left two. The case stays in the bench as a listed miss (``MISS listed``, counted in listed_misses and not in failures), and signoff/pending lists it as logic_listed_miss.
 
 Convert bench wired the sequencer backwards
    The first whole run of the convert bench (``signoff sim signoff/jinbridge.toml convert --corner typ``, schematic) never left the bias wait: SAMPLE_TOP stayed low, CAL_DONE never rose and no raw code was printed, so trim_settled was 0. d_cosim takes the first port listed in a vector as its highest bit, and the bench listed both vectors lowest bit first, so DECISION drove the sequencer's clock and the 56 outputs reached the wrong nets. The bench now lists both vectors highest bit first, as the cosimulation smoke test does, and a test reads the wrapper's port map and checks that every bit of the deck reaches the net of its name.

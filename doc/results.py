@@ -11,6 +11,9 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from jinbridge.dac import parse_values  # noqa: E402
 
 CORNERS = ("typ", "slow_cold", "fast_hot")
 # benches whose decks or commands simulate the dac_array cell, extracted once it has a layout
@@ -22,6 +25,7 @@ MARKERS = {
     "README.md": ("<!-- results: typed out by doc/results.py -->", "<!-- end of results -->"),
     "doc/datasheet.rst": (".. results: typed out by doc/results.py", ".. end of results"),
 }
+BUDGET_MARKERS = (".. budgets: typed out by doc/results.py", ".. end of budgets")
 
 
 def rows_of(config):
@@ -118,19 +122,68 @@ def restructured(rows):
     return lines
 
 
-def fill(path, tables):
-    """Puts the tables between the file's own marker lines, which must be there once each."""
-    start, stop = MARKERS[path]
+def fill(path, start, stop, body):
+    """Puts body between the file's own marker lines, which must be there once each."""
     text = (ROOT / path).read_text().splitlines()
     if text.count(start) != 1 or text.count(stop) != 1 or text.index(start) > text.index(stop):
         raise ValueError(f"{path}: the marker lines {start!r} and {stop!r} are not there once each, in order")
-    body = []
-    for title, rows in tables:
-        body += ["", title, ""]
-        body += markdown(rows) if path.endswith(".md") else restructured(rows)
-    body.append("")
-    text = text[: text.index(start) + 1] + body + text[text.index(stop):]
+    text = text[: text.index(start) + 1] + [""] + body + [""] + text[text.index(stop):]
     (ROOT / path).write_text("\n".join(text) + "\n")
+
+
+def printed(spec, bench, where):
+    """Every figure that a command bench printed in one run."""
+    path = spec / bench / where.replace(" sample ", "_sample_") / "command.log"
+    if not path.is_file():
+        raise ValueError(f"{path} is missing")
+    return parse_values(path.read_text())
+
+
+def seeds(values, row):
+    return [where for where, _ in values.get(row, []) if " sample " in where]
+
+
+def budgets(spec, values):
+    """The architecture's budgets beside the run's figures, line by line, as csv-table lines."""
+    model = {corner: printed(spec, "model", corner) for corner in CORNERS}
+    lines = [".. csv-table:: Noise and distortion at -1 dBFS, uV rms at the input, model",
+             "   :header: line, budget, typ, slow_cold, fast_hot", ""]
+    for name, label, budget in (
+        ("quantization", "quantization", "508"),
+        ("comparator", "comparator noise", "275"),
+        ("ktc", "kT/C", "40"),
+        ("sampling", "sampling distortion", "320"),
+        ("static", "residual DNL and calibration", "250"),
+        ("total", "total", "800 (700 planned)"),
+    ):
+        cells = [f"{model[corner][f'budget_{name}_uv']:.0f}" for corner in CORNERS]
+        lines.append(f'   "{label}", "{budget}", ' + ", ".join(cells))
+    lines.append('   "SNDR (dB)", "57", ' + ", ".join(f"{model[corner]['sndr_db']:.2f}" for corner in CORNERS))
+
+    sampled = {where: printed(spec, "model", where) for where in seeds(values, "dnl")}
+    if not sampled:
+        raise ValueError("the run has no seeded dnl values")
+    msb = max(max(abs(run[f"dnl_t{code}"]) for code in (256, 512, 768)) for run in sampled.values())
+    residue = max(run["residue_lsb"] for run in sampled.values())
+    off = max(run["trim_off_best_codes"] for run in sampled.values())
+    coupling = max(value for _, value in values.get("plate_weights", [(None, float("nan"))]))
+    dnl = max(run["dnl_lsb"] for run in sampled.values())
+    lines += ["", f".. csv-table:: DNL after calibration, LSB, model, {len(sampled)} seeds at typ",
+              "   :header: line, budget, run", ""]
+    lines.append(f'   "MSB mismatch, codes below 256, 512 and 768", "0.45", "{msb:.3f}"')
+    lines.append(f'   "trim residue at the code found", "0.125", "{residue:.3f}"')
+    lines.append(f'   "calibration noise, codes from the best over 33 calibrations", "0.1 LSB rms", "{off} code"')
+    lines.append(f'   "extracted coupling (plate_weights)", "0.1", "{coupling:.3f}"')
+    lines.append(f'   "largest DNL", "0.7", "{dnl:.3f}"')
+
+    convert = printed(spec, "convert", "typ")
+    lines += ["", ".. csv-table:: Power at typ, uW, convert bench on transistors",
+              "   :header: supply, blocks, budget, run", ""]
+    lines.append(f'   VDDB, bias, 18, {convert["power_vddb_uw"]:.1f}')
+    lines.append(f'   VREF, DAC, 22, {convert["power_vref_uw"]:.1f}')
+    lines.append(f'   VDD, "preamplifier, latch, drivers, sampler", 106, {convert["power_vdd_uw"]:.1f}')
+    lines.append(f'   all, , "200 (150 planned)", {convert["power_uw"]:.1f}')
+    return lines
 
 
 def main(argv):
@@ -143,8 +196,13 @@ def main(argv):
         rows = records(ROOT / "signoff" / f"{config}.toml", run / config / "spec" / "values.csv")
         title = "The converter's configuration:" if config == "jinbridge" else "The drawn array's own configuration:"
         tables.append((title, rows))
-    for path in MARKERS:
-        fill(path, tables)
+    for path, (start, stop) in MARKERS.items():
+        body = []
+        for title, rows in tables:
+            body += [title, ""] + (markdown(rows) if path.endswith(".md") else restructured(rows)) + [""]
+        fill(path, start, stop, body[:-1])
+    spec = run / "jinbridge" / "spec"
+    fill("doc/datasheet.rst", *BUDGET_MARKERS, budgets(spec, values_of(spec / "values.csv")))
     return 0
 
 
