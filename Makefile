@@ -8,7 +8,7 @@ RTL := rtl/jinbridge_sar.sv rtl/jinbridge_cosim.sv
 COSIM_DIR := build/cosim
 COSIM_PAIRS := 1 4
 
-.PHONY: all cosim layout layout_plot test convert logic crossings clean
+.PHONY: all cosim layout layout_plot test convert logic flow crossings clean
 
 all: cosim layout
 
@@ -48,6 +48,10 @@ layout_plot: layout
 
 logic:
 	$(PYTHON) -m jinbridge.logic
+
+# the sequencer through the stock OpenROAD flow in build/flow
+flow:
+	$(PYTHON) -m jinbridge.flow
 
 clean:
 	rm -rf build obj_dir
