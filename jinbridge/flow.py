@@ -8,6 +8,7 @@ import shutil
 import subprocess
 import sys
 import time
+import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -23,6 +24,7 @@ DERATE = 0.05
 NUM_CORES = 2
 FLOW_TIMEOUT_S = 1800
 FINAL_FILES = ("6_final.odb", "6_final.gds", "6_final.v", "6_final.spef")
+KIT_DRC = Path("libs.tech") / "klayout" / "tech" / "drc" / "run_drc.py"
 # make's own settings from a calling make would leak its jobserver into the flow
 MAKE_SETTINGS = ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES")
 
@@ -49,6 +51,23 @@ def route_drc_count(report, log):
     if int(totals[-1]) != entries:
         raise FlowError(f"the route log gives {totals[-1]} violations but its report lists {entries}")
     return entries
+
+
+def gds_drc_count(databases, returncode):
+    """Markers in the kit's DRC result database, which must agree with the run's verdict."""
+    if len(databases) != 1:
+        raise FlowError(f"the kit's DRC left {len(databases)} result databases, not one")
+    try:
+        root = ElementTree.fromstring(databases[0])
+    except ElementTree.ParseError as error:
+        raise FlowError(f"the kit's DRC result database does not parse: {error}") from None
+    items = root.find("items")
+    if root.tag != "report-database" or items is None:
+        raise FlowError("the kit's DRC result database has no item list")
+    markers = items.findall("item")
+    if (returncode == 0) != (len(markers) == 0):
+        raise FlowError(f"the kit's DRC exited with {returncode} and listed {len(markers)} markers")
+    return len(markers)
 
 
 def antenna_counts(text):
@@ -213,6 +232,23 @@ puts "die_height_um = [expr {{double([$die dy]) / $unit}}]"
     return antenna_counts(text), layout_figures(text)
 
 
+def check_gds(work, results):
+    """The kit's full KLayout rule deck and its antenna rules on the final GDS, on one thread."""
+    deck = Path(os.environ.get("PDK_ROOT", "")) / PLATFORM / KIT_DRC
+    if not deck.is_file():
+        raise FlowError(f"no KLayout rule deck at {deck}")
+    tool("klayout")
+    run_dir = work / "gds_drc"
+    python = os.environ.get("PYTHON_EXE") or sys.executable
+    # Density rules are left out: they apply to the whole chip, whose fill covers this block too.
+    command = [python, str(deck), f"--path={results / '6_final.gds'}", f"--run_dir={run_dir}",
+               f"--topcell={DESIGN}", "--no_density", "--antenna", "--mp=1", "--density_thr=1"]
+    result = subprocess.run(command, cwd=work, capture_output=True, text=True)
+    (work / "gds_drc.log").write_text(result.stdout + result.stderr)
+    databases = [path.read_text(errors="replace") for path in sorted(run_dir.glob("*.lyrdb"))]
+    return gds_drc_count(databases, result.returncode)
+
+
 def check_timing(work, results, corner):
     """Setup and hold slack at one corner, alone in its session, with the derate on cells and nets."""
     script = work / f"timing_{corner}.tcl"
@@ -265,6 +301,7 @@ def main():
         drc = route_drc_count(read(reports / "5_route_drc.rpt", "route DRC report"),
                               read(logs / "5_2_route.log", "route log"))
         antennas, layout = check_layout(work, results)
+        gds_drc = check_gds(work, results)
         corners = {corner: check_timing(work, results, corner) for corner in LIBERTY}
     except FlowError as error:
         print(f"flow: {error}", file=sys.stderr)
@@ -274,21 +311,22 @@ def main():
         for check, pin in sorted(electrical):
             print(f"max {check} violated at {pin} ({corner})", file=sys.stderr)
     layout.update(flow_wall_s=round(wall), flow_cpu_s=round(cpu))
-    for name, value in summary(drc, antennas, corners, layout):
+    for name, value in summary(drc, gds_drc, antennas, corners, layout):
         print(f"{name} = {value}")
     return 0
 
 
-def summary(drc, antennas, corners, layout):
+def summary(drc, gds_drc, antennas, corners, layout):
     """The printed figures: every part of the violation count and each corner's worst slack."""
     lines = [(name, f"{value:.2f}" if name.endswith("_um") else f"{value:.0f}") for name, value in layout.items()]
     electrical = set().union(*(found for _, _, found in corners.values()))
     lines += [
         ("drc_violations", drc),
+        ("gds_drc_violations", gds_drc),
         ("antenna_violations", antennas["net"]),
         ("antenna_pin_violations", antennas["pin"]),
         ("electrical_violations", len(electrical)),
-        ("violations", drc + antennas["net"] + len(electrical)),
+        ("violations", drc + gds_drc + antennas["net"] + len(electrical)),
     ]
     for corner, (setup, hold, _) in corners.items():
         lines += [

@@ -39,6 +39,30 @@ def test_garbled_route_report_fails():
         flow.route_drc_count(read("flow_route_drc_garbled.rpt"), read("flow_route_violations.log"))
 
 
+# kit rule deck on the GDS
+
+def test_clean_gds_has_no_marker():
+    assert flow.gds_drc_count([read("flow_gds_drc_clean.lyrdb")], 0) == 0
+
+
+def test_gds_markers_are_counted():
+    assert flow.gds_drc_count([read("flow_gds_drc_markers.lyrdb")], 1) == 2
+
+
+def test_gds_verdict_must_agree_with_markers():
+    with pytest.raises(FlowError):
+        flow.gds_drc_count([read("flow_gds_drc_clean.lyrdb")], 1)
+    with pytest.raises(FlowError):
+        flow.gds_drc_count([read("flow_gds_drc_markers.lyrdb")], 0)
+
+
+def test_garbled_or_missing_gds_database_fails():
+    with pytest.raises(FlowError):
+        flow.gds_drc_count([read("flow_gds_drc_garbled.lyrdb")], 0)
+    with pytest.raises(FlowError):
+        flow.gds_drc_count([], 0)
+
+
 # antennas and layout
 
 def test_antenna_nets_and_pins_are_read_apart():
@@ -105,8 +129,8 @@ def test_timer_error_fails():
 LAYOUT = {"cells": 673, "die_width_um": 160.27}
 
 
-def figures(corners, drc=0, antennas=None):
-    lines = flow.summary(drc, antennas or {"net": 0, "pin": 0}, corners, LAYOUT)
+def figures(corners, drc=0, gds_drc=0, antennas=None):
+    lines = flow.summary(drc, gds_drc, antennas or {"net": 0, "pin": 0}, corners, LAYOUT)
     return {name: str(value) for name, value in lines}
 
 
@@ -121,13 +145,14 @@ def test_worst_of_setup_and_hold_in_both_orders():
 def test_violations_add_every_part():
     pin = ("fanout", "clkbuf_0_CLK_regs/X")
     slew = ("slew", "_720_/A")
-    printed = figures({"slow": (1.0, 0.2, {pin, slew}), "fast": (2.0, 0.1, {pin})}, drc=3,
+    printed = figures({"slow": (1.0, 0.2, {pin, slew}), "fast": (2.0, 0.1, {pin})}, drc=3, gds_drc=11,
                       antennas={"net": 2, "pin": 5})
     assert printed["drc_violations"] == "3"
+    assert printed["gds_drc_violations"] == "11"
     assert printed["antenna_violations"] == "2"
     assert printed["antenna_pin_violations"] == "5"
     assert printed["electrical_violations"] == "2"
-    assert printed["violations"] == "7"
+    assert printed["violations"] == "18"
 
 
 # missing inputs
