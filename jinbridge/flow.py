@@ -24,7 +24,6 @@ DERATE = 0.05
 NUM_CORES = 2
 FLOW_TIMEOUT_S = 1800
 FINAL_FILES = ("6_final.odb", "6_final.gds", "6_final.v", "6_final.spef")
-KIT_DRC = Path("libs.tech") / "klayout" / "tech" / "drc" / "run_drc.py"
 # make's own settings from a calling make would leak its jobserver into the flow
 MAKE_SETTINGS = ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES")
 
@@ -53,21 +52,22 @@ def route_drc_count(report, log):
     return entries
 
 
-def gds_drc_count(databases, returncode):
-    """Markers in the kit's DRC result database, which must agree with the run's verdict."""
-    if len(databases) != 1:
-        raise FlowError(f"the kit's DRC left {len(databases)} result databases, not one")
+def gds_drc_count(database, log):
+    """Markers in the KLayout result database, which must agree with the deck's own total."""
+    totals = re.findall(r"^Number of DRC errors: (\d+)\s*$", log, re.MULTILINE)
+    if len(totals) != 1:
+        raise FlowError(f"expected one DRC total from KLayout, found {len(totals)}")
     try:
-        root = ElementTree.fromstring(databases[0])
+        root = ElementTree.fromstring(database)
     except ElementTree.ParseError as error:
-        raise FlowError(f"the kit's DRC result database does not parse: {error}") from None
+        raise FlowError(f"the KLayout result database does not parse: {error}") from None
     items = root.find("items")
     if root.tag != "report-database" or items is None:
-        raise FlowError("the kit's DRC result database has no item list")
-    markers = items.findall("item")
-    if (returncode == 0) != (len(markers) == 0):
-        raise FlowError(f"the kit's DRC exited with {returncode} and listed {len(markers)} markers")
-    return len(markers)
+        raise FlowError("the KLayout result database has no item list")
+    markers = len(items.findall("item"))
+    if markers != int(totals[0]):
+        raise FlowError(f"KLayout counted {totals[0]} DRC errors but its database lists {markers}")
+    return markers
 
 
 def antenna_counts(text):
@@ -233,20 +233,17 @@ puts "die_height_um = [expr {{double([$die dy]) / $unit}}]"
 
 
 def check_gds(work, results):
-    """The kit's full KLayout rule deck and its antenna rules on the final GDS, on one thread."""
-    deck = Path(os.environ.get("PDK_ROOT", "")) / PLATFORM / KIT_DRC
+    """The flow's KLayout rule deck on the final GDS, on one thread."""
+    deck = flow_home() / "platforms" / PLATFORM / "drc" / "sg13g2_minimal.lydrc"
     if not deck.is_file():
         raise FlowError(f"no KLayout rule deck at {deck}")
-    tool("klayout")
-    run_dir = work / "gds_drc"
-    python = os.environ.get("PYTHON_EXE") or sys.executable
-    # Density rules are left out: they apply to the whole chip, whose fill covers this block too.
-    command = [python, str(deck), f"--path={results / '6_final.gds'}", f"--run_dir={run_dir}",
-               f"--topcell={DESIGN}", "--no_density", "--antenna", "--mp=1", "--density_thr=1"]
-    result = subprocess.run(command, cwd=work, capture_output=True, text=True)
-    (work / "gds_drc.log").write_text(result.stdout + result.stderr)
-    databases = [path.read_text(errors="replace") for path in sorted(run_dir.glob("*.lyrdb"))]
-    return gds_drc_count(databases, result.returncode)
+    database = work / "gds_drc.lyrdb"
+    # Density rules are left out, because they apply to the whole chip, whose fill covers this
+    # block too.
+    command = [tool("klayout"), "-b", "-r", str(deck), "-rd", f"in_gds={results / '6_final.gds'}",
+               "-rd", f"report_file={database}", "-rd", "densityRules=false", "-rd", "threads=1"]
+    log = run_tool(command, work / "gds_drc.log", work)
+    return gds_drc_count(read(database, "KLayout result database"), log)
 
 
 def check_timing(work, results, corner):

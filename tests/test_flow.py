@@ -39,28 +39,31 @@ def test_garbled_route_report_fails():
         flow.route_drc_count(read("flow_route_drc_garbled.rpt"), read("flow_route_violations.log"))
 
 
-# kit rule deck on the GDS
+# KLayout rule deck on the GDS
 
 def test_clean_gds_has_no_marker():
-    assert flow.gds_drc_count([read("flow_gds_drc_clean.lyrdb")], 0) == 0
+    assert flow.gds_drc_count(read("flow_gds_drc_clean.lyrdb"), read("flow_gds_drc_clean.log")) == 0
 
 
 def test_gds_markers_are_counted():
-    assert flow.gds_drc_count([read("flow_gds_drc_markers.lyrdb")], 1) == 2
+    assert flow.gds_drc_count(read("flow_gds_drc_markers.lyrdb"), read("flow_gds_drc_markers.log")) == 2
 
 
-def test_gds_verdict_must_agree_with_markers():
+def test_gds_total_must_agree_with_markers():
     with pytest.raises(FlowError):
-        flow.gds_drc_count([read("flow_gds_drc_clean.lyrdb")], 1)
+        flow.gds_drc_count(read("flow_gds_drc_clean.lyrdb"), read("flow_gds_drc_markers.log"))
     with pytest.raises(FlowError):
-        flow.gds_drc_count([read("flow_gds_drc_markers.lyrdb")], 0)
+        flow.gds_drc_count(read("flow_gds_drc_markers.lyrdb"), read("flow_gds_drc_clean.log"))
 
 
-def test_garbled_or_missing_gds_database_fails():
+def test_garbled_gds_database_fails():
     with pytest.raises(FlowError):
-        flow.gds_drc_count([read("flow_gds_drc_garbled.lyrdb")], 0)
+        flow.gds_drc_count(read("flow_gds_drc_garbled.lyrdb"), read("flow_gds_drc_clean.log"))
+
+
+def test_crashed_gds_check_fails():
     with pytest.raises(FlowError):
-        flow.gds_drc_count([], 0)
+        flow.gds_drc_count(read("flow_gds_drc_clean.lyrdb"), read("flow_gds_drc_crashed.log"))
 
 
 # antennas and layout
