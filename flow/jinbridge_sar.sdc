@@ -27,6 +27,30 @@ set_output_delay -clock CLK -min 0.0 $analog_outputs
 set_output_delay -clock CLK -clock_fall -max [expr {$period / 4}] -add_delay $analog_outputs
 set_output_delay -clock CLK -clock_fall -min 0.0 -add_delay $analog_outputs
 
+# LATCH_SET is latch_window gated by the low clock phase. latch_window must change only after
+# CLK has risen at the gate, or the latch sees a spurious set pulse. The timer infers no gating
+# check on the gate that synthesis picks, so the check is a data check, moved from its
+# zero-cycle default to the launching edge. The timer warns that the data check's pin is no
+# endpoint but applies the exception.
+set window_loads [get_pins -of_objects [get_nets latch_window] -filter "direction == input"]
+if {[llength $window_loads] != 1} {
+    error "latch_window drives [llength $window_loads] pins instead of the LATCH_SET gate alone"
+}
+set window_pin [lindex $window_loads 0]
+set gate_clock_pins {}
+foreach pin [get_pins -of_objects [get_cells -of_objects $window_pin] -filter "direction == input"] {
+    if {[get_full_name $pin] ne [get_full_name $window_pin]} {
+        lappend gate_clock_pins $pin
+    }
+}
+if {[llength $gate_clock_pins] != 1} {
+    error "the LATCH_SET gate has [llength $gate_clock_pins] inputs besides latch_window instead of one"
+}
+set_data_check -rise_from [lindex $gate_clock_pins 0] -to $window_pin -hold 0
+suppress_msg 1551
+set_multicycle_path -hold -1 -to $window_pin
+unsuppress_msg 1551
+
 # results to the chip
 set digital_outputs [get_ports {CODE[*] VALID CAL_DONE TRIM[*] CAL_VALID}]
 set_output_delay -clock CLK -max [expr {$period / 4}] $digital_outputs
