@@ -138,3 +138,18 @@ Convert bench over its CPU budget
 
 Ramp read the sampling path's delay
    The ramp moved at 0.34 mV/ns through each sampling instant, so the delay of the sampling path (1.9 ns at typ and 4.4 ns at slow_cold) read as up to 0.85 LSB of code error. The six levels now stand still from two and a half periods before SAMPLE_TOP falls until a period after, past the opening of the input gates, and move to the next level while the conversion runs. The bench fails if the input moves by more than 1 uV in that window. With the other changes of this cut the convert runs (``signoff sim signoff/jinbridge.toml convert --corner C``, schematic with the extracted array) gave ramp_error_lsb 0.367 at every corner, where an error-free converter gives at most 0.5.
+
+Flow
+----
+
+Clock buffers over the fanout limit
+   With 55% utilisation and CTS_BUF_DISTANCE of 100 the clock tree had no level between its root and 16 clusters, so one clock buffer drove 16 loads against the Liberty limit of 8 (``python3 -m jinbridge.flow``, the routed sequencer). Route and timing were clean, and only the flow bench's electrical check caught it. A buffer distance of 40 gives at most 7 loads a buffer.
+
+Routing time on the platform's tracks
+   With the platform's own tracks and a layer adjustment of 0.05, detailed routing took 229 s, and the whole flow 4 min 22 s of wall time. Tracks of 0.48 by 0.42 um on Metal1 to Metal5 and an adjustment of 0.3 cut routing to 88 s.
+
+No gating check on LATCH_SET
+   Synthesis builds LATCH_SET from a nor2b cell, on which OpenSTA infers no clock-gating check, so latch_window rising before CLK reached the gate would give the latch a stray set pulse and no report would show it. The SDC puts a hold check of latch_window against the clock on that gate, which held by 0.45 ns at the slow corner and 0.16 ns at the fast one. The SDC stops with an error if the flow ever buffers latch_window, rather than leaving the check out.
+
+Density rules on a block
+   The flow's own DRC target reports 15 errors on the sequencer's GDS, all whole-chip density rules, with no width or spacing error. The flow bench runs the flow's KLayout deck on the final GDS with the density rules off, because they apply to the chip that the macro sits in.
