@@ -43,8 +43,8 @@ xmp6 nc_p PBIAS VDDB VDDB sg13_lv_pmos w=4u l=1u ad=1.16p as=1.16p pd=8.58u ps=8
 xmp6c NCASC PCASC nc_p VDDB sg13_lv_pmos w=4u l=0.5u ad=1.16p as=1.16p pd=8.58u ps=8.58u
 xmn6 NCASC NCASC VSS VSS sg13_lv_nmos w=0.5u l=9u ad=0.145p as=0.145p pd=1.58u ps=1.58u
 
-* vcmt replica: a fraction of a diode's vgs plus a ptat current through rsil, so the
-* diode's temperature and the supply cancel; rcm1 and rcm2 set the fraction near 0.6
+* vcmt replica: 0.64 of a diode's vgs from the rcm1-rcm2 divider, plus four ptat units into
+* the divider's 27 kOhm; the temperature terms cancel, and rsil enters only as a ratio
 xmp7 cm_p PBIAS VDDB VDDB sg13_lv_pmos w=4u l=1u ad=1.16p as=1.16p pd=8.58u ps=8.58u
 xmp7c cm_d PCASC cm_p VDDB sg13_lv_pmos w=4u l=0.5u ad=1.16p as=1.16p pd=8.58u ps=8.58u
 xmn7 cm_d cm_d VSS VSS sg13_lv_nmos w=4u l=1u ad=1.16p as=1.16p pd=8.58u ps=8.58u
