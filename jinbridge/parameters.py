@@ -1,0 +1,698 @@
+"""Parameters of the converter's error model, from short simulations of its blocks at one corner.
+
+Every function writes its decks into a folder of its own under workdir, includes the header and the
+netlist that it is given, and raises ParameterError when a simulation fails or a value is missing,
+not finite or of the wrong sign. No value is ever replaced by a default.
+"""
+
+import math
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from jinbridge.dac import BenchError, include_line, log_problem, parse_values
+
+PLATES = 14
+SIDES = "pn"
+SIDE_CODES = 16
+NOMINAL_CODE = 8
+FREQUENCY = 1e6
+
+# comparator ramps, volts
+WINDOW = 16e-3
+PASS_STEPS = (8, 8, 13)
+RESOLUTION = 0.1e-3
+
+# sampler staircase, volts and seconds
+INPUT_STEP = 0.05
+INPUT_LEVELS = 19
+STAIR = 40e-9
+LEAD = 3
+UNITS = {5: 1, 6: 2, 7: 4, 8: 8, 9: 16, 10: 1}
+TEST_CURRENT = 2e-6
+
+# leakage sweeps
+SWEEP_LOW = -0.15
+SWEEP_POINTS = 55
+
+
+class ParameterError(RuntimeError):
+    pass
+
+
+def run(folder, name, text):
+    """Runs one deck in folder and returns its log, which is kept there."""
+    folder = Path(folder)
+    (folder / f"{name}.sp").write_text(text)
+    result = subprocess.run(
+        ["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True, check=False
+    )
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    if result.returncode != 0:
+        raise ParameterError(f"ngspice exited with {result.returncode}; see {folder / name}.log")
+    problem = log_problem(log)
+    if problem:
+        raise ParameterError(f"{folder / name}.log: {problem}")
+    return log
+
+
+def values(log, names):
+    """The named values of a log, each printed once and finite.
+
+    Lines of other names are left alone, because .meas prints its own lines on every pass.
+    """
+    wanted = set(names)
+    lines = [line for line in log.splitlines() if line.split("=", 1)[0].strip().lower() in wanted]
+    try:
+        found = parse_values("\n".join(lines))
+    except (BenchError, ValueError) as error:
+        raise ParameterError(f"unreadable value: {error}") from None
+    missing = sorted(wanted - set(found))
+    if missing:
+        shown = ", ".join(missing[:5]) + (" and more" if len(missing) > 5 else "")
+        raise ParameterError(f"no value for {shown}")
+    bad = sorted(name for name in wanted if not math.isfinite(found[name]))
+    if bad:
+        raise ParameterError(f"value not finite: {', '.join(bad)}")
+    return found
+
+
+def positive(name, value):
+    array = np.asarray(value, dtype=float)
+    if not np.all(array > 0):
+        raise ParameterError(f"{name}: a value is zero or negative")
+    return value
+
+
+def prepare(workdir, folder, header, netlist):
+    path = Path(workdir) / folder
+    path.mkdir(parents=True, exist_ok=True)
+    try:
+        return path, include_line(header, path, "header"), include_line(netlist, path, "netlist")
+    except BenchError as error:
+        raise ParameterError(str(error)) from None
+
+
+def bias_lines():
+    return [
+        "* supplies, reference and the bias cell's VCMT at this corner",
+        "vvdd VDD 0 {vdd}",
+        "vvddb VDDB 0 {vdd}",
+        "vvref vref_source 0 {vref}",
+        "rvref vref_source VREF 50",
+        "xbias VDDB 0 VCMT pbias pcasc nbias ncasc bias",
+    ]
+
+
+def plate_names(side):
+    return [f"B{side.upper()}{plate}" for plate in range(PLATES)]
+
+
+def gate_names():
+    return [f"{kind}{side}{bit}" for kind in ("TG", "TR") for side in "PN" for bit in range(4)]
+
+
+def array_line():
+    plates = plate_names("p") + plate_names("n")
+    return "xarray TOPP TOPN XP XN " + " ".join(plates) + " " + " ".join(gate_names()) + " VCMT 0 dac_array"
+
+
+def sampler_line():
+    sampled = [f"B{side}{plate}" for side in "PN" for plate in range(5, 11)]
+    return "xsampler VINP VINN " + " ".join(sampled) + " TOPP TOPN XP XN VCMT SAMPLE SAMPLE_TOP VDD 0 sampler"
+
+
+def drivers_line(codes, plates, trims=None):
+    """dac_drivers with its 28 code inputs and 28 plate outputs as given, trims on TRIMP and TRIMN."""
+    if trims is None:
+        trims = [f"TRIM{side}{bit}" for side in "PN" for bit in range(4)]
+    return (
+        "xdrivers VREF " + " ".join(codes) + " " + " ".join(trims) + " SAMPLE SAMPLE_TOP "
+        + " ".join(plates) + " " + " ".join(gate_names()) + " VDD 0 dac_drivers"
+    )
+
+
+def hold_lines():
+    return [
+        "* hold: input gates and reset gates off, as after SAMPLE_TOP falls",
+        "vsample SAMPLE 0 0",
+        "vsampletop SAMPLE_TOP 0 0",
+        "vinp inp_source 0 0.45",
+        "vinn inn_source 0 0.45",
+        "rinp inp_source VINP 100",
+        "rinn inn_source VINN 100",
+        "vlow code_low 0 0",
+        "vhigh code_high 0 {vdd}",
+    ]
+
+
+def trim_sources(code):
+    lines = []
+    for side in "PN":
+        for bit in range(4):
+            level = "{vdd}" if code >> bit & 1 else "0"
+            lines.append(f"vtrim{side.lower()}{bit} TRIM{side}{bit} 0 {level}")
+    return lines
+
+
+def set_trim(code):
+    lines = []
+    for side in "pn":
+        for bit in range(4):
+            level = "supply" if code >> bit & 1 else "0"
+            lines.append(f"alter vtrim{side}{bit} dc = {level}")
+    return lines
+
+
+def gate_sources(code):
+    """Trim gates at the levels that dac_drivers holds after SAMPLE_TOP falls: TG follows the bit, TR is off."""
+    lines = []
+    for side in "PN":
+        for bit in range(4):
+            level = "{vdd}" if code >> bit & 1 else "0"
+            lines.append(f"vtg{side.lower()}{bit} TG{side}{bit} 0 {level}")
+            lines.append(f"vtr{side.lower()}{bit} TR{side}{bit} 0 0")
+    return lines
+
+
+def set_gates(code):
+    return [
+        f"alter vtg{side}{bit} dc = {'supply' if code >> bit & 1 else '0'}" for side in "pn" for bit in range(4)
+    ]
+
+
+def array_deck(header_line, netlist_line):
+    lines = ["jinbridge array weights and node capacitances in hold", header_line, netlist_line, ""]
+    lines += [".csparam supply={vdd}", ""]
+    lines += bias_lines() + [""] + hold_lines() + [""]
+    lines += ["* trim gates, altered for each row; the drivers' own operating point took ten times longer"]
+    lines += gate_sources(NOMINAL_CODE) + [""]
+    lines.append("* plates")
+    for side in SIDES:
+        for plate, name in enumerate(plate_names(side)):
+            lines.append(f"vb{side}{plate} {name} 0 dc 0 ac 0")
+    lines += [
+        "",
+        "* the held nodes keep VCMT at dc; at 1 MHz 1 GOhm is 3e-5 of a top plate's admittance, and in",
+        "* quadrature with it",
+        "rtopp TOPP VCMT 1e9",
+        "rtopn TOPN VCMT 1e9",
+        "rxp XP VCMT 1e9",
+        "rxn XN VCMT 1e9",
+        "",
+        "* test currents into the held nodes; the N side runs in quadrature, so both sides share a run",
+        "itopp 0 TOPP dc 0 ac 0",
+        "itopn 0 TOPN dc 0 ac 0 90",
+        "ixp 0 XP dc 0 ac 0",
+        "ixn 0 XN dc 0 ac 0",
+        "",
+        sampler_line(),
+        array_line(),
+        "",
+        "* comparator input estimate",
+        "xloadp TOPP 0 cparasitic c=20f",
+        "xloadn TOPN 0 cparasitic c=20f",
+        "",
+        ".control",
+        "set num_threads=1",
+        "set numdgt=12",
+        "",
+        "* A current into the top plate returns through each plate source in proportion to that plate's",
+        "* weight, because the network is reciprocal, so one run gives a whole row.",
+        "alter @itopp[acmag] = 1",
+        "alter @itopn[acmag] = 1",
+    ]
+    for code in range(SIDE_CODES):
+        lines += [""] + set_gates(code) + [f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}"]
+        for plate in range(PLATES):
+            lines += [
+                f"let weight_p_{code:02d}_{plate:02d} = real(i(vbp{plate}))",
+                f"let weight_n_{code:02d}_{plate:02d} = imag(i(vbn{plate}))",
+            ]
+        lines += [f"print weight_{side}_{code:02d}_{plate:02d}" for side in SIDES for plate in range(PLATES)]
+        lines.append("destroy")
+    lines += ["alter @itopp[acmag] = 0", "alter @itopn[acmag] = 0", ""] + set_gates(NOMINAL_CODE)
+    for side in SIDES:
+        for source, probes in (
+            (f"itop{side}", [(f"top_{side}", f"top{side}")]),
+            (f"ix{side}", [(f"x_{side}", f"x{side}"), (f"xtop_{side}", f"top{side}")]),
+        ):
+            lines += ["", f"alter @{source}[acmag] = 1", f"alter @{source}[acphase] = 0"]
+            lines.append(f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}")
+            for label, node in probes:
+                lines += [f"let {label}_re = real(v({node}))", f"let {label}_im = imag(v({node}))"]
+                lines += [f"print {label}_re", f"print {label}_im"]
+            lines += ["destroy", f"alter @{source}[acmag] = 0"]
+    lines += ["quit 0", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def array_names():
+    names = [
+        f"weight_{side}_{code:02d}_{plate:02d}"
+        for side in SIDES
+        for code in range(SIDE_CODES)
+        for plate in range(PLATES)
+    ]
+    for side in SIDES:
+        names += [f"{label}_{side}_{part}" for label in ("top", "x", "xtop") for part in ("re", "im")]
+    return names
+
+
+def capacitance(impedance):
+    return (1 / impedance).imag / (2 * math.pi * FREQUENCY)
+
+
+def array_from_log(log):
+    found = values(log, array_names())
+    result = {}
+    for side in SIDES:
+        weights = np.array(
+            [[found[f"weight_{side}_{code:02d}_{plate:02d}"] for plate in range(PLATES)] for code in range(SIDE_CODES)]
+        )
+        impedance = {
+            label: complex(found[f"{label}_{side}_re"], found[f"{label}_{side}_im"]) for label in ("top", "x", "xtop")
+        }
+        if any(value == 0 for value in impedance.values()):
+            raise ParameterError(f"side {side}: a node voltage of zero")
+        result[side] = {
+            "weights": positive(f"side {side} weights", weights),
+            "top_farad": positive(f"side {side} top_farad", capacitance(impedance["top"])),
+            "x_to_top": positive(f"side {side} x_to_top", (impedance["xtop"] / impedance["top"]).real),
+            "x_farad": positive(f"side {side} x_farad", capacitance(impedance["x"])),
+        }
+    return result
+
+
+def array(header, netlist, workdir):
+    folder, header_line, netlist_line = prepare(workdir, "array", header, netlist)
+    return array_from_log(run(folder, "array", array_deck(header_line, netlist_line)))
+
+
+def offset_deck(header_line, netlist_line):
+    lines = ["jinbridge comparator offset and memory from two-way input ramps", header_line, netlist_line, ""]
+    lines += [
+        "* a 10 TOhm shunt on every node keeps the solver off a vanishing timestep near the set edges",
+        ".option rshunt=1e13",
+        ".csparam half={vdd/2}",
+        "vdd vdd 0 {vdd}",
+        "vddb vddb 0 {vdd}",
+        "xbias vddb 0 vcmt pbias pcasc nbias ncasc bias",
+        "",
+        "* one pass: two decisions at bottom, one at low_up, up in steps decisions to high_up, one at top,",
+        "* one at high_down, down in steps decisions to low_down, one at bottom; every break falls on a",
+        "* set edge, so each decision sees a known input",
+        ".param period=62.5n edge=31.5n",
+        f".param bottom={-WINDOW:g} low_up={-WINDOW:g} high_up={WINDOW:g} top={WINDOW:g}",
+        f".param high_down={WINDOW:g} low_down={-WINDOW:g} steps={PASS_STEPS[0]}",
+        "vdiff diff 0 pwl(0 {bottom} {edge+period} {bottom} {edge+2*period} {low_up}",
+        "+ {edge+(2+steps)*period} {high_up} {edge+(3+steps)*period} {top}",
+        "+ {edge+(4+steps)*period} {high_down} {edge+(4+2*steps)*period} {low_down}",
+        "+ {edge+(5+2*steps)*period} {bottom})",
+        "bp src_p 0 v=v(vcmt)+v(diff)/2",
+        "bn src_n 0 v=v(vcmt)-v(diff)/2",
+        "rsp src_p topp 100",
+        "rsn src_n topn 100",
+        "",
+        "* stands for the array's top plate",
+        "xctp topp 0 cap_cmim w=58.9u l=58.9u",
+        "xctn topn 0 cap_cmim w=58.9u l=58.9u",
+        "",
+        "vset set_src 0 pulse(0 {vdd} 31.25n 0.5n 0.5n 30.75n 62.5n)",
+        "rset set_src latch_set 100",
+        "",
+        "xpre topp topn outp outn pbias pcasc nbias ncasc vdd 0 preamp",
+        "xlatch outp outn latch_set decision vdd 0 latch",
+        "",
+        ".control",
+        "set num_threads=1",
+        "set numdgt=12",
+        "save v(decision)",
+        "let period = 62.5e-9",
+        "let edge = 31.5e-9",
+        f"let bottom = {-WINDOW:g}",
+        f"let low_up = {-WINDOW:g}",
+        f"let high_up = {WINDOW:g}",
+        f"let top = {WINDOW:g}",
+        f"let high_down = {WINDOW:g}",
+        f"let low_down = {-WINDOW:g}",
+        "compose pass_steps values " + " ".join(str(steps) for steps in PASS_STEPS),
+        "let steps = pass_steps[0]",
+        "let pass = 0",
+        "let ramp_valid = 1",
+        "",
+        f"while pass < {len(PASS_STEPS)}",
+        "  alterparam bottom = $&bottom",
+        "  alterparam low_up = $&low_up",
+        "  alterparam high_up = $&high_up",
+        "  alterparam top = $&top",
+        "  alterparam high_down = $&high_down",
+        "  alterparam low_down = $&low_down",
+        "  alterparam steps = $&steps",
+        "  reset",
+        "  let stop = edge + (5 + 2 * steps) * period + 20e-9",
+        "  tran 1n $&stop 0 1n",
+        "",
+        "  * the settled decisions at both ends of each ramp",
+        "  let step_up = (high_up - low_up) / steps",
+        "  let step_down = (high_down - low_down) / steps",
+        "  let probe_bottom = edge + period + 30e-9",
+        "  let probe_low = edge + 2 * period + 30e-9",
+        "  let probe_top = edge + (3 + steps) * period + 30e-9",
+        "  let probe_high_down = edge + (4 + steps) * period + 30e-9",
+        "  let probe_end = stop - 1e-9",
+        "  meas tran at_bottom find v(decision) at=$&probe_bottom",
+        "  meas tran at_low find v(decision) at=$&probe_low",
+        "  meas tran at_top find v(decision) at=$&probe_top",
+        "  meas tran at_high_down find v(decision) at=$&probe_high_down",
+        "  meas tran at_end find v(decision) at=$&probe_end",
+        "  if at_bottom > half",
+        "    let ramp_valid = 0",
+        "  end",
+        "  if at_low > half",
+        "    let ramp_valid = 0",
+        "  end",
+        "  if at_top < half",
+        "    let ramp_valid = 0",
+        "  end",
+        "  if at_high_down < half",
+        "    let ramp_valid = 0",
+        "  end",
+        "  if at_end > half",
+        "    let ramp_valid = 0",
+        "  end",
+        "  if ramp_valid < 1",
+        "    break",
+        "  end",
+        "",
+        "  meas tran rise_at when v(decision)=half rise=1 from=$&probe_low",
+        "  meas tran fall_at when v(decision)=half fall=1 from=$&probe_high_down",
+        "  let index_up = floor((rise_at - edge) / period)",
+        "  let index_down = floor((fall_at - edge) / period)",
+        "  if index_up > 2 + steps",
+        "    let ramp_valid = 0",
+        "    break",
+        "  end",
+        "  if index_down > 4 + 2 * steps",
+        "    let ramp_valid = 0",
+        "    break",
+        "  end",
+        "  let first_up = low_up + (index_up - 2) * step_up",
+        "  let first_down = high_down - (index_down - 4 - steps) * step_down",
+        "  let trip_up = first_up - step_up / 2",
+        "  let trip_down = first_down + step_down / 2",
+        "",
+        "  * the next window spans one step around each trip point, widened for the lag of a moving input",
+        "  let margin_up = 0.3 * step_up",
+        "  let margin_down = 0.3 * step_down",
+        "  let low_up = first_up - step_up - margin_up",
+        "  let high_up = first_up + margin_up",
+        "  let high_down = first_down + step_down + margin_down",
+        "  let low_down = first_down - margin_down",
+        "  let top = high_up",
+        "  if high_down > high_up",
+        "    let top = high_down",
+        "  end",
+        "  let bottom = low_down - 1e-3",
+        "  if low_up < low_down",
+        "    let bottom = low_up - 1e-3",
+        "  end",
+        "  let pass = pass + 1",
+        f"  if pass < {len(PASS_STEPS)}",
+        "    let steps = pass_steps[pass]",
+        "  end",
+        "end",
+        "",
+        "print ramp_valid",
+        "print pass",
+        "if ramp_valid > 0",
+        "  let up_step = step_up",
+        "  let down_step = step_down",
+        "  print trip_up",
+        "  print trip_down",
+        "  print up_step",
+        "  print down_step",
+        "end",
+        "quit 0",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def offset_from_log(log):
+    flags = values(log, ["ramp_valid", "pass"])
+    if flags["ramp_valid"] != 1:
+        raise ParameterError(f"comparator ramp left its window in pass {flags['pass']:g}")
+    if flags["pass"] != len(PASS_STEPS):
+        raise ParameterError(f"comparator ramp ran {flags['pass']:g} passes, {len(PASS_STEPS)} expected")
+    found = values(log, ["trip_up", "trip_down", "up_step", "down_step"])
+    for name in ("up_step", "down_step"):
+        if not 0 < found[name] <= RESOLUTION:
+            raise ParameterError(f"comparator ramp {name} {found[name]:g} V, not within 0 to {RESOLUTION:g} V")
+    return {
+        "offset_v": (found["trip_up"] + found["trip_down"]) / 2,
+        "memory_v": (found["trip_up"] - found["trip_down"]) / 2,
+    }
+
+
+def noise_deck(header_line, netlist_line):
+    lines = ["jinbridge comparator noise, preamplifier with its bias, the array and the latch load", header_line, netlist_line, ""]
+    lines += [
+        "vdd vdd 0 {vdd}",
+        "vddb vddb 0 {vdd}",
+        "xbias vddb 0 vcmt pbias pcasc nbias ncasc bias",
+        "",
+        "vin drive 0 dc 0 ac 1",
+        "bp src_p 0 v=v(vcmt)+v(drive)/2",
+        "bn src_n 0 v=v(vcmt)-v(drive)/2",
+        "rsp src_p topp 100",
+        "rsn src_n topn 100",
+        "",
+        "* the array in the first bit trial: P at code 512, N complementary, plate 4 at its sampling",
+        "* code; every trim bit is set and the bridge nodes are left on their capacitors alone, because",
+        "* a node held only by an off gate stopped the operating point",
+        "vref vref 0 {vref}",
+        "vlow low 0 0",
+        "vhigh high 0 {vdd}",
+        "xarray topp topn xp xn",
+        "+ low low low low vref low low low low vref low low low low",
+        "+ low low low low vref vref vref vref vref low low low low low",
+        "+ high high high high high high high high",
+        "+ low low low low low low low low vcmt 0 dac_array",
+        "",
+        "* latch held in reset, as while the preamplifier settles",
+        "vset latch_set 0 0",
+        "xpre topp topn outp outn pbias pcasc nbias ncasc vdd 0 preamp",
+        "xlatch outp outn latch_set decision vdd 0 latch",
+        "",
+        ".control",
+        "set num_threads=1",
+        "set numdgt=12",
+        "noise v(outp, outn) vin dec 20 1k 1G",
+        "ac dec 10 1k 1G",
+        "let output_noise = noise2.onoise_total",
+        "let response = mag(v(outp) - v(outn))",
+        "let gain = response[0]",
+        "print output_noise",
+        "print gain",
+        "quit 0",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def noise_from_log(log):
+    found = values(log, ["output_noise", "gain"])
+    positive("preamplifier gain", found["gain"])
+    positive("output noise", found["output_noise"])
+    # a .noise estimate: devices are silent in transient, and ngspice has no periodic noise analysis
+    return {"noise_v": found["output_noise"] / found["gain"], "gain": found["gain"]}
+
+
+def comparator(header, netlist, workdir):
+    folder, header_line, netlist_line = prepare(workdir, "comparator", header, netlist)
+    result = offset_from_log(run(folder, "offset", offset_deck(header_line, netlist_line)))
+    result.update(noise_from_log(run(folder, "noise", noise_deck(header_line, netlist_line))))
+    return result
+
+
+def input_levels():
+    return np.arange(INPUT_LEVELS) * INPUT_STEP
+
+
+def sampler_deck(header_line, netlist_line, stair=STAIR, largest_step=1e-9):
+    """Input staircase through the gates into their plates; level k holds from k + LEAD - 1 to k + LEAD stairs."""
+    levels = input_levels()
+    points = ["0 0"]
+    for index in range(1, INPUT_LEVELS):
+        start = (index + LEAD - 1) * stair
+        points += [f"{start:.6e} {levels[index - 1]:g}", f"{start + 1e-9:.6e} {levels[index]:g}"]
+    stop = (INPUT_LEVELS + LEAD - 1) * stair
+    lines = ["jinbridge sampler on-resistance across the input range", header_line, netlist_line, ""]
+    lines += [
+        "* the bootstrap nodes of the reset gates have no dc path while SAMPLE_TOP is high",
+        ".option rshunt=1e13",
+        "",
+    ]
+    lines += bias_lines()
+    lines += [
+        "",
+        "vinp inp_source 0 pwl(" + " ".join(points) + ")",
+        "vinn inn_source 0 0.45",
+        "rinp inp_source VINP 100",
+        "rinn inn_source VINN 100",
+        "",
+        "* the bootstrap charges while SAMPLE is low, then the gates track with the top plates held",
+        "vsample SAMPLE 0 pwl(0 0 20n 0 20.1n {vdd})",
+        "vsampletop SAMPLE_TOP 0 pwl(0 {vdd} 2n {vdd} 2.1n 0 10n 0 10.1n {vdd})",
+        "",
+        "* test current into each plate, the same for every unit, so equal R*C gives equal drops",
+    ]
+    for plate, units in UNITS.items():
+        lines.append(f"ip{plate} 0 BP{plate} pwl(0 0 30n 0 31n {units * TEST_CURRENT:g})")
+    plates = []
+    for side in "PN":
+        plates += [f"B{side}{plate}" if plate in UNITS else "VREF" if plate == 4 else "0" for plate in range(PLATES)]
+    gates = ["0"] * 8 + ["SAMPLE_TOP"] * 8
+    lines += [
+        "",
+        sampler_line(),
+        "* Sampling code: plate 4 at VREF, the rest at VSS, and the idle trim capacitors reset with the",
+        "* top plates. The drivers are left out, because their tri-stated switches drew 1.6 uA from",
+        "* the plates at the bottom of the range and took eight times longer to simulate.",
+        "xarray TOPP TOPN XP XN " + " ".join(plates) + " " + " ".join(gates) + " VCMT 0 dac_array",
+        "",
+        ".control",
+        "set num_threads=1",
+        "set numdgt=12",
+        "save v(vinp) " + " ".join(f"v(bp{plate})" for plate in UNITS),
+        f"tran {largest_step:g} {stop:.6e} 0 {largest_step:g}",
+    ]
+    for index in range(INPUT_LEVELS):
+        when = (index + LEAD) * stair - 2e-9
+        lines.append(f"meas tran input_{index:02d} find v(vinp) at={when:.6e}")
+        for plate in UNITS:
+            lines.append(f"meas tran plate_{index:02d}_{plate:02d} find v(bp{plate}) at={when:.6e}")
+    lines += ["quit 0", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def sampler_names():
+    names = []
+    for index in range(INPUT_LEVELS):
+        names.append(f"input_{index:02d}")
+        names += [f"plate_{index:02d}_{plate:02d}" for plate in UNITS]
+    return names
+
+
+def sampler_from_log(log):
+    found = values(log, sampler_names())
+    inputs, resistances = [], []
+    for index in range(INPUT_LEVELS):
+        level = found[f"input_{index:02d}"]
+        conductance = 0.0
+        for plate, units in UNITS.items():
+            drop = found[f"plate_{index:02d}_{plate:02d}"] - level
+            if not drop > 0:
+                raise ParameterError(f"input level {index}: plate {plate} sits {drop:g} V from the input, not above it")
+            conductance += units / drop
+        inputs.append(level)
+        resistances.append(1 / (TEST_CURRENT * conductance))
+    inputs = np.array(inputs)
+    if np.any(np.diff(inputs) <= 0):
+        raise ParameterError("the input levels do not rise")
+    return {"input_v": inputs, "ron_ohm": positive("ron_ohm", np.array(resistances))}
+
+
+def sampler(header, netlist, workdir):
+    folder, header_line, netlist_line = prepare(workdir, "sampler", header, netlist)
+    return sampler_from_log(run(folder, "sampler", sampler_deck(header_line, netlist_line)))
+
+
+def leakage_deck(header_line, netlist_line):
+    lines = ["jinbridge leakage into the held top plate and bridge node", header_line, netlist_line, ""]
+    lines += [
+        "* currents of a few fA matter at the cold corner",
+        ".option abstol=1e-16",
+        ".csparam supply={vdd}",
+        "",
+    ]
+    lines += bias_lines() + [""] + hold_lines() + [""]
+    lines += [f"* trim code {NOMINAL_CODE} on both sides"] + trim_sources(NOMINAL_CODE)
+    lines += [
+        "",
+        "* every held node is forced; the one swept carries the leakage, the others only keep the",
+        "* operating point off floating nodes and share no dc path with it",
+        "vtopp TOPP 0 0.35",
+        "vxp XP 0 0.35",
+        "vtopn TOPN 0 0.35",
+        "vxn XN 0 0.35",
+        "",
+        sampler_line(),
+        "* the trial code of a full-scale input, as in the hold of the lowest top plate",
+        drivers_line(
+            ["code_low"] * 4 + ["code_high"] + ["code_low"] * 4 + ["code_high"] + ["code_low"] * 4
+            + ["code_low"] * 4 + ["code_high"] * 5 + ["code_low"] * 5,
+            plate_names("p") + plate_names("n"),
+        ),
+        array_line(),
+        "xloadp TOPP 0 cparasitic c=20f",
+        "xloadn TOPN 0 cparasitic c=20f",
+        "",
+        ".control",
+        "set num_threads=1",
+        "set numdgt=12",
+        "print supply",
+        f"let sweep_step = (supply - ({SWEEP_LOW:g})) / {SWEEP_POINTS - 1}",
+        f"let sweep_stop = supply + sweep_step / 4",
+    ]
+    for label, source, node in (("top", "vtopp", "topp"), ("x", "vxp", "xp")):
+        lines += [
+            f"dc {source} {SWEEP_LOW:g} $&sweep_stop $&sweep_step",
+            "let point = 0",
+            f"let count = length(v({node}))",
+            f"let {label}_points = count",
+            f"print {label}_points",
+            "while point < count",
+            f"  let level = v({node})[point]",
+            f"  let current = i({source})[point]",
+            f'  echo "{label}_v_$&point = $&level"',
+            f'  echo "{label}_a_$&point = $&current"',
+            "  let point = point + 1",
+            "end",
+            "destroy",
+        ]
+    lines += ["quit 0", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def leakage_from_log(log):
+    counts = values(log, ["supply", "top_points", "x_points"])
+    supply = counts["supply"]
+    result = {}
+    for label in ("top", "x"):
+        count = counts[f"{label}_points"]
+        if count != SWEEP_POINTS:
+            raise ParameterError(f"{label} sweep has {count:g} points, {SWEEP_POINTS} expected")
+        names = [f"{label}_{kind}_{point}" for kind in ("v", "a") for point in range(SWEEP_POINTS)]
+        found = values(log, names)
+        levels = np.array([found[f"{label}_v_{point}"] for point in range(SWEEP_POINTS)])
+        currents = np.array([found[f"{label}_a_{point}"] for point in range(SWEEP_POINTS)])
+        if np.any(np.diff(levels) <= 0):
+            raise ParameterError(f"{label} sweep does not rise")
+        if abs(levels[0] - SWEEP_LOW) > 1e-3 or abs(levels[-1] - supply) > 1e-3:
+            raise ParameterError(
+                f"{label} sweep runs from {levels[0]:g} to {levels[-1]:g} V, not {SWEEP_LOW:g} to {supply:g} V"
+            )
+        result[f"{label}_v"] = levels
+        result[f"{label}_a"] = currents
+    return result
+
+
+def leakage(header, netlist, workdir):
+    folder, header_line, netlist_line = prepare(workdir, "leakage", header, netlist)
+    return leakage_from_log(run(folder, "leakage", leakage_deck(header_line, netlist_line)))

@@ -1,0 +1,251 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from jinbridge import parameters
+from jinbridge.parameters import ParameterError
+
+CASES = Path(__file__).parent / "cases"
+OMEGA = 2 * math.pi * parameters.FREQUENCY
+UNITS = [1, 2, 4, 8, 16, 1, 2, 4, 8, 16, 1, 0.5, 0.25, 0.25]
+
+
+def case(name):
+    return (CASES / name).read_text()
+
+
+def array_log(weights=None, top_farad=5.2e-12, x_farad=5.7e-12, x_to_top=0.031, drop=None):
+    """Log of the array deck for an array whose row k scales the unit weights by 1 - 0.01 k."""
+    lines = []
+    for side in "pn":
+        for code in range(parameters.SIDE_CODES):
+            for plate in range(parameters.PLATES):
+                if weights is None:
+                    value = UNITS[plate] * 0.029 * (1 - 0.01 * code)
+                else:
+                    value = weights[side][code][plate]
+                lines.append(f"weight_{side}_{code:02d}_{plate:02d} = {value:.12e}")
+        top = -1 / (OMEGA * top_farad)
+        lines += [f"top_{side}_re = 1.0e-03", f"top_{side}_im = {top:.12e}"]
+        lines += [f"x_{side}_re = 2.0e-03", f"x_{side}_im = {-1 / (OMEGA * x_farad):.12e}"]
+        lines += [f"xtop_{side}_re = 0.0", f"xtop_{side}_im = {x_to_top * top:.12e}"]
+    if drop:
+        lines = [line for line in lines if not line.startswith(drop + " ")]
+    return "\n".join(lines) + "\n"
+
+
+def test_array_reads_each_row_and_side():
+    result = parameters.array_from_log(array_log())
+    for side in "pn":
+        weights = result[side]["weights"]
+        assert weights.shape == (16, 14)
+        assert weights[0, 9] == pytest.approx(16 * 0.029)
+        assert weights[15, 0] == pytest.approx(0.029 * 0.85)
+        assert weights[3, 12] == pytest.approx(0.25 * 0.029 * 0.97)
+
+
+def test_array_node_capacitances_and_transfer():
+    result = parameters.array_from_log(array_log(top_farad=5.2e-12, x_farad=5.7e-12, x_to_top=0.031))
+    for side in "pn":
+        assert result[side]["top_farad"] == pytest.approx(5.2e-12, rel=1e-6)
+        assert result[side]["x_farad"] == pytest.approx(5.7e-12, rel=1e-6)
+        assert result[side]["x_to_top"] == pytest.approx(0.031, rel=1e-6)
+
+
+def test_array_sides_are_kept_apart():
+    weights = {
+        "p": [[0.01 * (plate + 1)] * 14 for plate in range(16)],
+        "n": [[0.02 * (plate + 1)] * 14 for plate in range(16)],
+    }
+    result = parameters.array_from_log(array_log(weights=weights))
+    assert result["p"]["weights"][4, 0] == pytest.approx(0.05)
+    assert result["n"]["weights"][4, 0] == pytest.approx(0.10)
+
+
+def test_array_missing_weight_fails():
+    with pytest.raises(ParameterError, match="weight_n_07_13"):
+        parameters.array_from_log(array_log(drop="weight_n_07_13"))
+
+
+def test_array_negative_weight_fails():
+    weights = {side: [[0.03] * 14 for _ in range(16)] for side in "pn"}
+    weights["n"][11][2] = -0.03
+    with pytest.raises(ParameterError, match="side n weights"):
+        parameters.array_from_log(array_log(weights=weights))
+
+
+def test_array_garbled_line_fails():
+    log = array_log().replace("weight_p_05_05 = ", "weight_p_05_05 = 1.2.")
+    with pytest.raises(ParameterError):
+        parameters.array_from_log(log)
+
+
+def test_array_value_printed_twice_fails():
+    log = array_log() + "weight_p_00_00 = 3.0e-02\n"
+    with pytest.raises(ParameterError):
+        parameters.array_from_log(log)
+
+
+def test_array_capacitance_of_wrong_sign_fails():
+    log = array_log(x_farad=-5.7e-12)
+    with pytest.raises(ParameterError, match="x_farad"):
+        parameters.array_from_log(log)
+
+
+def test_array_deck_reads_the_n_side_in_quadrature():
+    text = parameters.array_deck(".include h", ".include n")
+    assert "itopn 0 TOPN dc 0 ac 0 90" in text
+    assert "let weight_p_03_05 = real(i(vbp5))" in text
+    assert "let weight_n_03_05 = imag(i(vbn5))" in text
+    assert text.count("ac lin 1 1e+06 1e+06") == 16 + 4
+
+
+def test_offset_known_answer():
+    result = parameters.offset_from_log(case("parameters_offset.log"))
+    assert result["offset_v"] == pytest.approx(0.8e-3)
+    assert result["memory_v"] == pytest.approx(0.0, abs=1e-12)
+
+
+def test_offset_memory_keeps_its_sign():
+    result = parameters.offset_from_log(case("parameters_offset_memory.log"))
+    assert result["offset_v"] == pytest.approx(0.825e-3)
+    assert result["memory_v"] == pytest.approx(0.075e-3)
+    swapped = (
+        case("parameters_offset_memory.log")
+        .replace("trip_up = 9.0", "trip_x = 9.0")
+        .replace("trip_down = 7.5", "trip_up = 7.5")
+        .replace("trip_x = 9.0", "trip_down = 9.0")
+    )
+    result = parameters.offset_from_log(swapped)
+    assert result["offset_v"] == pytest.approx(0.825e-3)
+    assert result["memory_v"] == pytest.approx(-0.075e-3)
+
+
+def test_offset_missing_trip_fails():
+    with pytest.raises(ParameterError, match="trip_down"):
+        parameters.offset_from_log(case("parameters_offset_missing.log"))
+
+
+def test_offset_garbled_trip_fails():
+    with pytest.raises(ParameterError):
+        parameters.offset_from_log(case("parameters_offset_garbled.log"))
+
+
+def test_offset_outside_its_window_fails():
+    with pytest.raises(ParameterError, match="window"):
+        parameters.offset_from_log(case("parameters_offset_outside.log"))
+
+
+def test_offset_coarser_than_its_resolution_fails():
+    log = case("parameters_offset.log").replace("up_step = 9.846153846154e-05", "up_step = 3.2e-04")
+    with pytest.raises(ParameterError, match="up_step"):
+        parameters.offset_from_log(log)
+
+
+def test_noise_known_answer():
+    result = parameters.noise_from_log(case("parameters_noise.log"))
+    assert result["gain"] == pytest.approx(16.09765118974)
+    assert result["noise_v"] == pytest.approx(3.249352551674e-3 / 16.09765118974)
+
+
+def test_noise_negative_gain_fails():
+    with pytest.raises(ParameterError, match="gain"):
+        parameters.noise_from_log(case("parameters_noise_negative.log"))
+
+
+def test_noise_missing_value_fails():
+    with pytest.raises(ParameterError, match="output_noise"):
+        parameters.noise_from_log("gain = 16.0\n")
+
+
+def sampler_log(total_ohm, offset=0.0):
+    """Every gate carries the same drop when R*C is equal, so the unit gate is 32 times the total."""
+    lines = []
+    drop = parameters.TEST_CURRENT * 32 * total_ohm
+    for index, level in enumerate(parameters.input_levels()):
+        lines.append(f"input_{index:02d} = {level + offset:.9e}")
+        for plate in parameters.UNITS:
+            lines.append(f"plate_{index:02d}_{plate:02d} = {level + offset + drop:.9e}")
+    return "\n".join(lines) + "\n"
+
+
+def test_sampler_known_answer():
+    result = parameters.sampler_from_log(sampler_log(60.0, offset=0.0064))
+    assert len(result["input_v"]) >= 10
+    assert result["input_v"][0] == pytest.approx(0.0064)
+    assert result["input_v"][-1] == pytest.approx(0.9064)
+    assert result["ron_ohm"] == pytest.approx([60.0] * parameters.INPUT_LEVELS, rel=1e-6)
+
+
+def test_sampler_unequal_gates_combine_in_parallel():
+    log = sampler_log(60.0)
+    # plate 9 holds half the units, so doubling its drop halves its conductance
+    drop = parameters.TEST_CURRENT * 32 * 60.0
+    log = log.replace(f"plate_04_09 = {0.2 + drop:.9e}", f"plate_04_09 = {0.2 + 2 * drop:.9e}")
+    result = parameters.sampler_from_log(log)
+    assert result["ron_ohm"][4] == pytest.approx(60.0 * 32 / 24)
+    assert result["ron_ohm"][3] == pytest.approx(60.0)
+
+
+def test_sampler_real_log():
+    result = parameters.sampler_from_log(case("parameters_sampler.log"))
+    assert np.all((result["ron_ohm"] > 40) & (result["ron_ohm"] < 80))
+    assert result["input_v"][0] < result["input_v"][-1]
+
+
+def test_sampler_plate_below_its_input_fails():
+    log = sampler_log(60.0).replace("plate_07_06 = ", "plate_07_06 = -")
+    with pytest.raises(ParameterError, match="plate 6"):
+        parameters.sampler_from_log(log)
+
+
+def test_sampler_missing_level_fails():
+    log = "\n".join(line for line in sampler_log(60.0).splitlines() if not line.startswith("input_18"))
+    with pytest.raises(ParameterError, match="input_18"):
+        parameters.sampler_from_log(log)
+
+
+def leakage_log(supply=1.2, points=parameters.SWEEP_POINTS, garble=None):
+    levels = np.linspace(parameters.SWEEP_LOW, supply, points)
+    lines = [f"supply = {supply:.12e}", f"top_points = {points:.12e}", f"x_points = {points:.12e}"]
+    for label, scale in (("top", 1e-9), ("x", -2e-9)):
+        for point, level in enumerate(levels):
+            lines.append(f"{label}_v_{point} = {level:.6g}")
+            lines.append(f"{label}_a_{point} = {scale * math.exp(-level / 0.03):.6g}")
+    text = "\n".join(lines) + "\n"
+    if garble:
+        text = text.replace(garble[0], garble[1])
+    return text
+
+
+def test_leakage_known_answer():
+    result = parameters.leakage_from_log(leakage_log())
+    assert result["top_v"][0] == pytest.approx(-0.15)
+    assert result["top_v"][-1] == pytest.approx(1.2)
+    assert result["top_a"][0] == pytest.approx(1e-9 * math.exp(5), rel=1e-5)
+    assert result["x_a"][0] == pytest.approx(-2e-9 * math.exp(5), rel=1e-5)
+    assert len(result["x_v"]) == parameters.SWEEP_POINTS
+
+
+def test_leakage_sweep_short_of_the_supply_fails():
+    log = leakage_log().replace("supply = 1.2", "supply = 1.32")
+    with pytest.raises(ParameterError, match="not -0.15 to 1.32"):
+        parameters.leakage_from_log(log)
+
+
+def test_leakage_point_count_fails():
+    with pytest.raises(ParameterError, match="points"):
+        parameters.leakage_from_log(leakage_log(points=40))
+
+
+def test_leakage_garbled_current_fails():
+    log = leakage_log(garble=("x_a_7 = ", "x_a_7 = nan"))
+    with pytest.raises(ParameterError, match="x_a_7"):
+        parameters.leakage_from_log(log)
+
+
+def test_failed_run_raises(tmp_path):
+    with pytest.raises(ParameterError):
+        parameters.prepare(tmp_path, "array", str(tmp_path / "nokit_header.spice"), "netlist text\n")
