@@ -25,9 +25,9 @@ PASS_STEPS = (8, 8, 13)
 RESOLUTION = 0.1e-3
 
 # sampler staircase, volts and seconds
-INPUT_STEP = 0.05
-INPUT_LEVELS = 19
-STAIR = 40e-9
+INPUT_STEP = 0.1
+INPUT_LEVELS = 10
+STAIR = 120e-9
 LEAD = 3
 UNITS = {5: 1, 6: 2, 7: 4, 8: 8, 9: 16, 10: 1}
 TEST_CURRENT = 2e-6

@@ -183,7 +183,8 @@ def test_sampler_unequal_gates_combine_in_parallel():
     log = sampler_log(60.0)
     # plate 9 holds half the units, so doubling its drop halves its conductance
     drop = parameters.TEST_CURRENT * 32 * 60.0
-    log = log.replace(f"plate_04_09 = {0.2 + drop:.9e}", f"plate_04_09 = {0.2 + 2 * drop:.9e}")
+    level = parameters.input_levels()[4]
+    log = log.replace(f"plate_04_09 = {level + drop:.9e}", f"plate_04_09 = {level + 2 * drop:.9e}")
     result = parameters.sampler_from_log(log)
     assert result["ron_ohm"][4] == pytest.approx(60.0 * 32 / 24)
     assert result["ron_ohm"][3] == pytest.approx(60.0)
@@ -202,8 +203,9 @@ def test_sampler_plate_below_its_input_fails():
 
 
 def test_sampler_missing_level_fails():
-    log = "\n".join(line for line in sampler_log(60.0).splitlines() if not line.startswith("input_18"))
-    with pytest.raises(ParameterError, match="input_18"):
+    last = f"input_{parameters.INPUT_LEVELS - 1:02d}"
+    log = "\n".join(line for line in sampler_log(60.0).splitlines() if not line.startswith(last))
+    with pytest.raises(ParameterError, match=last):
         parameters.sampler_from_log(log)
 
 
