@@ -21,8 +21,14 @@ FREQUENCY = 1e6
 
 # comparator ramps, volts
 WINDOW = 16e-3
-PASS_STEPS = (8, 8, 13)
+QUICK_STEPS = (8, 8, 8, 3)
+WIDE_STEPS = (8, 8, 13)
 RESOLUTION = 0.1e-3
+MARGIN_V = 1e-3
+MARGIN_STEPS = 0.3
+PERIOD = 62.5e-9
+EDGE = 31.5e-9
+PROBE = 30e-9
 
 # sampler staircase, volts and seconds
 INPUT_STEP = 0.1
@@ -185,7 +191,12 @@ def set_gates(code):
 
 def array_deck(header_line, netlist_line):
     lines = ["jinbridge array weights and node capacitances in hold", header_line, netlist_line, ""]
-    lines += [".csparam supply={vdd}", ""]
+    lines += [
+        "* every operating point needs gmin stepping, so the direct attempt is skipped",
+        ".option noopiter",
+        ".csparam supply={vdd}",
+        "",
+    ]
     lines += bias_lines() + [""] + hold_lines() + [""]
     lines += ["* trim gates, altered for each row; the drivers' own operating point took ten times longer"]
     lines += gate_sources(NOMINAL_CODE) + [""]
@@ -291,26 +302,82 @@ def array(header, netlist, workdir):
     return array_from_log(run(folder, "array", array_deck(header_line, netlist_line)))
 
 
-def offset_deck(header_line, netlist_line):
-    lines = ["jinbridge comparator offset and memory from two-way input ramps", header_line, netlist_line, ""]
+class Ramp:
+    """One pass of the comparator input: an upward ramp from low to high in steps decisions and, when
+    two_way, a downward one over the down window. The input passes anchor k at set edge k."""
+
+    def __init__(self, low, high, steps, two_way=False, down=None):
+        self.low, self.high, self.steps, self.two_way = low, high, steps, two_way
+        self.down_low, self.down_high = down if down else (low, high)
+        self.bottom = min(low, self.down_low) - MARGIN_V
+        self.top = max(high, self.down_high) + MARGIN_V
+
+    def step(self):
+        return (self.high - self.low) / self.steps
+
+    def down_step(self):
+        return (self.down_high - self.down_low) / self.steps
+
+    def anchors(self):
+        anchors = [self.bottom, self.bottom]
+        anchors += [self.low + self.step() * k for k in range(self.steps + 1)] + [self.top]
+        if self.two_way:
+            anchors += [self.down_high - self.down_step() * k for k in range(self.steps + 1)] + [self.bottom]
+        return anchors
+
+
+def trips(ramp, decisions):
+    """Trip points of a pass from the decision after each set edge (True for high).
+
+    The first decision follows the operating point and is not read.
+    """
+    steps = ramp.steps
+    if len(decisions) != len(ramp.anchors()):
+        raise ParameterError(f"{len(decisions)} decisions for a pass of {len(ramp.anchors())}")
+    up = decisions[2:3 + steps]
+    if decisions[1] or up[0]:
+        raise ParameterError(f"upward trip at or below {ramp.low * 1e3:.4f} mV, outside the window")
+    if not decisions[3 + steps]:
+        raise ParameterError(f"no upward trip up to {ramp.top * 1e3:.4f} mV, outside the window")
+    first = up.index(True) if True in up else steps + 1
+    found = {"trip_up": ramp.low + ramp.step() * (first - 0.5)}
+    if ramp.two_way:
+        down = decisions[4 + steps:5 + 2 * steps]
+        if not down[0]:
+            raise ParameterError(f"downward trip at or above {ramp.down_high * 1e3:.4f} mV, outside the window")
+        if decisions[5 + 2 * steps]:
+            raise ParameterError(f"no downward trip down to {ramp.bottom * 1e3:.4f} mV, outside the window")
+        first = down.index(False) if False in down else steps + 1
+        found["trip_down"] = ramp.down_high - ramp.down_step() * (first - 0.5)
+    return found
+
+
+def narrowed(ramp, found, steps, two_way):
+    """The next pass spans one step of this one around each trip point, widened on both sides."""
+    reach = (0.5 + MARGIN_STEPS) * ramp.step()
+    up = (found["trip_up"] - reach, found["trip_up"] + reach)
+    down = up
+    if "trip_down" in found:
+        reach = (0.5 + MARGIN_STEPS) * ramp.down_step()
+        down = (found["trip_down"] - reach, found["trip_down"] + reach)
+    return Ramp(up[0], up[1], steps, two_way, down)
+
+
+def offset_deck(header_line, netlist_line, ramp):
+    anchors = ramp.anchors()
+    points = [f"0 {anchors[0]:.9e}"]
+    points += [f"{EDGE + index * PERIOD:.9e} {value:.9e}" for index, value in enumerate(anchors) if index > 0]
+    stop = EDGE + len(anchors) * PERIOD
+    lines = ["jinbridge comparator decisions along an input ramp", header_line, netlist_line, ""]
     lines += [
         "* a 10 TOhm shunt on every node keeps the solver off a vanishing timestep near the set edges",
         ".option rshunt=1e13",
-        ".csparam half={vdd/2}",
+        ".csparam supply={vdd}",
         "vdd vdd 0 {vdd}",
         "vddb vddb 0 {vdd}",
         "xbias vddb 0 vcmt pbias pcasc nbias ncasc bias",
         "",
-        "* one pass: two decisions at bottom, one at low_up, up in steps decisions to high_up, one at top,",
-        "* one at high_down, down in steps decisions to low_down, one at bottom; every break falls on a",
-        "* set edge, so each decision sees a known input",
-        ".param period=62.5n edge=31.5n",
-        f".param bottom={-WINDOW:g} low_up={-WINDOW:g} high_up={WINDOW:g} top={WINDOW:g}",
-        f".param high_down={WINDOW:g} low_down={-WINDOW:g} steps={PASS_STEPS[0]}",
-        "vdiff diff 0 pwl(0 {bottom} {edge+period} {bottom} {edge+2*period} {low_up}",
-        "+ {edge+(2+steps)*period} {high_up} {edge+(3+steps)*period} {top}",
-        "+ {edge+(4+steps)*period} {high_down} {edge+(4+2*steps)*period} {low_down}",
-        "+ {edge+(5+2*steps)*period} {bottom})",
+        "vdiff diff 0 pwl(" + " ".join(points) + ")",
         "bp src_p 0 v=v(vcmt)+v(diff)/2",
         "bn src_n 0 v=v(vcmt)-v(diff)/2",
         "rsp src_p topp 100",
@@ -330,128 +397,49 @@ def offset_deck(header_line, netlist_line):
         "set num_threads=1",
         "set numdgt=12",
         "save v(decision)",
-        "let period = 62.5e-9",
-        "let edge = 31.5e-9",
-        f"let bottom = {-WINDOW:g}",
-        f"let low_up = {-WINDOW:g}",
-        f"let high_up = {WINDOW:g}",
-        f"let top = {WINDOW:g}",
-        f"let high_down = {WINDOW:g}",
-        f"let low_down = {-WINDOW:g}",
-        "compose pass_steps values " + " ".join(str(steps) for steps in PASS_STEPS),
-        "let steps = pass_steps[0]",
-        "let pass = 0",
-        "let ramp_valid = 1",
-        "",
-        f"while pass < {len(PASS_STEPS)}",
-        "  alterparam bottom = $&bottom",
-        "  alterparam low_up = $&low_up",
-        "  alterparam high_up = $&high_up",
-        "  alterparam top = $&top",
-        "  alterparam high_down = $&high_down",
-        "  alterparam low_down = $&low_down",
-        "  alterparam steps = $&steps",
-        "  reset",
-        "  let stop = edge + (5 + 2 * steps) * period + 20e-9",
-        "  tran 1n $&stop 0 1n",
-        "",
-        "  * the settled decisions at both ends of each ramp",
-        "  let step_up = (high_up - low_up) / steps",
-        "  let step_down = (high_down - low_down) / steps",
-        "  let probe_bottom = edge + period + 30e-9",
-        "  let probe_low = edge + 2 * period + 30e-9",
-        "  let probe_top = edge + (3 + steps) * period + 30e-9",
-        "  let probe_high_down = edge + (4 + steps) * period + 30e-9",
-        "  let probe_end = stop - 1e-9",
-        "  meas tran at_bottom find v(decision) at=$&probe_bottom",
-        "  meas tran at_low find v(decision) at=$&probe_low",
-        "  meas tran at_top find v(decision) at=$&probe_top",
-        "  meas tran at_high_down find v(decision) at=$&probe_high_down",
-        "  meas tran at_end find v(decision) at=$&probe_end",
-        "  if at_bottom > half",
-        "    let ramp_valid = 0",
-        "  end",
-        "  if at_low > half",
-        "    let ramp_valid = 0",
-        "  end",
-        "  if at_top < half",
-        "    let ramp_valid = 0",
-        "  end",
-        "  if at_high_down < half",
-        "    let ramp_valid = 0",
-        "  end",
-        "  if at_end > half",
-        "    let ramp_valid = 0",
-        "  end",
-        "  if ramp_valid < 1",
-        "    break",
-        "  end",
-        "",
-        "  meas tran rise_at when v(decision)=half rise=1 from=$&probe_low",
-        "  meas tran fall_at when v(decision)=half fall=1 from=$&probe_high_down",
-        "  let index_up = floor((rise_at - edge) / period)",
-        "  let index_down = floor((fall_at - edge) / period)",
-        "  if index_up > 2 + steps",
-        "    let ramp_valid = 0",
-        "    break",
-        "  end",
-        "  if index_down > 4 + 2 * steps",
-        "    let ramp_valid = 0",
-        "    break",
-        "  end",
-        "  let first_up = low_up + (index_up - 2) * step_up",
-        "  let first_down = high_down - (index_down - 4 - steps) * step_down",
-        "  let trip_up = first_up - step_up / 2",
-        "  let trip_down = first_down + step_down / 2",
-        "",
-        "  * the next window spans one step around each trip point, widened for the lag of a moving input",
-        "  let margin_up = 0.3 * step_up",
-        "  let margin_down = 0.3 * step_down",
-        "  let low_up = first_up - step_up - margin_up",
-        "  let high_up = first_up + margin_up",
-        "  let high_down = first_down + step_down + margin_down",
-        "  let low_down = first_down - margin_down",
-        "  let top = high_up",
-        "  if high_down > high_up",
-        "    let top = high_down",
-        "  end",
-        "  let bottom = low_down - 1e-3",
-        "  if low_up < low_down",
-        "    let bottom = low_up - 1e-3",
-        "  end",
-        "  let pass = pass + 1",
-        f"  if pass < {len(PASS_STEPS)}",
-        "    let steps = pass_steps[pass]",
-        "  end",
-        "end",
-        "",
-        "print ramp_valid",
-        "print pass",
-        "if ramp_valid > 0",
-        "  let up_step = step_up",
-        "  let down_step = step_down",
-        "  print trip_up",
-        "  print trip_down",
-        "  print up_step",
-        "  print down_step",
-        "end",
-        "quit 0",
-        ".endc",
-        ".end",
+        f"tran 1n {stop:.9e} 0 1n",
+        "print supply",
     ]
+    for index in range(len(anchors)):
+        lines.append(f"meas tran decision_{index:02d} find v(decision) at={EDGE + index * PERIOD + PROBE:.9e}")
+    lines += ["quit 0", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def offset_from_log(log):
-    flags = values(log, ["ramp_valid", "pass"])
-    if flags["ramp_valid"] != 1:
-        raise ParameterError(f"comparator ramp left its window in pass {flags['pass']:g}")
-    if flags["pass"] != len(PASS_STEPS):
-        raise ParameterError(f"comparator ramp ran {flags['pass']:g} passes, {len(PASS_STEPS)} expected")
-    found = values(log, ["trip_up", "trip_down", "up_step", "down_step"])
-    for name in ("up_step", "down_step"):
-        if not 0 < found[name] <= RESOLUTION:
-            raise ParameterError(f"comparator ramp {name} {found[name]:g} V, not within 0 to {RESOLUTION:g} V")
+def decisions_from_log(log, ramp):
+    count = len(ramp.anchors())
+    found = values(log, ["supply"] + [f"decision_{index:02d}" for index in range(count)])
+    half = found["supply"] / 2
+    return [found[f"decision_{index:02d}"] > half for index in range(count)]
+
+
+def offset_search(decide):
+    """Offset and memory from passes of ramps; decide(ramp) returns the decision at each anchor.
+
+    The first passes ramp upward alone, and the last one ramps both ways over one step around the
+    trip point. When the downward trip lies outside that window, the search starts again with
+    two-way ramps.
+    """
+    ramp = Ramp(-WINDOW, WINDOW, QUICK_STEPS[0])
+    found = trips(ramp, decide(ramp))
+    for index, steps in enumerate(QUICK_STEPS[1:], start=2):
+        ramp = narrowed(ramp, found, steps, two_way=index == len(QUICK_STEPS))
+        if not ramp.two_way:
+            found = trips(ramp, decide(ramp))
+            continue
+        try:
+            found = trips(ramp, decide(ramp))
+        except ParameterError:
+            found = None
+    if found is None:
+        ramp = Ramp(-WINDOW, WINDOW, WIDE_STEPS[0], two_way=True)
+        found = trips(ramp, decide(ramp))
+        for steps in WIDE_STEPS[1:]:
+            ramp = narrowed(ramp, found, steps, two_way=True)
+            found = trips(ramp, decide(ramp))
+    for step in (ramp.step(), ramp.down_step()):
+        if not 0 < step <= RESOLUTION:
+            raise ParameterError(f"comparator ramp step {step:g} V, not within 0 to {RESOLUTION:g} V")
     return {
         "offset_v": (found["trip_up"] + found["trip_down"]) / 2,
         "memory_v": (found["trip_up"] - found["trip_down"]) / 2,
@@ -515,7 +503,14 @@ def noise_from_log(log):
 
 def comparator(header, netlist, workdir):
     folder, header_line, netlist_line = prepare(workdir, "comparator", header, netlist)
-    result = offset_from_log(run(folder, "offset", offset_deck(header_line, netlist_line)))
+    passes = []
+
+    def decide(ramp):
+        name = f"offset_{len(passes)}"
+        passes.append(name)
+        return decisions_from_log(run(folder, name, offset_deck(header_line, netlist_line, ramp)), ramp)
+
+    result = offset_search(decide)
     result.update(noise_from_log(run(folder, "noise", noise_deck(header_line, netlist_line))))
     return result
 

@@ -102,46 +102,72 @@ def test_array_deck_reads_the_n_side_in_quadrature():
     assert text.count("ac lin 1 1e+06 1e+06") == 16 + 4
 
 
-def test_offset_known_answer():
-    result = parameters.offset_from_log(case("parameters_offset.log"))
-    assert result["offset_v"] == pytest.approx(0.8e-3)
-    assert result["memory_v"] == pytest.approx(0.0, abs=1e-12)
+PASS = parameters.Ramp(0.7e-3, 0.94e-3, 3, two_way=True)
 
 
-def test_offset_memory_keeps_its_sign():
-    result = parameters.offset_from_log(case("parameters_offset_memory.log"))
-    assert result["offset_v"] == pytest.approx(0.825e-3)
-    assert result["memory_v"] == pytest.approx(0.075e-3)
-    swapped = (
-        case("parameters_offset_memory.log")
-        .replace("trip_up = 9.0", "trip_x = 9.0")
-        .replace("trip_down = 7.5", "trip_up = 7.5")
-        .replace("trip_x = 9.0", "trip_down = 9.0")
-    )
-    result = parameters.offset_from_log(swapped)
-    assert result["offset_v"] == pytest.approx(0.825e-3)
-    assert result["memory_v"] == pytest.approx(-0.075e-3)
+def test_offset_pass_known_answer():
+    decisions = parameters.decisions_from_log(case("parameters_offset_pass.log"), PASS)
+    assert decisions[:7] == [False, False, False, False, True, True, True]
+    found = parameters.trips(PASS, decisions)
+    assert found["trip_up"] == pytest.approx(0.7e-3 + 1.5 * 0.08e-3)
+    assert found["trip_down"] == pytest.approx(0.94e-3 - 1.5 * 0.08e-3)
 
 
-def test_offset_missing_trip_fails():
-    with pytest.raises(ParameterError, match="trip_down"):
-        parameters.offset_from_log(case("parameters_offset_missing.log"))
+def test_offset_pass_missing_decision_fails():
+    with pytest.raises(ParameterError, match="decision_09"):
+        parameters.decisions_from_log(case("parameters_offset_missing.log"), PASS)
 
 
-def test_offset_garbled_trip_fails():
+def test_offset_pass_garbled_decision_fails():
     with pytest.raises(ParameterError):
-        parameters.offset_from_log(case("parameters_offset_garbled.log"))
+        parameters.decisions_from_log(case("parameters_offset_garbled.log"), PASS)
 
 
-def test_offset_outside_its_window_fails():
-    with pytest.raises(ParameterError, match="window"):
-        parameters.offset_from_log(case("parameters_offset_outside.log"))
+def test_offset_pass_outside_its_window_fails():
+    ramp = parameters.Ramp(-16e-3, 16e-3, 8)
+    with pytest.raises(ParameterError, match="outside the window"):
+        parameters.trips(ramp, [False] * 12)
+    with pytest.raises(ParameterError, match="outside the window"):
+        parameters.trips(ramp, [False] + [True] * 11)
 
 
-def test_offset_coarser_than_its_resolution_fails():
-    log = case("parameters_offset.log").replace("up_step = 9.846153846154e-05", "up_step = 3.2e-04")
-    with pytest.raises(ParameterError, match="up_step"):
-        parameters.offset_from_log(log)
+def hysteretic(offset, memory, log=None):
+    """A comparator whose upward trip is offset + memory and downward trip offset - memory."""
+    def decide(ramp):
+        if log is not None:
+            log.append(ramp)
+        last, decisions = False, []
+        for level in ramp.anchors():
+            last = level > (offset - memory if last else offset + memory)
+            decisions.append(last)
+        return decisions
+    return decide
+
+
+@pytest.mark.parametrize("offset", [0.83e-3, -4.21e-3, 0.0, 12.5e-3])
+@pytest.mark.parametrize("memory", [0.0, 0.02e-3, -0.02e-3])
+def test_offset_search_finds_offset_and_memory(offset, memory):
+    passes = []
+    result = parameters.offset_search(hysteretic(offset, memory, passes))
+    step = passes[-1].step()
+    assert step <= parameters.RESOLUTION
+    assert result["offset_v"] == pytest.approx(offset, abs=step / 2 + 1e-12)
+    assert result["memory_v"] == pytest.approx(memory, abs=step / 2 + 1e-12)
+    assert len(passes) == len(parameters.QUICK_STEPS)
+
+
+@pytest.mark.parametrize("memory", [0.6e-3, -0.6e-3])
+def test_offset_search_with_a_large_memory_ramps_both_ways(memory):
+    passes = []
+    result = parameters.offset_search(hysteretic(1.1e-3, memory, passes))
+    assert result["offset_v"] == pytest.approx(1.1e-3, abs=0.05e-3)
+    assert result["memory_v"] == pytest.approx(memory, abs=0.05e-3)
+    assert len(passes) == len(parameters.QUICK_STEPS) + len(parameters.WIDE_STEPS)
+
+
+def test_offset_search_outside_the_window_fails():
+    with pytest.raises(ParameterError, match="outside the window"):
+        parameters.offset_search(hysteretic(20e-3, 0.0))
 
 
 def test_noise_known_answer():
