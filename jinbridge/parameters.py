@@ -130,10 +130,9 @@ def sampler_line():
     return "xsampler VINP VINN " + " ".join(sampled) + " TOPP TOPN XP XN VCMT SAMPLE SAMPLE_TOP VDD 0 sampler"
 
 
-def drivers_line(codes, plates, trims=None):
+def drivers_line(codes, plates):
     """dac_drivers with its 28 code inputs and 28 plate outputs as given, trims on TRIMP and TRIMN."""
-    if trims is None:
-        trims = [f"TRIM{side}{bit}" for side in "PN" for bit in range(4)]
+    trims = [f"TRIM{side}{bit}" for side in "PN" for bit in range(4)]
     return (
         "xdrivers VREF " + " ".join(codes) + " " + " ".join(trims) + " SAMPLE SAMPLE_TOP "
         + " ".join(plates) + " " + " ".join(gate_names()) + " VDD 0 dac_drivers"
@@ -149,8 +148,6 @@ def hold_lines():
         "vinn inn_source 0 0.45",
         "rinp inp_source VINP 100",
         "rinn inn_source VINN 100",
-        "vlow code_low 0 0",
-        "vhigh code_high 0 {vdd}",
     ]
 
 
@@ -160,15 +157,6 @@ def trim_sources(code):
         for bit in range(4):
             level = "{vdd}" if code >> bit & 1 else "0"
             lines.append(f"vtrim{side.lower()}{bit} TRIM{side}{bit} 0 {level}")
-    return lines
-
-
-def set_trim(code):
-    lines = []
-    for side in "pn":
-        for bit in range(4):
-            level = "supply" if code >> bit & 1 else "0"
-            lines.append(f"alter vtrim{side}{bit} dc = {level}")
     return lines
 
 
@@ -536,6 +524,7 @@ def sampler_deck(header_line, netlist_line, stair=STAIR, largest_step=1e-9):
     lines += bias_lines()
     lines += [
         "",
+        "* the drop across the gates settles for about 100 ns after each step of the input",
         "vinp inp_source 0 pwl(" + " ".join(points) + ")",
         "vinn inn_source 0 0.45",
         "rinp inp_source VINP 100",
@@ -611,12 +600,13 @@ def sampler(header, netlist, workdir):
 def leakage_deck(header_line, netlist_line):
     lines = ["jinbridge leakage into the held top plate and bridge node", header_line, netlist_line, ""]
     lines += [
-        "* currents of a few fA matter at the cold corner",
+        "* the cold corner leaks a few pA, which the default abstol of 1 pA would blur",
         ".option abstol=1e-16",
         ".csparam supply={vdd}",
         "",
     ]
     lines += bias_lines() + [""] + hold_lines() + [""]
+    lines += ["vlow code_low 0 0", "vhigh code_high 0 {vdd}", ""]
     lines += [f"* trim code {NOMINAL_CODE} on both sides"] + trim_sources(NOMINAL_CODE)
     lines += [
         "",
