@@ -274,6 +274,33 @@ def test_leakage_garbled_current_fails():
         parameters.leakage_from_log(log)
 
 
-def test_failed_run_raises(tmp_path):
-    with pytest.raises(ParameterError):
-        parameters.prepare(tmp_path, "array", str(tmp_path / "nokit_header.spice"), "netlist text\n")
+def test_missing_header_fails(tmp_path):
+    with pytest.raises(ParameterError, match="no such file"):
+        parameters.prepare(tmp_path, "array", str(tmp_path / "missing_header.spice"), "netlist text\n")
+
+
+class Finished:
+    def __init__(self, returncode, stdout, stderr=""):
+        self.returncode, self.stdout, self.stderr = returncode, stdout, stderr
+
+
+def test_run_fails_on_exit_status(tmp_path, monkeypatch):
+    monkeypatch.setattr(parameters.subprocess, "run", lambda *args, **kwargs: Finished(1, "gain = 16.0\n"))
+    with pytest.raises(ParameterError, match="exited with 1"):
+        parameters.run(tmp_path, "noise", "deck\n")
+    assert (tmp_path / "noise.log").read_text() == "gain = 16.0\n"
+
+
+def test_run_fails_on_an_error_line(tmp_path, monkeypatch):
+    log = "Error: unknown subckt: xpre topp topn outp outn preamp\ngain = 16.0\n"
+    monkeypatch.setattr(parameters.subprocess, "run", lambda *args, **kwargs: Finished(0, log))
+    with pytest.raises(ParameterError, match="unknown subckt"):
+        parameters.run(tmp_path, "noise", "deck\n")
+
+
+def test_run_fails_on_a_transient_operating_point(tmp_path, monkeypatch):
+    log = "gain = 16.0\n"
+    stderr = "Warning: source stepping failed\nNote: Transient op started\n"
+    monkeypatch.setattr(parameters.subprocess, "run", lambda *args, **kwargs: Finished(0, log, stderr))
+    with pytest.raises(ParameterError, match="source stepping failed"):
+        parameters.run(tmp_path, "array", "deck\n")
