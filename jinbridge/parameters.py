@@ -385,7 +385,8 @@ def offset_deck(header_line, netlist_line, ramp):
         "set num_threads=1",
         "set numdgt=12",
         "save v(decision)",
-        f"tran 1n {stop:.9e} 0 1n",
+        "* a largest step of 2 ns gave the trip points of 1 ns at every corner and two seeds",
+        f"tran 1n {stop:.9e} 0 2n",
         "print supply",
     ]
     for index in range(len(anchors)):
