@@ -327,16 +327,22 @@ def trips(ramp, decisions):
         raise ParameterError(f"upward trip at or below {ramp.low * 1e3:.4f} mV, outside the window")
     if not decisions[3 + steps]:
         raise ParameterError(f"no upward trip up to {ramp.top * 1e3:.4f} mV, outside the window")
-    first = up.index(True) if True in up else steps + 1
-    found = {"trip_up": ramp.low + ramp.step() * (first - 0.5)}
+    if True not in up:
+        raise ParameterError(
+            f"upward trip between {ramp.high * 1e3:.4f} and {ramp.top * 1e3:.4f} mV, outside the window"
+        )
+    found = {"trip_up": ramp.low + ramp.step() * (up.index(True) - 0.5)}
     if ramp.two_way:
         down = decisions[4 + steps:5 + 2 * steps]
         if not down[0]:
             raise ParameterError(f"downward trip at or above {ramp.down_high * 1e3:.4f} mV, outside the window")
         if decisions[5 + 2 * steps]:
             raise ParameterError(f"no downward trip down to {ramp.bottom * 1e3:.4f} mV, outside the window")
-        first = down.index(False) if False in down else steps + 1
-        found["trip_down"] = ramp.down_high - ramp.down_step() * (first - 0.5)
+        if False not in down:
+            raise ParameterError(
+                f"downward trip between {ramp.down_low * 1e3:.4f} and {ramp.bottom * 1e3:.4f} mV, outside the window"
+            )
+        found["trip_down"] = ramp.down_high - ramp.down_step() * (down.index(False) - 0.5)
     return found
 
 
@@ -436,7 +442,8 @@ def offset_search(decide):
 
 
 def noise_deck(header_line, netlist_line):
-    lines = ["jinbridge comparator noise, preamplifier with its bias, the array and the latch load", header_line, netlist_line, ""]
+    title = "jinbridge comparator noise, preamplifier with its bias, the array and the latch load"
+    lines = [title, header_line, netlist_line, ""]
     lines += [
         "vdd vdd 0 {vdd}",
         "vddb vddb 0 {vdd}",

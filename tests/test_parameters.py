@@ -129,6 +129,11 @@ def test_offset_pass_outside_its_window_fails():
         parameters.trips(ramp, [False] * 12)
     with pytest.raises(ParameterError, match="outside the window"):
         parameters.trips(ramp, [False] + [True] * 11)
+    with pytest.raises(ParameterError, match="between 16.0000 and 17.0000 mV"):
+        parameters.trips(ramp, [False] * 11 + [True])
+    two_way = parameters.Ramp(-1e-3, 1e-3, 4, two_way=True)
+    with pytest.raises(ParameterError, match="downward trip between"):
+        parameters.trips(two_way, [False] * 4 + [True] * 9 + [False])
 
 
 def hysteretic(offset, memory, log=None):
