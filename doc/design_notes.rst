@@ -92,6 +92,8 @@ Preamplifier headroom at the low end of the supply
 VCMT over the supply range
    The same runs gave VCMT from 0.285 V (ff, wcs passives, 1.08 V) to 0.422 V (ss, bcs passives, 1.32 V), against 0.30 to 0.40 V. The replica builds VCMT as I·R + Vgs above VSS, so it does not track VDD minus the input pair's Vsg as planned.
 
+   A dc sweep of the bias cell alone (a deck outside the project's benches, schematic) showed the cause: the beta multiplier's core current rose by 20, 25 and 16% from 1.08 to 1.32 V at typ, slow_cold and fast_hot. The core NMOS on the resistor runs in weak inversion with its drain at VDD less a Vsg, so drain-induced barrier lowering moves its current with the supply, and the pbias reference device does the same. Cascoding the PMOS mirror alone changed nothing. The core device and the pbias reference now have NMOS cascodes biased by two stacked diodes from a copy of the core mirror, and the core resistor was cut from 1000 to 600 um so that the currents stay near their old values. The start-up's pull-down was too weak to switch the start-up fully off at ss and -40 C, which mattered once the core was cascoded, and is now 4 by 1 um. A core current that is purely PTAT cannot give a VCMT of the form Vgs + a·I·R inside the window at both slow_cold and fast_hot (about 113 mV apart at best), so the replica now sums a fraction (0.64) of a diode's Vgs, taken by an rsil divider, and four PTAT mirror units into the divider. The preamplifier loop bench (``signoff sim signoff/jinbridge.toml preamp_loop --corner C --at vdd=1.08,1.32``, schematic) then gave VCMT of 0.340 to 0.354 V over every corner and both supply ends, against 0.294 to 0.413 V before, with every user of the bias still met. A weaker start-up pull-down (1 by 1 um) to win back start-up time left the slow_cold operating point to ngspice's transient fallback and was not taken.
+
 Layout
 ------
 
