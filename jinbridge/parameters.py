@@ -6,6 +6,7 @@ not finite or of the wrong sign. No value is ever replaced by a default.
 """
 
 import math
+import re
 import subprocess
 from pathlib import Path
 
@@ -224,15 +225,21 @@ def array_deck(header_line, netlist_line):
         "alter @itopn[acmag] = 1",
     ]
     for code in range(SIDE_CODES):
-        lines += [""] + set_gates(code) + [f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}"]
-        for plate in range(PLATES):
-            lines += [
-                f"let weight_p_{code:02d}_{plate:02d} = real(i(vbp{plate}))",
-                f"let weight_n_{code:02d}_{plate:02d} = imag(i(vbn{plate}))",
-            ]
-        lines += [f"print weight_{side}_{code:02d}_{plate:02d}" for side in SIDES for plate in range(PLATES)]
-        lines.append("destroy")
-    lines += ["alter @itopp[acmag] = 0", "alter @itopn[acmag] = 0", ""] + set_gates(NOMINAL_CODE)
+        lines += [""] + set_gates(code)
+        # the same for a current into the bridge node gives the bridge node's row
+        for label, on, off in (("weight", "top", "x"), ("xweight", "x", "top")):
+            lines += [f"alter @i{on}p[acmag] = 1", f"alter @i{on}n[acmag] = 1", f"alter @i{on}n[acphase] = 90",
+                      f"alter @i{off}p[acmag] = 0", f"alter @i{off}n[acmag] = 0"]
+            lines.append(f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}")
+            for plate in range(PLATES):
+                lines += [
+                    f"let {label}_p_{code:02d}_{plate:02d} = real(i(vbp{plate}))",
+                    f"let {label}_n_{code:02d}_{plate:02d} = imag(i(vbn{plate}))",
+                ]
+            lines += [f"print {label}_{side}_{code:02d}_{plate:02d}" for side in SIDES for plate in range(PLATES)]
+            lines.append("destroy")
+    lines += ["alter @itopp[acmag] = 0", "alter @itopn[acmag] = 0", "alter @ixp[acmag] = 0", "alter @ixn[acmag] = 0",
+              ""] + set_gates(NOMINAL_CODE)
     for side in SIDES:
         for source, probes in (
             (f"itop{side}", [(f"top_{side}", f"top{side}")]),
@@ -250,7 +257,8 @@ def array_deck(header_line, netlist_line):
 
 def array_names():
     names = [
-        f"weight_{side}_{code:02d}_{plate:02d}"
+        f"{label}_{side}_{code:02d}_{plate:02d}"
+        for label in ("weight", "xweight")
         for side in SIDES
         for code in range(SIDE_CODES)
         for plate in range(PLATES)
@@ -271,6 +279,9 @@ def array_from_log(log):
         weights = np.array(
             [[found[f"weight_{side}_{code:02d}_{plate:02d}"] for plate in range(PLATES)] for code in range(SIDE_CODES)]
         )
+        x_weights = np.array(
+            [[found[f"xweight_{side}_{code:02d}_{plate:02d}"] for plate in range(PLATES)] for code in range(SIDE_CODES)]
+        )
         impedance = {
             label: complex(found[f"{label}_{side}_re"], found[f"{label}_{side}_im"]) for label in ("top", "x", "xtop")
         }
@@ -278,6 +289,7 @@ def array_from_log(log):
             raise ParameterError(f"side {side}: a node voltage of zero")
         result[side] = {
             "weights": positive(f"side {side} weights", weights),
+            "x_weights": positive(f"side {side} bridge-node weights", x_weights),
             "top_farad": positive(f"side {side} top_farad", capacitance(impedance["top"])),
             "x_to_top": positive(f"side {side} x_to_top", (impedance["xtop"] / impedance["top"]).real),
             "x_farad": positive(f"side {side} x_farad", capacitance(impedance["x"])),
@@ -648,6 +660,8 @@ def leakage_deck(header_line, netlist_line):
             f"dc {source} {SWEEP_LOW:g} $&sweep_stop $&sweep_step",
             "let point = 0",
             f"let count = length(v({node}))",
+            "let vcmt_level = v(vcmt)[0]",
+            "print vcmt_level",
             f"let {label}_points = count",
             f"print {label}_points",
             "while point < count",
@@ -666,7 +680,10 @@ def leakage_deck(header_line, netlist_line):
 def leakage_from_log(log):
     counts = values(log, ["supply", "top_points", "x_points"])
     supply = counts["supply"]
-    result = {}
+    levels = [float(level) for level in re.findall(r"^vcmt_level\s*=\s*(\S+)\s*$", log, re.MULTILINE)]
+    if len(levels) != 2 or not all(0.2 < level < supply / 2 for level in levels):
+        raise ParameterError(f"VCMT of the two sweeps: {levels}, two levels from 0.2 V to half the supply expected")
+    result = {"vcmt_v": levels[0]}
     for label in ("top", "x"):
         count = counts[f"{label}_points"]
         if count != SWEEP_POINTS:

@@ -27,6 +27,7 @@ def array_log(weights=None, top_farad=5.2e-12, x_farad=5.7e-12, x_to_top=0.031, 
                 else:
                     value = weights[side][code][plate]
                 lines.append(f"weight_{side}_{code:02d}_{plate:02d} = {value:.12e}")
+                lines.append(f"xweight_{side}_{code:02d}_{plate:02d} = {UNITS[plate] * 0.03 * (1 - 0.005 * code):.12e}")
         top = -1 / (OMEGA * top_farad)
         lines += [f"top_{side}_re = 1.0e-03", f"top_{side}_im = {top:.12e}"]
         lines += [f"x_{side}_re = 2.0e-03", f"x_{side}_im = {-1 / (OMEGA * x_farad):.12e}"]
@@ -44,6 +45,17 @@ def test_array_reads_each_row_and_side():
         assert weights[0, 9] == pytest.approx(16 * 0.029)
         assert weights[15, 0] == pytest.approx(0.029 * 0.85)
         assert weights[3, 12] == pytest.approx(0.25 * 0.029 * 0.97)
+
+
+def test_array_reads_the_bridge_node_rows():
+    result = parameters.array_from_log(array_log())
+    assert result["p"]["x_weights"][2, 4] == pytest.approx(16 * 0.03 * 0.99)
+    assert result["n"]["x_weights"][0, 11] == pytest.approx(0.5 * 0.03)
+
+
+def test_array_missing_bridge_node_weight_fails():
+    with pytest.raises(ParameterError, match="xweight_n_03_07"):
+        parameters.array_from_log(array_log(drop="xweight_n_03_07"))
 
 
 def test_array_node_capacitances_and_transfer():
@@ -99,7 +111,9 @@ def test_array_deck_reads_the_n_side_in_quadrature():
     assert "itopn 0 TOPN dc 0 ac 0 90" in text
     assert "let weight_p_03_05 = real(i(vbp5))" in text
     assert "let weight_n_03_05 = imag(i(vbn5))" in text
-    assert text.count("ac lin 1 1e+06 1e+06") == 16 + 4
+    assert "alter @ixn[acphase] = 90" in text
+    assert "let xweight_n_03_05 = imag(i(vbn5))" in text
+    assert text.count("ac lin 1 1e+06 1e+06") == 2 * 16 + 4
 
 
 PASS = parameters.Ramp(0.7e-3, 0.94e-3, 3, two_way=True)
@@ -243,6 +257,7 @@ def test_sampler_missing_level_fails():
 def leakage_log(supply=1.2, points=parameters.SWEEP_POINTS, garble=None):
     levels = np.linspace(parameters.SWEEP_LOW, supply, points)
     lines = [f"supply = {supply:.12e}", f"top_points = {points:.12e}", f"x_points = {points:.12e}"]
+    lines += ["vcmt_level = 3.45e-01", "vcmt_level = 3.45e-01"]
     for label, scale in (("top", 1e-9), ("x", -2e-9)):
         for point, level in enumerate(levels):
             lines.append(f"{label}_v_{point} = {level:.6g}")
@@ -260,6 +275,17 @@ def test_leakage_known_answer():
     assert result["top_a"][0] == pytest.approx(1e-9 * math.exp(5), rel=1e-5)
     assert result["x_a"][0] == pytest.approx(-2e-9 * math.exp(5), rel=1e-5)
     assert len(result["x_v"]) == parameters.SWEEP_POINTS
+
+
+def test_leakage_reads_vcmt():
+    assert parameters.leakage_from_log(leakage_log())["vcmt_v"] == pytest.approx(0.345)
+
+
+@pytest.mark.parametrize("level", ["", "vcmt_level = 3.45e-01\n", "vcmt_level = 1.1\nvcmt_level = 1.1\n"])
+def test_leakage_without_a_plain_vcmt_fails(level):
+    log = leakage_log().replace("vcmt_level = 3.45e-01\nvcmt_level = 3.45e-01\n", level)
+    with pytest.raises(ParameterError, match="VCMT"):
+        parameters.leakage_from_log(log)
 
 
 def test_leakage_sweep_short_of_the_supply_fails():
