@@ -10,13 +10,14 @@ vvref vref_source 0 {vref}
 rvref vref_source VREF 50
 xbias VDDB 0 VCMT pbias pcasc nbias ncasc bias
 
-* input staircase, 0 to 0.9 V in 50 mV steps of 60 ns from 60 ns
+* input staircase, 0 to 0.9 V in 50 mV steps of 100 ns from 60 ns; the drop across the gates
+* settles in about 100 ns at slow_cold, and each level is read 2 ns before the next step
 vinp inp_source 0 pwl(0 0
-+ 60n 0 61n 0.05 120n 0.05 121n 0.10 180n 0.10 181n 0.15 240n 0.15 241n 0.20
-+ 300n 0.20 301n 0.25 360n 0.25 361n 0.30 420n 0.30 421n 0.35 480n 0.35 481n 0.40
-+ 540n 0.40 541n 0.45 600n 0.45 601n 0.50 660n 0.50 661n 0.55 720n 0.55 721n 0.60
-+ 780n 0.60 781n 0.65 840n 0.65 841n 0.70 900n 0.70 901n 0.75 960n 0.75 961n 0.80
-+ 1020n 0.80 1021n 0.85 1080n 0.85 1081n 0.90)
++ 160n 0.00 161n 0.05 260n 0.05 261n 0.10 360n 0.10 361n 0.15 460n 0.15 461n 0.20
++ 560n 0.20 561n 0.25 660n 0.25 661n 0.30 760n 0.30 761n 0.35 860n 0.35 861n 0.40
++ 960n 0.40 961n 0.45 1060n 0.45 1061n 0.50 1160n 0.50 1161n 0.55 1260n 0.55 1261n 0.60
++ 1360n 0.60 1361n 0.65 1460n 0.65 1461n 0.70 1560n 0.70 1561n 0.75 1660n 0.75 1661n 0.80
++ 1760n 0.80 1761n 0.85 1860n 0.85 1861n 0.90)
 vinn inn_source 0 0.45
 rinp inp_source VINP 100
 rinn inn_source VINN 100
@@ -59,7 +60,7 @@ xarray TOPP TOPN XP XN
 .control
 set num_threads=1
 save v(vinp) v(bp5) v(bp6) v(bp7) v(bp8) v(bp9) v(bp10)
-tran 0.2n 1200n
+tran 0.2n 2000n
 
 * combined resistance of the six gates in parallel, at the end of each step
 let units = vector(6)
@@ -72,7 +73,7 @@ let units[5] = 1
 let ron = vector(19)
 let step = 0
 while step < 19
-  let when = 118n + step * 60n
+  let when = 158n + step * 100n
   meas tran d5 find v(bp5) at=$&when
   meas tran d6 find v(bp6) at=$&when
   meas tran d7 find v(bp7) at=$&when

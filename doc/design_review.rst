@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed by reading and hand calculation before any circuit was drawn, and a second reading of the plan against the specification added three cases (rows 12 to 14). The first transistor cut was then reviewed by reading its netlists, benches, logic and measurement code and by short diagnosis runs (rows 15 to 20). Every row gives the failing case, its severity, the fix now in the design, and the run or test that covers it. "Not yet built" marks a covering part that does not exist yet; such parts are listed in signoff/pending.
+The plan was reviewed by reading and hand calculation before any circuit was drawn, and a second reading of the plan against the specification added three cases (rows 12 to 14). The first transistor cut was then reviewed by reading its netlists, benches, logic and measurement code and by short diagnosis runs (rows 15 to 20). Every row gives the failing case, its severity, the fix now in the design, and the run or test that covers it. Rows still open are listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The plan was reviewed by reading and hand calculation before any circuit was dra
      - With one drive code for both sides, the LSB array under measurement also resolves the residue, every trial reads 0 or 31 and the trim always ends at 0 or 15.
      - serious
      - Separate DAC_P and DAC_N codes. One side steps one MSB unit against its whole LSB array while the other side resolves the step, and the second conversion of the pair swaps the sides so the comparator offset cancels.
-     - convert prints both raw codes of every trial and fails on a raw code at an end of its range (calibration_typ, calibration_corners). The logic bench runs the calibration with bridge errors and comparator offsets of both signs. The model's sweep of bridge error against offset is not yet built.
+     - convert prints both raw codes of every trial and fails on a raw code at an end of its range (calibration_typ, calibration_corners). The logic bench runs the calibration with bridge errors and comparator offsets of both signs. A model test (tests/test_model.py) sweeps the bridge error from -2 to +2 LSB against offsets of ±10 mV and requires the trim within one code of the best.
    * - 2
      - When the LSB array samples the input, the bridge node swings about 0.85 V each way, its reset switch and junctions conduct below VSS and charge is lost.
      - serious
@@ -36,7 +36,7 @@ The plan was reviewed by reading and hand calculation before any circuit was dra
      - With 60 fF units the worst of 20 seeds reaches about 0.55 LSB of midcode DNL, and the calibration residue takes the total over 0.7 LSB.
      - serious
      - 150 fF units, a residue resolved to a quarter unit and a trim step of 0.25 LSB or less.
-     - dnl on the model with 20 seeds. Not yet built.
+     - dnl on the model with the extracted array and 20 seeds (and dnl_corners at every corner); the model bench prints the DNL below codes 256, 512 and 768 of each seed, and a model test compares the spread of 200 drawn arrays at the midcode transition with the analytic sigma.
    * - 6
      - The LSB-array weight goes as 1/C_X, so equal trim units give steps that shrink across the range, and a unit sized on the mean step is too coarse at code 0.
      - moderate
@@ -51,17 +51,17 @@ The plan was reviewed by reading and hand calculation before any circuit was dra
      - At ss, 1.08 V and -40 C both devices of a plain transmission gate are near threshold for inputs of 0.5 to 0.6 V, and the Ron bump sets the distortion above the noise budget.
      - serious
      - Each NMOS gate is bootstrapped to the input plus VDD by one bootstrap circuit a side.
-     - sampler bench at every corner (sampler_bump). The model's Ron(v) spectrum is not yet built.
+     - sampler bench at every corner (sampler_bump). The model takes Ron(v) from its own sampler deck into the spectrum's sampling instants (sndr).
    * - 9
      - A plate-9 route crossing the top-plate strap adds about 0.25 LSB to every seed, which the DNL budget has no line for.
      - serious
      - A 0.1 LSB budget line for extraction, with the bottom plates under a grounded shield.
-     - array_weights on the extracted array at every corner (msb_error in the dac_array configuration, plate_weights in the converter's). The model bench with the extracted weights is not yet built.
+     - array_weights on the extracted array at every corner (msb_error in the dac_array configuration, plate_weights in the converter's). The model bench prints each plate's weight on the extracted array in units.
    * - 10
      - Comparator noise gives a single pair of calibration conversions about 0.2 LSB rms, so a trial 1.5 steps from the crossing decides wrongly about 4% of the time.
      - moderate
      - Four pairs a trial by default, set by the sequencer parameter PAIRS. The transistor convert bench runs one pair because devices are silent in a transient.
-     - logic bench with PAIRS of 4 and seeded comparator noise. The model's spread of trim codes is not yet built.
+     - logic bench with PAIRS of 4 and seeded comparator noise. The model runs four pairs with the comparator noise of its corner and prints the spread of the trim code over 33 calibrations (model_trim, 20 seeds).
    * - 11
      - At 40 dB of preamplifier gain the output time constant is about 25 ns at slow_cold, so a 1 mV input cannot overturn the previous full-scale decision in time.
      - moderate
@@ -71,7 +71,7 @@ The plan was reviewed by reading and hand calculation before any circuit was dra
      - A resolving side that starts at midscale reads the step across the midcode carry. The pair then measures the bridge error plus the plate-9 mismatch, and the search settles on the wrong weight. A 5 LSB offset with 0.3 LSB of bridge error shows it.
      - serious
      - The resolving side starts at code 528 (plates 9 and 4 at VREF) and its result is counted from there, so offsets within 16 units of one side's LSB array, about 8 LSB or 14 mV referred to the input, stay inside the LSB array.
-     - logic bench (plate codes of every calibration phase, offsets of both signs). The model with mismatch is not yet built.
+     - logic bench (plate codes of every calibration phase, offsets of both signs). The model calibrates each of 20 mismatch seeds with the offset of its own comparator deck (dnl, model_trim).
    * - 13
      - A calibration that ends five codes from the right one still reads as settled, and the ramp stays within its 2 LSB limit. A sequencer that ignores the second conversion also passes on nominal transistors, which have no offset.
      - serious
@@ -101,7 +101,7 @@ The plan was reviewed by reading and hand calculation before any circuit was dra
      - A top plate below VSS leaks through its reset gate in subthreshold (71 nA at 6 um, ff, 85 C, 80 mV below VSS), and the hold bench used an ideal 0.35 V where the corner's VCMT is lower.
      - serious
      - The hold bench takes VCMT from the bias cell, and the top-plate reset gates are 1 um with a bootstrapped gate. The droop is still over its limit at fast_hot and stays open with its three attempts, until VCMT, the swing or the gate's off level is taken up.
-     - hold at every corner (hold_droop, listed in signoff/pending).
+     - hold at every corner (hold_droop, listed in signoff/pending), and the model's spectrum with the leakage of its corner (sndr).
    * - 19
      - VALID strobed every raw calibration result, so a consumer that latches CODE on VALID took them for samples.
      - moderate

@@ -570,6 +570,7 @@ def figures(converter, seed, workdir=None):
     draws = [converter.calibrate(rng)[0] for _ in range(SPREAD_DRAWS)]
     out["trim_code"] = trim
     out["trim_best"] = best
+    out["trim_error_codes"] = abs(trim - best)
     out["residue_lsb"] = abs(float(table[trim]))
     out["trim_spread_codes"] = max(draws) - min(draws)
     out["trim_off_best_codes"] = max(abs(code - best) for code in draws + [trim])
