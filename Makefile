@@ -8,7 +8,7 @@ RTL := rtl/jinbridge_sar.sv rtl/jinbridge_cosim.sv
 COSIM_DIR := build/cosim
 COSIM_PAIRS := 1 4
 
-.PHONY: all cosim layout layout_plot test convert logic flow crossings clean
+.PHONY: all cosim layout layout_plot test convert model logic flow crossings clean
 
 all: cosim layout
 
@@ -18,6 +18,9 @@ test: cosim
 # the main job at the typical corner
 convert: cosim
 	signoff sim signoff/jinbridge.toml convert --corner typ
+
+model: layout
+	signoff sim signoff/jinbridge.toml model --corner typ --samples 0
 
 cosim: $(foreach pairs,$(COSIM_PAIRS),$(COSIM_DIR)/jinbridge_cosim_pairs$(pairs).so)
 

@@ -79,20 +79,43 @@ The trim only adds load to the bridge node, so a higher search code makes the LS
 Results
 -------
 
+Every figure comes from one whole sign-off run of both configurations on a clean clone, named under Runs. "schematic, extracted array" marks a transistor bench that simulates the capacitance-only extraction of the drawn DAC array with every other block as its schematic, "model, extracted array" the model of errors and noise with the weights of that extraction, "RTL" the sequencer's bench in Icarus Verilog, and "flow" the routed sequencer. Two values in a cell are the row's two `at` settings (temperature -40 and 85 C for bias_startup, supply 1.08 and 1.32 V for the _supply rows). The margin is the worst value's distance inside its limit, and a negative margin is a miss. The rows without a margin are printed only.
+
 .. results: typed out by doc/results.py
 .. end of results
 
 Open items
 ----------
 
+Open rows are listed in signoff/pending with their reasons, and each has three recorded attempts in the design notes.
+
 Budgets
 -------
 
-Power by supply
----------------
+The budgets of the plan are set beside the run's figures line by line. The noise and distortion lines come from the model bench at each corner, each error alone at the input of a -1 dBFS, 497.8 kHz sine: quantization is the ideal converter's, the comparator line is the .noise estimate over the input gain, kT/C is that of the top plate's capacitance at the corner, the sampling line is what the on-resistance Ron(v) leaves once a plain delay is taken out, and the residual line is the static error of the calibrated DAC with the top plates' leakage over an ideal converter's quantization. The DNL lines come from the 20 seeds at typ.
+
+.. budgets: typed out by doc/results.py
+.. end of budgets
+
+Power
+-----
+
+Power is the mean over the six ramp conversions of the convert bench at typ, on transistors, split by supply. VDDB feeds the bias cell alone and VREF the DAC. The specification bounds the total at typ.
 
 Plots
 -----
+
+.. image:: plots/model_linearity.png
+
+.. image:: plots/model_spectrum.png
+
+.. image:: plots/trim_table.png
+
+.. image:: plots/sampler_ron.png
+
+.. image:: plots/dac_array_layout.png
+
+The DNL and INL are those of the seed with the largest DNL, the spectrum that of the corner with the lowest SNDR, both from the model bench. The trim table is the dac bench's on the extracted array at typ, and the on-resistance the sampler bench's at typ. The plots are typed out by ``python3 doc/plots.py build/signoff/jinbridge/spec`` from the run below, and the layout by ``make layout_plot``.
 
 Runs
 ----

@@ -65,7 +65,7 @@ def linearity(spec, table):
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(5, 4.4), dpi=100, sharex=True)
     upper.plot(data["code"], data["dnl_lsb"], linewidth=0.6)
     upper.set_ylabel("DNL (LSB)")
-    upper.set_title(f"Model, extracted array, {where}: DNL {worst:.3f} LSB")
+    upper.set_title(f"Model, extracted array, {where}: DNL {worst:.3f} LSB", fontsize=9)
     lower.plot(data["code"], data["inl_lsb"], linewidth=0.6)
     lower.set_ylabel("INL (LSB)")
     lower.set_xlabel("code")
@@ -83,7 +83,7 @@ def spectrum(spec, table):
     axes.set_ylim(-130, 5)
     axes.set_xlabel("frequency (kHz)")
     axes.set_ylabel("power (dB of the signal)")
-    axes.set_title(f"Model, 4096 points, -1 dBFS, {where}: SNDR {worst:.2f} dB")
+    axes.set_title(f"Model, 4096 points, -1 dBFS, {where}: SNDR {worst:.2f} dB", fontsize=9)
     axes.grid(alpha=0.3)
     save(figure, "model_spectrum.png")
 

@@ -172,14 +172,15 @@ def budgets(spec, values):
               "   :header: line, budget, run", ""]
     lines.append(f'   "MSB mismatch, codes below 256, 512 and 768", "0.45", "{msb:.3f}"')
     lines.append(f'   "trim residue at the code found", "0.125", "{residue:.3f}"')
-    lines.append(f'   "calibration noise, codes from the best over 33 calibrations", "0.1 LSB rms", "{off} code"')
+    lines.append(f'   "calibration noise, largest distance from the best code over 33 calibrations", "0.1 LSB rms", '
+                 f'"{int(off)} codes"')
     lines.append(f'   "extracted coupling (plate_weights)", "0.1", "{coupling:.3f}"')
     lines.append(f'   "largest DNL", "0.7", "{dnl:.3f}"')
 
     convert = printed(spec, "convert", "typ")
     lines += ["", ".. csv-table:: Power at typ, uW, convert bench on transistors",
               "   :header: supply, blocks, budget, run", ""]
-    lines.append(f'   VDDB, bias, 18, {convert["power_vddb_uw"]:.1f}')
+    lines.append(f'   VDDB, "bias cell with the VCMT buffer", "18 (bias alone)", {convert["power_vddb_uw"]:.1f}')
     lines.append(f'   VREF, DAC, 22, {convert["power_vref_uw"]:.1f}')
     lines.append(f'   VDD, "preamplifier, latch, drivers, sampler", 106, {convert["power_vdd_uw"]:.1f}')
     lines.append(f'   all, , "200 (150 planned)", {convert["power_uw"]:.1f}')

@@ -3,7 +3,7 @@ jinbridge
 
 jinbridge is a 10-bit, 1 MS/s fully differential successive-approximation ADC hard macro for IHP SG13G2. Each side has a split-capacitor DAC of 150 fF cap_cmim units whose bridge node carries a trim capacitor, and the sequencer measures the bridge weight at power-up and sets the trim by a binary search. The analog blocks are hand-written SPICE on sg13_lv MOS, cap_cmim and rsil. The sequencer is synthesisable SystemVerilog and runs inside ngspice through d_cosim and Verilator.
 
-This is the second cut. The DAC core is drawn by a klayout.db script and signed off on its own (DRC, LVS and a capacitance-only extraction), and every bench of the converter simulates the extracted array with the other blocks as schematics. The converter calibrates to the best trim code of the DAC table and converts the ramp at the typical, slow_cold and fast_hot corners. The behavioural model of errors and noise and the sequencer's flow are not built yet, and signoff/pending lists them with every other open item.
+The DAC core is drawn by a klayout.db script and signed off on its own (DRC, LVS and a capacitance-only extraction), and every bench of the converter simulates the extracted array with the other blocks as schematics. The converter calibrates to the best trim code of the DAC table and converts the ramp at the typical, slow_cold and fast_hot corners on transistors. A Python model of errors and noise takes its parameters from block simulations at each corner and gives the DNL over 20 mismatch seeds and the SNDR, and the sequencer goes through the kit's stock OpenROAD flow. The datasheet is doc/datasheet.rst.
 
 ## Block diagram
 
@@ -51,73 +51,20 @@ The layout is typed out by `make layout` (build/layout/dac_array.gds, never comm
 
 ## Results
 
-Every figure below comes from one whole run of .ci/run on a clean clone of the revision that added the plate_weights row (`signoff run signoff/jinbridge.toml` and `signoff run signoff/dac_array.toml`, 21.8 minutes of wall time on an 8-core machine). "schematic, extracted array" marks a bench that simulates the capacitance-only extraction of the drawn DAC array with every other block as its schematic. Two values in a cell are the row's two `at` settings (temperature -40 and 85 C for bias_startup, supply 1.08 and 1.32 V for the _supply rows). "not measured" marks a bench that is not built yet, and an empty cell a corner that the row does not cover. Rows that are not met are listed with their reasons in signoff/pending, and the table is typed out by `python3 doc/results.py build/signoff/jinbridge/spec/values.csv signoff/jinbridge.toml`.
+Every figure below comes from one whole run of .ci/run on a clean clone (`signoff run signoff/jinbridge.toml` and `signoff run signoff/dac_array.toml`). "schematic, extracted array" marks a bench that simulates the capacitance-only extraction of the drawn DAC array with every other block as its schematic, and "model, extracted array" the model with the weights of that extraction. Two values in a cell are the row's two `at` settings (temperature -40 and 85 C for bias_startup, supply 1.08 and 1.32 V for the _supply rows). The margin is the worst value's distance inside its limit, negative outside. Rows that are not met are listed with their reasons in signoff/pending. The tables are typed out by `python3 doc/results.py build/signoff`, which fills the same tables into the datasheet.
 
-| row | limit | unit | typ | slow_cold | fast_hot | view |
-|---|---|---|---|---|---|---|
-| calibration_typ | at least 1 | flag | 1 |  |  | schematic, extracted array |
-| ramp_typ | at most 2 | LSB | 0.3667 |  |  | schematic, extracted array |
-| calibration_corners | at least 1 | flag | 1 | 1 | 1 | schematic, extracted array |
-| ramp_corners | at most 2 | LSB | 0.3667 | 0.3667 | 0.3667 | schematic, extracted array |
-| model_agreement | at most 1 | LSB | not measured | not measured | not measured | schematic, extracted array |
-| power | at most 200 | uW | 139.8 |  |  | schematic, extracted array |
-| dnl | at most 0.7, 20 seeds | LSB | not measured |  |  | model |
-| dnl_uncalibrated | printed (stretch), 20 seeds | LSB | not measured |  |  | model |
-| sndr | at least 57 | dB | not measured | not measured | not measured | model |
-| sndr_stretch | at least 60 (stretch) | dB | not measured | not measured | not measured | model |
-| comparator_noise | at most 250 | uVrms | 202.4 | 198.9 | 213.7 | schematic, extracted array |
-| comparator_noise_stretch | at most 150 (stretch) | uVrms | 202.4 | 198.9 | 213.7 | schematic, extracted array |
-| comparator_speed | at most 12 | ns |  | 1.539 |  | schematic |
-| comparator_offset | printed (stretch), 20 seeds | mV | -6.636 to 6.182 (mean ±3 sigma) |  |  | schematic |
-| preamp_stability | at least 45 | deg | 53.38 | 63 | 46.73 | schematic |
-| bias_startup | at most 1 | us | 0.2282 / 0.1889 | 0.4403 / 0.459 | 0.1705 / 0.27 | schematic |
-| logic_bench | at most 0 | count | 1 |  |  | RTL |
-| logic_reset | at most 0 | count | 0 |  |  | RTL |
-| flow_violations | at most 0 | count | not measured |  |  | flow |
-| flow_slack_slow | at least 0 | ns | not measured |  |  | flow |
-| flow_slack_fast | at least 0 | ns | not measured |  |  | flow |
-| plate_low | at least -0.15 | V | -0.0648 | -0.02846 | -0.07436 | schematic, extracted array |
-| top_headroom | at least 0 | V | 0.4216 | 0.2021 | 0.5623 | schematic, extracted array |
-| boundary_error | at most 0.25 | LSB | 0.04931 | 0.02821 | 0.00264 | schematic, extracted array |
-| calibration_reading | at most 0.25 | LSB | 0.07394 | 0.06531 | 0.1371 | schematic, extracted array |
-| preamp_headroom | at least 50 | mV | 87.27 | 98.52 | 65.21 | schematic |
-| vcmt | at least 0.3, at most 0.4 | V | 0.3503 | 0.3809 | 0.3312 | schematic |
-| comparator_memory | at most 0.05 | mV | 0.0039 | 0.0039 | 0.0039 | schematic |
-| vcmt_stability | at least 45 | deg | 99.84 | 101.7 | 97.62 | schematic, extracted array |
-| vcmt_recovery | at most 187.5 | ns | 80.6 | 148.2 | 44.16 | schematic, extracted array |
-| preamp_headroom_supply | at least 50 | mV | 20.76 / 158.2 | 98.52 / 130.9 | -60.8 / 65.21 | schematic |
-| vcmt_supply | at least 0.3, at most 0.4 | V | 0.3318 / 0.3675 | 0.3809 / 0.4131 | 0.2935 / 0.3312 | schematic |
-| sampler_bump | at most 150 | Ohm | 8.502 | 21.29 | 8.862 | schematic, extracted array |
-| hold_droop | at most 0.25 | LSB | 0.009061 | 0.0001036 | 0.7006 | schematic, extracted array |
-| trim_step | at most 0.25 | LSB | 0.1742 | 0.1754 | 0.1734 | schematic, extracted array |
-| trim_reach_light | at least 2 | LSB | 2.413 | 2.51 | 2.27 | schematic, extracted array |
-| trim_reach_heavy | at least 2 | LSB | 2.182 | 2.12 | 2.283 | schematic, extracted array |
-| trim_residue | at most 0.125, 20 seeds | LSB | 0.02917 to 0.0805 over 20 seeds |  |  | schematic, extracted array |
-| trim_best_inside | at least 1, at most 30, 20 seeds | code | 14 to 15 over 20 seeds |  |  | schematic, extracted array |
-| plate_weights | at most 0.1 | LSB | 0.008744 | 0.007963 | 0.009696 | schematic, extracted array |
-
-The drawn array's own configuration:
-
-| row | limit | unit | typ | slow_cold | fast_hot | view |
-|---|---|---|---|---|---|---|
-| msb_error | at most 0.1 | LSB | 0.008744 | 0.007963 | 0.009696 | schematic, extracted array |
-| substrate_ties | at most 0 | count | 0 |  |  | drawn layout |
-| wide_line_space | at most 0 | count | 0 |  |  | drawn layout |
-
-Calibration ended on the best code of the dac table at every corner of the same run: 15 at typ and slow_cold and 14 at fast_hot. The six ramp codes were 28, 221, 415, 608, 802 and 995 at every corner. The convert bench took 7.1, 8.3 and 7.1 minutes of CPU at typ, slow_cold and fast_hot, each run by `signoff sim signoff/jinbridge.toml convert --corner C` with the three side by side. Power at fast_hot is 209 uW, which the specification does not bound.
-
-![Trim table](doc/plots/trim_table.png)
-![Sampler on-resistance](doc/plots/sampler_ron.png)
-
-The plots are typed out by doc/plots.py from the logs of `signoff sim signoff/jinbridge.toml dac --corner typ --samples 0` and `signoff sim signoff/jinbridge.toml sampler --corner typ`, on the extracted array. The crossings of the specified ranges beyond the three corners are in doc/crossings.rst.
+<!-- results: typed out by doc/results.py -->
+<!-- end of results -->
 
 ## Set-up
 
-The required tools are ngspice 45 with d_cosim, Verilator, Icarus Verilog, KLayout's Python module in $PYTHON_EXE, Python 3 with the packages of requirements.txt, the IHP SG13G2 PDK in $PDK_ROOT, and `signoff`, the project's sign-off command. Only a `signoff run` whose last line is SIGNOFF PASS is signed off.
+The required tools are ngspice 45 with d_cosim, Verilator, Icarus Verilog, KLayout with its Python module in $PYTHON_EXE, Yosys, OpenROAD and OpenSTA with the OpenROAD flow scripts in $FLOW_HOME, Python 3 with the packages of requirements.txt, the IHP SG13G2 PDK in $PDK_ROOT, and `signoff`, the project's sign-off command. Only a `signoff run` whose last line is SIGNOFF PASS is signed off.
 
 ```
 make all         # builds the cosimulated sequencer and draws the DAC array
 make convert     # runs the convert bench at typ
+make model       # runs the model bench at typ, nominal draw
+make flow        # takes the sequencer through the stock OpenROAD flow and times it
 make test        # runs the pytest tests of the measurement code and the layout rule scripts
 make crossings   # runs each block's shortest bench at the crossings of the specified ranges, outside CI
 ```
