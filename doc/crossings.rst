@@ -33,22 +33,22 @@ Block: sampler.
    * - fast_hot_low
      - spread of the input gates' on-resistance from 0 to 0.9 V, which sets the sampling distortion (-65 dB budget)
      - at most 150
-     - 15.646 Ohm
+     - 15.365 Ohm
      - met on the schematic (fast_hot_low)
    * - slow_cold_high
      - spread of the input gates' on-resistance from 0 to 0.9 V, which sets the sampling distortion (-65 dB budget)
      - at most 150
-     - 8.9464 Ohm
+     - 9.208 Ohm
      - met on the schematic (slow_cold_high)
    * - slow_bcs
      - spread of the input gates' on-resistance from 0 to 0.9 V, which sets the sampling distortion (-65 dB budget)
      - at most 150
-     - 21.829 Ohm
+     - 23.014 Ohm
      - met on the schematic (slow_bcs)
    * - fast_wcs
      - spread of the input gates' on-resistance from 0 to 0.9 V, which sets the sampling distortion (-65 dB budget)
      - at most 150
-     - 8.7335 Ohm
+     - 8.5696 Ohm
      - met on the schematic (fast_wcs)
 
 hold

@@ -63,7 +63,7 @@ Ramp error from the top-plate reset gates
 Hold droop at fast_hot
    The top plate sits 80 mV below VSS after the first trial of a full-scale input, where a reset gate at 0 V conducts in subthreshold. The hold bench at fast_hot (``signoff sim signoff/jinbridge.toml hold --corner fast_hot``, schematic) gave 0.98 LSB of droop with the 1.5 um gates and 5.07 LSB with the 6 um gates that the ramp needs, against 0.25 LSB. A DC simulation of one kit device at ff and 85 C (schematic, a deck run outside the project's benches), with 0.43 V across it and its source 80 mV below its gate, gave 71 nA at 6 um by 0.13 um. At the same on-resistance a longer gate leaks more, 1056 nA at 0.25 um, because the kit's short devices have the higher threshold. A stack of two 12 um gates, again at the same on-resistance, gave 67 nA, because the node between them rises only 40 mV. Neither was taken.
 
-   The hold bench now takes VCMT from the bias cell, 0.324 V at fast_hot against the ideal 0.35 V it used, so the held top plate sits at -0.107 V. With the 1 um bootstrapped reset gates the same run gave 1.21 LSB, and 0.70 LSB once the VCMT buffer was doubled, which raised VCMT to 0.331 V and the held plate to -0.086 V. The droop stays open in signoff/pending until VCMT, the swing or the gate's off level is taken up.
+   The hold bench now takes VCMT from the bias cell, 0.324 V at fast_hot against the ideal 0.35 V it used, so the held top plate sits at -0.107 V. With the 1 um bootstrapped reset gates the same run gave 1.21 LSB, and 0.70 LSB once the VCMT buffer was doubled, which raised VCMT to 0.331 V and the held plate to -0.086 V. A VCMT of 0.354 V at fast_hot from a cascoded bias (see VCMT over the supply range) gave 0.39 LSB and was not kept, so the droop stays open in signoff/pending with three attempts recorded in doc/attempts/.
 
 Top plates below VSS at the end of sampling
    The same runs gave plate_low of -0.24 V at typ. When SAMPLE falls, the plates going to VSS were on in about 0.3 ns, through NMOS switches with the full supply on their gates, and the plates going to VREF took about 2 ns, through PMOS switches with only VREF across them. A plate still open in the break rides down with its top plate. The gate pull-ups that close the VSS switches were first made about six times weaker (channel length 0.8 um in the NAND and NOR drivers of the sampled plates, 1.5 um in the others), and plate_low became -0.17 V at typ. The switches themselves still differed, so the NMOS plate switches were then cut from 0.5 to 0.125 um a unit, an eighth of the PMOS, for about the same on-resistance. A copy of the hold bench that prints the lowest TOPP in the 50 ns after SAMPLE falls (schematic, run outside the project's benches) gave -0.221, -0.239 and -0.191 V before this change at typ, slow_cold and fast_hot and -0.082, -0.080 and -0.082 V after it, where -0.080 V is the settled level, and the held level 25 ns later was the same to 0.1 mV.
@@ -87,7 +87,7 @@ Operating point of the bootstrapped reset gates
    On the extracted array the convert run at typ (``signoff sim signoff/jinbridge.toml convert --corner typ``) then stopped in its own dac table run, because the bench failed on any log line with "failed" in it, and ngspice logs "gmin stepping failed" on its way to an operating point that source stepping then finds. The bench now fails only on errors, a vanishing timestep, or an operating point that no dc method finds and that falls back to a transient one, with tests on each kind of log.
 
 Preamplifier headroom at the low end of the supply
-   The crossings run (``make crossings``, doc/crossings.rst, schematic with the extracted array) gave a smallest saturation margin of -60.8 mV at ff, 1.08 V and 85 C, and the preamplifier loop bench at typ and 1.08 V (``signoff sim signoff/jinbridge.toml preamp_loop --corner typ --at vdd=1.08``) gave 20.8 mV, against 50 mV. The output common mode follows NCASC, about 0.65 V at ff and 85 C, and PCASC sits 0.74 V below VDD, so the PMOS output cascodes have under 0.1 V across them and the common-mode amplifier's tail is in triode too. Widening the PCASC diode from 1 to 2 um (a sweep of copies of the bench, outside the project's benches) left the common-mode amplifier's tail short (28.6 mV at typ and 1.08 V, -40.7 mV at ff), and 3 um moved the shortfall to the top sources (3.3 mV at slow_cold). Widening the common-mode amplifier's pair four and eight times with the 2 um diode cut the common-mode loop's phase margin to 17 to 39 deg and left -3.4 mV at ff. Lowering the output common mode instead, by narrowing the replica of the load diode on NCASC from 8 to 4 and 2 um, gave 60.3 and 97.4 mV at typ and 1.08 V, but -14.3 and -0.3 mV at ff and 1.08 V, where the NMOS output cascodes then run short, and 41.7 mV at ff and 1.32 V. With this stack of devices the common-mode window at ff, 85 C and 1.08 V is closed, so none of the three was taken. The rows preamp_headroom_supply and vcmt_supply hold both supply ends at every corner and are listed in signoff/pending with these attempts.
+   The crossings run (``make crossings``, doc/crossings.rst, schematic with the extracted array) gave a smallest saturation margin of -60.8 mV at ff, 1.08 V and 85 C, and the preamplifier loop bench at typ and 1.08 V (``signoff sim signoff/jinbridge.toml preamp_loop --corner typ --at vdd=1.08``) gave 20.8 mV, against 50 mV. The output common mode follows NCASC, about 0.65 V at ff and 85 C, and PCASC sits 0.74 V below VDD, so the PMOS output cascodes have under 0.1 V across them and the common-mode amplifier's tail is in triode too. Widening the PCASC diode from 1 to 2 um (a sweep of copies of the bench, outside the project's benches) left the common-mode amplifier's tail short (28.6 mV at typ and 1.08 V, -40.7 mV at ff), and 3 um moved the shortfall to the top sources (3.3 mV at slow_cold). Widening the common-mode amplifier's pair four and eight times with the 2 um diode cut the common-mode loop's phase margin to 17 to 39 deg and left -3.4 mV at ff. Lowering the output common mode instead, by narrowing the replica of the load diode on NCASC from 8 to 4 and 2 um, gave 60.3 and 97.4 mV at typ and 1.08 V, but -14.3 and -0.3 mV at ff and 1.08 V, where the NMOS output cascodes then run short, and 41.7 mV at ff and 1.32 V. With this stack of devices the common-mode window at ff, 85 C and 1.08 V is closed, so none of the three was taken. The row preamp_headroom_supply holds both supply ends at every corner and is listed in signoff/pending with these attempts.
 
 VCMT over the supply range
    The same runs gave VCMT from 0.285 V (ff, wcs passives, 1.08 V) to 0.422 V (ss, bcs passives, 1.32 V), against 0.30 to 0.40 V. The replica builds VCMT as I·R + Vgs above VSS, so it does not track VDD minus the input pair's Vsg as planned.

@@ -1,5 +1,6 @@
 """Error and noise model of the converter: the DAC's plate weights, the comparator, the sampling path and
-the top plates' leakage, with the sequencer's calibration search, code-density DNL and a coherent spectrum.
+the top plates' leakage, with the sequencer's calibration search, DNL by transition search and a coherent
+spectrum.
 
 Each side's top plate moves by w[trim, k] volts for every volt on plate k, so a conversion's comparator
 input is the sum over plates of w times the plate's level in the trial less its level while sampling.
@@ -27,7 +28,6 @@ PERIOD = 62.5e-9
 SAMPLE_RATE = 1e6
 BOLTZMANN = 1.380649e-23
 
-MSB_PLATES = (5, 6, 7, 8, 9)
 SAMPLED_PLATES = (5, 6, 7, 8, 9, 10)
 LSB_ARRAY = (0, 1, 2, 3, 4, 11, 12, 13)
 STEP_PLATE = 5
@@ -41,13 +41,13 @@ RESOLVE_BASE_CODE = 0b000_0_10000_00000
 RESOLVE_START = 64
 RAW_BITS = 7
 
-# the search keeps a trial bit down to this many quarter units of pair sum below the balance
-def search_threshold(pairs):
-    return (17 * pairs + 9) // 10
-
-
 # the 100 Ohm a side that every bench feeds the input through
 SOURCE_OHM = 100.0
+
+
+def search_threshold(pairs):
+    """Quarter units of pair sum below the balance down to which the search keeps a trial bit."""
+    return (17 * pairs + 9) // 10
 
 
 class ModelError(RuntimeError):

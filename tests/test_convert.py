@@ -131,3 +131,29 @@ def test_input_moving_at_a_sampling_instant_fails():
     waves["v(inp_source)"] = np.where(moving, waves["v(inp_source)"] + 1e-3 * (time / PERIOD - 83), waves["v(inp_source)"])
     with pytest.raises(convert.BenchError):
         convert.figures(waves, VDD, 0.9, TABLE)
+
+
+def test_agreement_with_the_model():
+    from jinbridge import model
+
+    converter = model.ideal_converter()
+    lsb = converter.lsb
+    results = {"trim_code": 15}
+    for index, vdiff in enumerate(np.linspace(-0.85, 0.85, convert.RAMP_POINTS)):
+        results[f"vinp{index}_v"] = 0.45 + vdiff / 2
+        results[f"vinn{index}_v"] = 0.45 - vdiff / 2
+        results[f"code{index}"] = int(np.floor(512 + vdiff / lsb))
+    assert convert.agreement(results, converter)[0] == 0
+    results["code3"] += 2
+    results["code0"] -= 1
+    worst, predicted = convert.agreement(results, converter)
+    assert worst == 2
+    assert predicted[3] == results["code3"] - 2
+
+
+def test_agreement_needs_every_level():
+    from jinbridge import model
+
+    results = {"trim_code": 15, "code0": 28}
+    with pytest.raises(KeyError):
+        convert.agreement(results, model.ideal_converter())
