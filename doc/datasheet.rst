@@ -223,4 +223,4 @@ The DNL and INL are those of the seed with the largest DNL, the spectrum that of
 Runs
 ----
 
-The figures come from ``.ci/run`` on a clean clone of revision bba9a56 with an empty HOME, which ran ``signoff run signoff/dac_array.toml`` (SIGNOFF PASS) and ``signoff run signoff/jinbridge.toml`` (SIGNOFF OPEN, with every failing row in signoff/pending) on an 8-core machine in 22.7 minutes of wall time. The row records of three attempts were named in the configuration after that run, which changed no figure. The model bench took 35 to 47 s a run there (its own block simulations and the model), the convert bench 11 to 13 minutes a corner, and the flow bench 2.6 minutes.
+The figures come from ``.ci/run`` on a clean clone of revision bba9a56 with an empty HOME, which ran ``signoff run signoff/dac_array.toml`` (SIGNOFF PASS) and ``signoff run signoff/jinbridge.toml`` (SIGNOFF OPEN, with every failing row in signoff/pending) on an 8-core machine in 22.7 minutes of wall time. The tables and plots were typed out from that run. The records of three attempts for each open row were then named in the configuration, and ``.ci/run`` on a clean clone of revision 299474b gave the same value for every row in 19.2 minutes, with the three open rows reported as unmet and recorded as out of reach. The model bench took 35 to 47 s a run there (its own block simulations and the model), the convert bench 11 to 13 minutes a corner, and the flow bench 2.6 minutes.
