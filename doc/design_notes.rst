@@ -146,6 +146,12 @@ Ramp read the sampling path's delay
 Sampler bench read each level late
    The sampler bench read each step 57 ns after the input moved, so every label named the level 50 mV below the one read, 0 V was never read and 0.9 V was read twice, and the drop across the gates had not settled (about 2 Ohm low at slow_cold and 0.5 Ohm at typ, found by the model's own sampler deck with 120 ns steps). The staircase now starts with 160 ns at 0 V, holds each level for 100 ns and reads it 2 ns before the next step. ``signoff sim signoff/jinbridge.toml sampler`` (schematic with the extracted array) then gave sampler_bump of 8.6 to 22.0 Ohm over the three corners, against 8.5 to 21.3 Ohm before.
 
+Attempts named as text
+   The first whole run with the open rows' attempts recorded (``.ci/run`` at revision bba9a56) judged hold_droop, preamp_headroom_supply and vcmt_supply as errors, because their out_of_reach entries were sentences where signoff takes the paths of the attempts' records. Each attempt is now a short record of its own in doc/attempts/, and the run at revision 299474b reported the three rows as unmet and recorded as out of reach.
+
+Report databases committed as test inputs
+   The flow bench's tests read three KLayout result databases from tests/cases/, which are verification output in form. The tests now type out each database (clean, two markers, cut short) from a few lines of their own.
+
 Model
 -----
 

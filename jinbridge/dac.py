@@ -187,6 +187,18 @@ def include_line(source, workdir, name):
     return f".include {written}"
 
 
+def bias_lines():
+    """Supplies, the reference through its source resistance, and the bias cell that gives VCMT."""
+    return [
+        "* supplies, reference and the bias cell's VCMT at this corner",
+        "vvdd VDD 0 {vdd}",
+        "vvddb VDDB 0 {vdd}",
+        "vvref vref_source 0 {vref}",
+        "rvref vref_source VREF 50",
+        "xbias VDDB 0 VCMT pbias pcasc nbias ncasc bias",
+    ]
+
+
 def deck(header_line, netlist_line):
     waves = control_waves()
     stop = PRECHARGE + SIDE_CODES * SEGMENT
@@ -196,12 +208,9 @@ def deck(header_line, netlist_line):
         "* into a floating top plate moves it by under 1 uV in a segment",
         ".option rshunt=1e13",
         "",
-        "* supplies, reference and the bias cell's VCMT at this corner",
-        "vvdd VDD 0 {vdd}",
-        "vvddb VDDB 0 {vdd}",
-        "vvref vref_source 0 {vref}",
-        "rvref vref_source VREF 50",
-        "xbias VDDB 0 VCMT pbias pcasc nbias ncasc bias",
+    ]
+    lines += bias_lines()
+    lines += [
         "vinp inp_source 0 0.45",
         "vinn inn_source 0 0.45",
         "rinp inp_source VINP 100",

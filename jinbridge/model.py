@@ -15,6 +15,8 @@ from pathlib import Path
 
 import numpy as np
 
+from jinbridge import dac
+
 BITS = 10
 CODES = 1 << BITS
 PLATES = 14
@@ -60,11 +62,11 @@ def plate_bits(code):
 
 
 def split_trim(search_code):
-    """Side codes of a 5-bit search code: the N side sits at the P side's code or one above it."""
-    if not 0 <= search_code < SEARCH_CODES:
-        raise ModelError(f"search code {search_code} outside 0 to {SEARCH_CODES - 1}")
-    p_side = search_code >> 1
-    return p_side, min(SIDE_TRIMS - 1, p_side + (search_code & 1))
+    """Side codes of a 5-bit search code, as the dac bench splits them."""
+    try:
+        return dac.split_trim(search_code)
+    except ValueError as error:
+        raise ModelError(str(error)) from None
 
 
 def resolve_code(raw):

@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from jinbridge.dac import BenchError, include_line, log_problem, parse_values
+from jinbridge.dac import BenchError, bias_lines, include_line, log_problem, parse_values
 
 PLATES = 14
 SIDES = "pn"
@@ -102,15 +102,10 @@ def prepare(workdir, folder, header, netlist):
         raise ParameterError(str(error)) from None
 
 
-def bias_lines():
-    return [
-        "* supplies, reference and the bias cell's VCMT at this corner",
-        "vvdd VDD 0 {vdd}",
-        "vvddb VDDB 0 {vdd}",
-        "vvref vref_source 0 {vref}",
-        "rvref vref_source VREF 50",
-        "xbias VDDB 0 VCMT pbias pcasc nbias ncasc bias",
-    ]
+def held_deck_head(title, header_line, netlist_line, options):
+    """Title, includes and options of a deck that holds the array as after SAMPLE_TOP falls, with its bias."""
+    lines = [title, header_line, netlist_line, ""] + options + [".csparam supply={vdd}", ""]
+    return lines + bias_lines() + [""] + hold_lines() + [""]
 
 
 def plate_names(side):
@@ -179,14 +174,10 @@ def set_gates(code):
 
 
 def array_deck(header_line, netlist_line):
-    lines = ["jinbridge array weights and node capacitances in hold", header_line, netlist_line, ""]
-    lines += [
-        "* every operating point needs gmin stepping, so the direct attempt is skipped",
-        ".option noopiter",
-        ".csparam supply={vdd}",
-        "",
-    ]
-    lines += bias_lines() + [""] + hold_lines() + [""]
+    lines = held_deck_head(
+        "jinbridge array weights and node capacitances in hold", header_line, netlist_line,
+        ["* every operating point needs gmin stepping, so the direct attempt is skipped", ".option noopiter"],
+    )
     lines += ["* trim gates, altered for each row; the drivers' own operating point took ten times longer"]
     lines += gate_sources(NOMINAL_CODE) + [""]
     lines.append("* plates")
@@ -618,14 +609,10 @@ def sampler(header, netlist, workdir):
 
 
 def leakage_deck(header_line, netlist_line):
-    lines = ["jinbridge leakage into the held top plate and bridge node", header_line, netlist_line, ""]
-    lines += [
-        "* the cold corner leaks a few pA, which the default abstol of 1 pA would blur",
-        ".option abstol=1e-16",
-        ".csparam supply={vdd}",
-        "",
-    ]
-    lines += bias_lines() + [""] + hold_lines() + [""]
+    lines = held_deck_head(
+        "jinbridge leakage into the held top plate and bridge node", header_line, netlist_line,
+        ["* the cold corner leaks a few pA, which the default abstol of 1 pA would blur", ".option abstol=1e-16"],
+    )
     lines += ["vlow code_low 0 0", "vhigh code_high 0 {vdd}", ""]
     lines += [f"* trim code {NOMINAL_CODE} on both sides"] + trim_sources(NOMINAL_CODE)
     lines += [

@@ -12,6 +12,21 @@ def read(name):
     return (CASES / name).read_text()
 
 
+def drc_database(rules=(), truncate=False):
+    """A KLayout result database with one marker for each rule named, typed out here."""
+    items = "".join(
+        f"  <item><category>'{rule}'</category><cell>jinbridge_sar</cell>"
+        "<values><value>edge-pair: (0,0;0.2,0)|(0.2,0.2;0,0.2)</value></values></item>\n"
+        for rule in rules
+    )
+    text = (
+        '<?xml version="1.0" encoding="utf-8"?>\n<report-database>\n'
+        " <top-cell>jinbridge_sar</top-cell>\n <categories/>\n"
+        f" <items>\n{items} </items>\n</report-database>\n"
+    )
+    return text[: len(text) // 2] if truncate else text
+
+
 # route DRC
 
 def test_route_violations_are_counted():
@@ -42,28 +57,28 @@ def test_garbled_route_report_fails():
 # KLayout rule deck on the GDS
 
 def test_clean_gds_has_no_marker():
-    assert flow.gds_drc_count(read("flow_gds_drc_clean.lyrdb"), read("flow_gds_drc_clean.log")) == 0
+    assert flow.gds_drc_count(drc_database(), read("flow_gds_drc_clean.log")) == 0
 
 
 def test_gds_markers_are_counted():
-    assert flow.gds_drc_count(read("flow_gds_drc_markers.lyrdb"), read("flow_gds_drc_markers.log")) == 2
+    assert flow.gds_drc_count(drc_database(["M2.b", "V1.b"]), read("flow_gds_drc_markers.log")) == 2
 
 
 def test_gds_total_must_agree_with_markers():
     with pytest.raises(FlowError):
-        flow.gds_drc_count(read("flow_gds_drc_clean.lyrdb"), read("flow_gds_drc_markers.log"))
+        flow.gds_drc_count(drc_database(), read("flow_gds_drc_markers.log"))
     with pytest.raises(FlowError):
-        flow.gds_drc_count(read("flow_gds_drc_markers.lyrdb"), read("flow_gds_drc_clean.log"))
+        flow.gds_drc_count(drc_database(["M2.b", "V1.b"]), read("flow_gds_drc_clean.log"))
 
 
 def test_garbled_gds_database_fails():
     with pytest.raises(FlowError):
-        flow.gds_drc_count(read("flow_gds_drc_garbled.lyrdb"), read("flow_gds_drc_clean.log"))
+        flow.gds_drc_count(drc_database(["M2.b"], truncate=True), read("flow_gds_drc_clean.log"))
 
 
 def test_crashed_gds_check_fails():
     with pytest.raises(FlowError):
-        flow.gds_drc_count(read("flow_gds_drc_clean.lyrdb"), read("flow_gds_drc_crashed.log"))
+        flow.gds_drc_count(drc_database(), read("flow_gds_drc_crashed.log"))
 
 
 # antennas and layout
