@@ -2,7 +2,7 @@ comparator noise, preamplifier with its bias, the array and the latch load
 
 vdd vdd 0 {vdd}
 vddb vddb 0 {vdd}
-xbias vddb 0 vcmt pbias pcasc nbias ncasc bias
+xbias vddb 0 vref vcmt pbias pcasc nbias ncasc bias
 
 vin drive 0 dc 0 ac 1
 bp src_p 0 v=v(vcmt)+v(drive)/2

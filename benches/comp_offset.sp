@@ -7,7 +7,8 @@ comparator offset and memory from two-way input ramps
 .csparam half={vdd/2}
 vdd vdd 0 {vdd}
 vddb vddb 0 {vdd}
-xbias vddb 0 vcmt pbias pcasc nbias ncasc bias
+vref vref 0 {vref}
+xbias vddb 0 vref vcmt pbias pcasc nbias ncasc bias
 
 * one pass: two decisions at bottom, one at low_up, up in steps decisions to
 * high_up, one at top, one at high_down, down in steps decisions to low_down,

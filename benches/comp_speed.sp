@@ -6,7 +6,8 @@ comparator recovery from an opposite full-scale decision
 
 vdd vdd 0 {vdd}
 vddb vddb 0 {vdd}
-xbias vddb 0 vcmt pbias pcasc nbias ncasc bias
+vref vref 0 {vref}
+xbias vddb 0 vref vcmt pbias pcasc nbias ncasc bias
 
 * +fullscale for two periods, then the small input of the other sign from the
 * latch_set falling edge at 125 ns

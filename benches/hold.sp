@@ -8,7 +8,7 @@ vvdd VDD 0 {vdd}
 vvddb VDDB 0 {vdd}
 vvref vref_source 0 {vref}
 rvref vref_source VREF 50
-xbias VDDB 0 VCMT pbias pcasc nbias ncasc bias
+xbias VDDB 0 VREF VCMT pbias pcasc nbias ncasc bias
 
 * full-scale input, so the first trial leaves TOPP about 0.43 V below VCMT
 vinp inp_source 0 0.9

@@ -2,7 +2,8 @@ preamplifier common-mode loop and operating point
 
 vdd vdd 0 {vdd}
 vddb vddb 0 {vdd}
-xbias vddb 0 vcmt pbias pcasc nbias ncasc bias
+vref vref 0 {vref}
+xbias vddb 0 vref vcmt pbias pcasc nbias ncasc bias
 
 vin drive 0 dc 0
 bp src_p 0 v=v(vcmt)+v(drive)/2

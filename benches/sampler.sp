@@ -8,7 +8,7 @@ vvdd VDD 0 {vdd}
 vvddb VDDB 0 {vdd}
 vvref vref_source 0 {vref}
 rvref vref_source VREF 50
-xbias VDDB 0 VCMT pbias pcasc nbias ncasc bias
+xbias VDDB 0 VREF VCMT pbias pcasc nbias ncasc bias
 
 * input staircase, 0 to 0.9 V in 50 mV steps of 100 ns from 60 ns; the drop across the gates
 * settles in about 100 ns at slow_cold, and each level is read 2 ns before the next step

@@ -3,7 +3,8 @@ bias start-up on a fast and a slow supply ramp
 .csparam vdd_level={vdd}
 .param ramp=200n
 vddb vddb 0 pwl(0 0 {ramp} {vdd})
-xbias vddb 0 vcmt pbias pcasc nbias ncasc bias
+vref vref 0 pwl(0 0 {ramp} {vref})
+xbias vddb 0 vref vcmt pbias pcasc nbias ncasc bias
 
 * a preamp-sized load on each bias net
 xcpb pbias 0 cparasitic c=400f

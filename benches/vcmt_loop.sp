@@ -9,7 +9,7 @@ vcmt buffer loop and its recovery from a reset kick
 vdd vdd 0 {vdd}
 vddb vddb 0 {vdd}
 vref vref 0 {vref}
-xbias vddb 0 vcmt pbias pcasc nbias ncasc bias
+xbias vddb 0 vref vcmt pbias pcasc nbias ncasc bias
 
 * the reset load: sampler with its top-plate and bridge reset gates on, the
 * array behind them, plates and trim gates at their levels while sampling
@@ -37,7 +37,7 @@ xloadn topn 0 cparasitic c=20f
 
 * a second bias cell with VCMT on its own capacitor, as between resets
 vddb_idle vddb_idle 0 {vdd}
-xbias_idle vddb_idle 0 vcmt_idle pbias_idle pcasc_idle nbias_idle ncasc_idle bias
+xbias_idle vddb_idle 0 vref vcmt_idle pbias_idle pcasc_idle nbias_idle ncasc_idle bias
 
 * loop break: open at dc, and at 1 F it holds the mirror gate still at ac,
 * which removes the feedback from the output impedance; the two cells share

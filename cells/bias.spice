@@ -1,4 +1,4 @@
-.subckt bias VDDB VSS VCMT PBIAS PCASC NBIAS NCASC
+.subckt bias VDDB VSS VREF VCMT PBIAS PCASC NBIAS NCASC
 
 * beta multiplier core
 xmp1 core_a core_g VDDB VDDB sg13_lv_pmos w=2u l=2u ad=0.58p as=0.58p pd=4.58u ps=4.58u
@@ -36,12 +36,15 @@ xmp6 nc_p PBIAS VDDB VDDB sg13_lv_pmos w=4u l=1u ad=1.16p as=1.16p pd=8.58u ps=8
 xmp6c NCASC PCASC nc_p VDDB sg13_lv_pmos w=4u l=0.5u ad=1.16p as=1.16p pd=8.58u ps=8.58u
 xmn6 NCASC NCASC VSS VSS sg13_lv_nmos w=0.5u l=9u ad=0.145p as=0.145p pd=1.58u ps=1.58u
 
-* vcmt replica: one mirror unit through rsil and a diode, a high-impedance reference
-xmp7 cm_p PBIAS VDDB VDDB sg13_lv_pmos w=4u l=1u ad=1.16p as=1.16p pd=8.58u ps=8.58u
-xmp7c cm_ref PCASC cm_p VDDB sg13_lv_pmos w=4u l=0.5u ad=1.16p as=1.16p pd=8.58u ps=8.58u
-xrcm cm_ref cm_r VSS rsil w=0.5u l=3600u
-xmn7 cm_r cm_r VSS VSS sg13_lv_nmos w=4u l=1u ad=1.16p as=1.16p pd=8.58u ps=8.58u
-xcref cm_ref VSS cap_cmim w=20u l=20u $ filters the replica's noise
+* vcmt reference: 3/7 of VREF from seven matched rsil units, 157 kOhm in all
+xrcm1 VREF cm_t1 VSS rsil w=0.5u l=1600u
+xrcm2 cm_t1 cm_t2 VSS rsil w=0.5u l=1600u
+xrcm3 cm_t2 cm_t3 VSS rsil w=0.5u l=1600u
+xrcm4 cm_t3 cm_ref VSS rsil w=0.5u l=1600u
+xrcm5 cm_ref cm_b1 VSS rsil w=0.5u l=1600u
+xrcm6 cm_b1 cm_b2 VSS rsil w=0.5u l=1600u
+xrcm7 cm_b2 VSS VSS rsil w=0.5u l=1600u
+xcref cm_ref VSS cap_cmim w=20u l=20u $ filters the divider's noise and the reference's ripple
 
 * vcmt buffer: the reset gates dump up to 4 pC on VCMT each conversion, which the 50 kOhm
 * replica alone took microseconds to return; a follower with a 1:4 mirror brings it back

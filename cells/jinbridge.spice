@@ -22,5 +22,5 @@ xdrivers VREF
 
 xpreamp TOPP TOPN OUTP OUTN PBIAS PCASC NBIAS NCASC VDD VSS preamp
 xlatch OUTP OUTN LATCH_SET DECISION VDD VSS latch
-xbias VDDB VSS VCMT PBIAS PCASC NBIAS NCASC bias
+xbias VDDB VSS VREF VCMT PBIAS PCASC NBIAS NCASC bias
 .ends

@@ -195,7 +195,7 @@ def bias_lines():
         "vvddb VDDB 0 {vdd}",
         "vvref vref_source 0 {vref}",
         "rvref vref_source VREF 50",
-        "xbias VDDB 0 VCMT pbias pcasc nbias ncasc bias",
+        "xbias VDDB 0 VREF VCMT pbias pcasc nbias ncasc bias",
     ]
 
 
