@@ -52,16 +52,16 @@ iprobe_idle 0 vcmt_idle dc 0 ac 1
 * directions, as a full-scale input step between two samples moves them, about 2.2 pC through
 * each top plate's reset gate
 .param plate_from=0 plate_to=0
-vmsb msb_source 0 pwl(0 {plate_from} 100n {plate_from} 100.5n {plate_to})
+vmsb msb_source 0 pwl(0 {plate_from} 1500n {plate_from} 1500.5n {plate_to})
 rmsb msb_source msb 50
-vmsb_n msb_n_source 0 pwl(0 {vref - plate_from} 100n {vref - plate_from} 100.5n {vref - plate_to})
+vmsb_n msb_n_source 0 pwl(0 {vref - plate_from} 1500n {vref - plate_from} 1500.5n {vref - plate_to})
 rmsb_n msb_n_source msb_n 50
 
 .control
 save v(vcmt) v(vcmt_idle) v(xsampler.rst)
 let margin = 1e6
 let recovery = 0
-let kick_time = 100e-9
+let kick_time = 1500e-9
 let sign = 1
 
 op
@@ -101,7 +101,8 @@ if margin_idle < margin
 end
 echo "phase_margin_deg = $&margin"
 
-* kicks of both signs, each timed from its start to the last point 1 mV away
+* kicks of both signs, each timed from its start to the last point 1 mV away; the first reset
+* after the operating point moves VCMT by tens of mV, so the kick waits until VCMT is still
 while sign > -2
   if sign > 0
     alterparam plate_from = $&low_level
@@ -111,10 +112,16 @@ while sign > -2
     alterparam plate_to = $&low_level
   end
   reset
-  tran 0.2n 900n
-  meas tran before find v(vcmt) at=99n
+  tran 0.2n 2300n
+  meas tran before find v(vcmt) at=1499n
+  meas tran earlier find v(vcmt) at=1399n
+  let drift = abs(before - earlier)
   let away = abs(v(vcmt) - before) - 1e-3
-  meas tran at_end find away at=899n
+  meas tran at_end find away at=2299n
+  if drift > 0.2e-3
+    echo "vcmt still moving before the kick"
+    let recovery = 1e6
+  else
   if at_end > 0
     echo "vcmt not back within 1 mV after the kick"
     let recovery = 1e6
@@ -132,6 +139,7 @@ while sign > -2
     if recovery_now > recovery
       let recovery = recovery_now
     end
+  end
   end
   let sign = sign - 2
 end

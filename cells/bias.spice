@@ -46,13 +46,13 @@ xrcm6 cm_b1 cm_b2 VSS rsil w=0.5u l=1600u
 xrcm7 cm_b2 VSS VSS rsil w=0.5u l=1600u
 xcref cm_ref VSS cap_cmim w=20u l=20u $ filters the divider's noise and the reference's ripple
 
-* vcmt buffer: the reset gates dump up to 4 pC on VCMT each conversion, which the 50 kOhm
-* replica alone took microseconds to return; a follower with a 1:4 mirror brings it back
-xmb1 cm_tail PBIAS VDDB VDDB sg13_lv_pmos w=96u l=1u ng=8 ad=18.24p as=21.84p pd=99.04u ps=123.6u $ 24 mirror units, about 44 uA, for the reset load's recovery; no cascode for headroom at 1.08 V
-xmb2 cm_d1 cm_ref cm_tail VDDB sg13_lv_pmos w=16u l=0.5u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u $ a fifth of the tail: the 1:4 mirror sinks four tails when VCMT is kicked high; wide for gm
-xmb3 VCMT VCMT cm_tail VDDB sg13_lv_pmos w=64u l=0.5u ng=16 ad=12.16p as=13.36p pd=70.08u ps=78.68u $ four times mb2, so the pair balances at equal gate voltages
-xmb4 cm_d1 cm_d1 VSS VSS sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ long for a small systematic offset
-xmb5 VCMT cm_d1 VSS VSS sg13_lv_nmos w=16u l=1u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u $ four times mb4
+* vcmt buffer: a follower whose 1:4 nmos mirror sinks up to four times the input branch
+* when VCMT is kicked high; the two sides' reset currents cancel here but for their common mode
+xmb1 cm_tail PBIAS VDDB VDDB sg13_lv_pmos w=8u l=1u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u $ two mirror units, about 3.8 uA at typ
+xmb2 cm_d1 cm_ref cm_tail VDDB sg13_lv_pmos w=2u l=0.5u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ a fifth of the tail
+xmb3 VCMT VCMT cm_tail VDDB sg13_lv_pmos w=8u l=0.5u ng=4 ad=1.52p as=2.16p pd=9.52u ps=14.16u $ four fingers of mb2, so the pair balances at equal gate voltages; unequal finger widths gave 20 to 160 mV of offset
+xmb4 cm_d1 cm_d1 VSS VSS sg13_lv_nmos w=0.5u l=1u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u $ long for a small systematic offset
+xmb5 VCMT cm_d1 VSS VSS sg13_lv_nmos w=2u l=1u ng=4 ad=0.38p as=0.54p pd=3.52u ps=5.16u $ four fingers of mb4
 xcvcmt VCMT VSS cap_cmim w=40u l=40u $ output pole, dominant with the reset load
 
 * wire loads; the outputs run across the macro to the preamplifier and the sampler
