@@ -129,6 +129,25 @@ VCMT lifted by the reset charge
 Start-up measured on the supply current
    The start-up bench took the total current from VDDB, which includes the charging of the decoupling capacitors, and printed 0 us because that current was at 90% before the supply was. It now measures the drain current of one preamplifier tail unit on PBIAS and VCMT, each within 2% or 2 mV of its value, with a 200 ns and a 100 us supply ramp from a discharged circuit. The bias current follows the supply by about 1.5% for each percent, so on the slow ramp each figure is compared with a dc sweep at the same supply rather than with its final value, which gave 8.6 to 8.9 us that only timed the ramp. Times before the supply reaches 90% are printed as they are and counted in settled_early. ``signoff sim signoff/jinbridge.toml startup --corner typ`` (schematic) gave 0.23 us at -40 C.
 
+Start-up reference with VREF at zero
+   Once VCMT was taken from VREF, the start-up bench printed 10 us at every corner (``signoff sim signoff/jinbridge.toml startup --corner slow_cold``, schematic). Its dc sweep of VDDB held VREF at 0 V, so the slow ramp's VCMT was compared with a VCMT of 0 V until the ramp ended. VREF is now a controlled source at VREF/VDD times VDDB, which ramps it with the supply in both transients and in the sweep.
+
+   The same sweep ran up from 0 V, and at slow_cold and -40 C its point at 0.19 V failed gmin and source stepping, after which ngspice took a transient operating point. That transient is itself a start-up, and the beta multiplier has a zero-current solution, so a reference taken there could hide a start-up that never happened. The sweep now runs from the full supply down to half of it with the transient fallback switched off (``optran`` in the control section). A point that does not converge ends the sweep short, and the bench then prints no start_us. It prints none either when the tail unit's current at the full supply, or at the end of a ramp, is below half its nominal 1.3 uA. On the slow ramp the points below half the supply count as unsettled, so -40.05 us is the earliest slow figure. Both ramps are held to the reference at the full supply after the ramp ends.
+
+   The three corners then gave the figures below (``signoff sim signoff/jinbridge.toml startup --corner C``, schematic). The first point of each sweep converged directly or by gmin stepping.
+
+   .. csv-table::
+      :header: corner, temp (C), reference (uA), VCMT (V), fast unit (us), fast VCMT (us), slow unit (us), slow VCMT (us), start_us
+
+      typ, -40, 1.922, 0.3851, 0.148, 0.129, -38.1, -38.8, 0.148
+      typ, 85, 1.995, 0.3830, 0.163, 0.199, -40.05, -40.05, 0.199
+      slow_cold, -40, 1.239, 0.3858, 0.179, 0.158, -22.4, -25.9, 0.179
+      slow_cold, 85, 1.385, 0.3837, 0.172, 0.244, -40.05, -40.05, 0.244
+      fast_hot, -40, 2.799, 0.3843, 0.118, 0.104, -35.1, -40.05, 0.118
+      fast_hot, 85, 2.764, 0.3824, 0.140, 0.159, -40.05, -40.05, 0.159
+
+   Copies of the bench and the bias cell, outside the project's benches, were run at slow_cold. With the gate of the start-up's injecting device tied to VSS, or the three start-up devices removed, the core still started from leakage, and the bench gave 1.34 and 1.59 us at -40 C (0.24 us at 85 C), which misses the row. With a 1 GOhm leakage from the core's PMOS gate to VDDB added to the tied-off start-up, the slow ramp at -40 C ended at 0.004 uA and the bench printed no start_us. A copy with a nominal of 3 uA printed no start_us from the reference check, and a sweep run up from 0 V stopped at 0.19 V at -40 C with no start_us.
+
 VCMT slow to recover from a reset kick
    The first VCMT loop bench stepped one side's 32 sampled units by VREF with the reset gates on, about 4.4 pC through one top-plate reset gate, and VCMT took 561, 785 and 429 ns to return within 1 mV at typ, slow_cold and fast_hot (``signoff sim signoff/jinbridge.toml vcmt_loop --corner C``, schematic), against three of the 4.5 sampling periods (187.5 ns). No sampled plate makes that step while its top plate is reset, because the sequencer parks the plates at midscale first, and a full-scale input step moves the two sides in opposite directions. The kick now steps both sides' sampled plates by VREF/2 in opposite directions, and the bench charges the reset bootstrap first. It then gave 126 and 270 ns at typ and slow_cold. The buffer's tail was doubled to about 44 uA and its pair made four times wider, and the same runs gave 81 and 148 ns with phase margins of 100 and 102 deg.
 
