@@ -59,6 +59,8 @@ Transfer function
 
 The code is floor(512 + Vdiff / LSB), clipped to 0 and 1023, with Vdiff = VINP - VINN sampled on the falling edge of SAMPLE_TOP. The N side samples one LSB-array unit below midscale, which puts the transitions at whole multiples of an LSB from zero.
 
+The convert bench checks this transfer on transistors with a ramp of six levels. Each stands a quarter LSB below or above the transition into code 32, 256, 384, 512, 768 and 992 in turn, which include the three major carries and both ends of the range. An error-free converter reads 0.25 LSB of ramp error, and an error of more than a quarter LSB at any of these boundaries changes a code.
+
 Conversion timing
 -----------------
 
@@ -76,7 +78,7 @@ RST_N rising starts a wait of 32 periods for the bias, then five trials, one for
 
 The trim only adds load to the bridge node, so a higher search code makes the LSB half lighter. The search code sets the P side to its upper four bits and the N side to the same code or one more, which moves the differential weight in steps of about 0.17 LSB.
 
-On transistors with one pair a trial (the convert bench, whose devices are silent in a transient), calibration ended on search code 15 at typ and slow_cold and 14 at fast_hot, each the best code of the dac bench's table at its corner, and the six ramp codes that followed were 28, 221, 415, 608, 802 and 995 at every corner. The model, with four pairs and the comparator noise of its corner, ended within one code of the best code of its own table in every one of the 20 mismatch seeds at typ. Over 33 calibrations of each seed, one seed had a calibration that ended two codes away, where about 0.35 LSB of weight error is left.
+On transistors with one pair a trial (the convert bench, whose devices are silent in a transient), calibration ended on search code 15 at typ and slow_cold and 14 at fast_hot, each the best code of the dac bench's table at its corner, and the six ramp codes that followed, at that run's evenly spaced levels from -0.85 to 0.85 V, were 28, 221, 415, 608, 802 and 995 at every corner. The model, with four pairs and the comparator noise of its corner, ended within one code of the best code of its own table in every one of the 20 mismatch seeds at typ. Over 33 calibrations of each seed, one seed had a calibration that ended two codes away, where about 0.35 LSB of weight error is left.
 
 .. image:: plots/trim_table.png
 

@@ -11,7 +11,11 @@ from jinbridge import dac, measure, model, parameters
 from jinbridge.waveform import WaveformError, crossings, extremes, need, read_wrdata
 
 PERIOD = 62.5e-9
-RAMP_LOW, RAMP_HIGH, RAMP_POINTS = -0.85, 0.85, 6
+# Each ramp level sits a quarter LSB below or above the transition into a 32-code boundary,
+# alternately, so an error-free converter reads 0.25 LSB and a quarter LSB of error there moves a code.
+RAMP_BOUNDARIES = (1, 8, 12, 16, 24, 31)
+RAMP_POINTS = len(RAMP_BOUNDARIES)
+RAMP_OFFSET_LSB = 0.25
 INPUT_COMMON = 0.45
 SUPPLY_START, SUPPLY_RISE = 50e-9, 500e-9
 RESET_RELEASE = 1.0e-6
@@ -78,7 +82,13 @@ def sample_instants():
 
 
 def ramp_levels():
-    return list(np.linspace(RAMP_LOW, RAMP_HIGH, RAMP_POINTS))
+    """Differential input of each ramp conversion, rising across the full scale."""
+    levels = []
+    for index, boundary in enumerate(RAMP_BOUNDARIES):
+        side = 1 if index % 2 else -1
+        transition = 32 * boundary - measure.MIDCODE
+        levels.append((transition + side * RAMP_OFFSET_LSB) * measure.LSB)
+    return levels
 
 
 def ramp_pwl(side):
@@ -92,7 +102,7 @@ def ramp_pwl(side):
         points.append((instants[k - 1] + MOVE_STOP, levels[k]))
     points.append((instants[-1] + 2e-6, levels[-1]))
     sign = 1 if side == "p" else -1
-    return " ".join(f"{t:.6e} {INPUT_COMMON + sign * v / 2:.6f}" for t, v in points)
+    return " ".join(f"{t:.6e} {INPUT_COMMON + sign * v / 2:.9f}" for t, v in points)
 
 
 def trim_pwl(changes, vdd):

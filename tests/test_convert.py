@@ -133,13 +133,41 @@ def test_input_moving_at_a_sampling_instant_fails():
         convert.figures(waves, VDD, 0.9, TABLE)
 
 
+def test_ramp_levels_sit_a_quarter_lsb_from_boundary_transitions():
+    from jinbridge import measure
+
+    levels = np.array(convert.ramp_levels())
+    assert levels.size == convert.RAMP_POINTS == 6
+    assert np.all(np.diff(levels) > 0)
+    transitions = (np.array([32, 256, 384, 512, 768, 992]) - 512) * measure.LSB
+    offsets = (levels - transitions) / measure.LSB
+    assert offsets == pytest.approx([-0.25, 0.25, -0.25, 0.25, -0.25, 0.25], abs=1e-9)
+    assert levels[0] < -0.8 and levels[-1] > 0.8
+
+
+def test_ideal_quantiser_reads_a_quarter_lsb_on_the_ramp():
+    from jinbridge import measure
+
+    levels = np.array(convert.ramp_levels())
+    codes = np.floor(512 + levels / measure.LSB)
+    assert list(codes) == [31, 256, 383, 512, 767, 992]
+    assert measure.ramp_error_lsb(codes, levels) == pytest.approx(0.25, abs=1e-9)
+
+
+def test_ramp_source_holds_each_level_to_a_nanovolt():
+    words = convert.ramp_pwl("p").split()
+    times, values = np.array(words[0::2], dtype=float), np.array(words[1::2], dtype=float)
+    for instant, level in zip(convert.sample_instants(), convert.ramp_levels()):
+        assert np.interp(instant, times, values) == pytest.approx(convert.INPUT_COMMON + level / 2, abs=1e-9)
+
+
 def test_agreement_with_the_model():
     from jinbridge import model
 
     converter = model.ideal_converter()
     lsb = converter.lsb
     results = {"trim_code": 15}
-    for index, vdiff in enumerate(np.linspace(-0.85, 0.85, convert.RAMP_POINTS)):
+    for index, vdiff in enumerate(convert.ramp_levels()):
         results[f"vinp{index}_v"] = 0.45 + vdiff / 2
         results[f"vinn{index}_v"] = 0.45 - vdiff / 2
         results[f"code{index}"] = int(np.floor(512 + vdiff / lsb))
