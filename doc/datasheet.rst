@@ -85,7 +85,7 @@ On transistors with one pair a trial (the convert bench, whose devices are silen
 Results
 -------
 
-Every figure comes from one whole sign-off run of both configurations on a clean clone, named under Runs. "schematic, extracted array" marks a transistor bench that simulates the capacitance-only extraction of the drawn DAC array with every other block as its schematic, "model, extracted array" the model of errors and noise with the weights of that extraction, "RTL" the sequencer's bench in Icarus Verilog, and "flow" the routed sequencer. Two values in a cell are the row's two `at` settings (temperature -40 and 85 C for bias_startup, supply 1.08 and 1.32 V for the _supply rows). The margin is the worst value's distance inside its limit, and a negative margin is a miss. The rows without a margin are printed only.
+Every figure comes from one whole sign-off run of both configurations on a clean clone, named under Runs. "schematic, extracted array" marks a transistor bench that simulates the capacitance-only extraction of the drawn DAC array with every other block as its schematic, "model, extracted array" the model of errors and noise with the weights of that extraction, "RTL" the sequencer's bench in Icarus Verilog, and "flow" the routed sequencer. Two values in a cell are the row's two `at` settings (temperature -40 and 85 C for bias_startup, supply 1.08 and 1.32 V for the _supply rows), and the _low_supply rows run at fast_hot with the supply at 1.08 V. The margin is the worst value's distance inside its limit, and a negative margin is a miss. The rows without a margin are printed only.
 
 .. results: typed out by doc/results.py
 

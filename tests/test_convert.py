@@ -185,3 +185,11 @@ def test_agreement_needs_every_level():
     results = {"trim_code": 15, "code0": 28}
     with pytest.raises(KeyError):
         convert.agreement(results, model.ideal_converter())
+
+
+def test_deck_follows_the_supply_it_is_given():
+    text = convert.deck("h.spice", "n.spice", "/root", "s.so", 1.08, 0.9, 1e-6, ["v(valid)"])
+    supplies = re.findall(r"^vvdd\S* \S+ 0 pwl\(.* (\S+)\)$", text, re.MULTILINE)
+    assert supplies == ["1.08", "1.08"]
+    assert "out_high=1.08" in text and "in_low=0.54" in text
+    assert re.search(r"^vclk clk 0 pulse\(0 1\.08 ", text, re.MULTILINE)

@@ -197,3 +197,13 @@ def test_operating_point_that_falls_back_to_a_transient_one_fails():
 
 def test_error_line_fails():
     assert dac.log_problem("Error: no such vector as v(topp)").startswith("Error")
+
+
+def test_deck_takes_every_supply_and_logic_level_from_the_header():
+    import re
+
+    text = dac.deck(".include h.spice", ".include n.spice")
+    assert re.findall(r"^vvdd\S* \S+ 0 (\S+)$", text, re.MULTILINE) == ["{vdd}", "{vdd}"]
+    levels = set(re.findall(r"pwl\(([^)]*)\)", text)[0].split()[1::2])
+    assert levels == {"0", "{vdd}"}
+    assert not re.search(r"\b1\.(08|2|32)\b", text)

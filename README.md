@@ -51,7 +51,7 @@ The layout is typed out by `make layout` (build/layout/dac_array.gds, never comm
 
 ## Results
 
-Every figure below comes from one whole run of .ci/run on a clean clone of revision bba9a56 with an empty HOME (`signoff run signoff/dac_array.toml`, SIGNOFF PASS, and `signoff run signoff/jinbridge.toml`, SIGNOFF OPEN with every failing row in signoff/pending), 22.7 minutes of wall time on an 8-core machine. A second run at revision 299474b, which names the records of three attempts for each open row, gave the same value for every row in 19.2 minutes. "schematic, extracted array" marks a bench that simulates the capacitance-only extraction of the drawn DAC array with every other block as its schematic, and "model, extracted array" the model with the weights of that extraction. Two values in a cell are the row's two `at` settings (temperature -40 and 85 C for bias_startup, supply 1.08 and 1.32 V for the _supply rows). The margin is the worst value's distance inside its limit, negative outside. Rows that are not met are listed with their reasons in signoff/pending. The tables are typed out by `python3 doc/results.py build/signoff`, which fills the same tables into the datasheet.
+Every figure below comes from one whole run of .ci/run on a clean clone of revision bba9a56 with an empty HOME (`signoff run signoff/dac_array.toml`, SIGNOFF PASS, and `signoff run signoff/jinbridge.toml`, SIGNOFF OPEN with every failing row in signoff/pending), 22.7 minutes of wall time on an 8-core machine. A second run at revision 299474b, which names the records of three attempts for each open row, gave the same value for every row in 19.2 minutes. "schematic, extracted array" marks a bench that simulates the capacitance-only extraction of the drawn DAC array with every other block as its schematic, and "model, extracted array" the model with the weights of that extraction. Two values in a cell are the row's two `at` settings (temperature -40 and 85 C for bias_startup, supply 1.08 and 1.32 V for the _supply rows), and the _low_supply rows run at fast_hot with the supply at 1.08 V. The margin is the worst value's distance inside its limit, negative outside. Rows that are not met are listed with their reasons in signoff/pending. The tables are typed out by `python3 doc/results.py build/signoff`, which fills the same tables into the datasheet.
 
 <!-- results: typed out by doc/results.py -->
 
