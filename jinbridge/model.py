@@ -14,6 +14,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
+from scipy.optimize import elementwise
+from scipy.signal import periodogram
 
 from jinbridge import dac
 
@@ -365,24 +367,30 @@ def code_density(converter, search_code, points_per_lsb=64, margin_lsb=4):
     return np.bincount(codes, minlength=CODES)
 
 
-def transitions(converter, search_code, iterations=40):
-    """Differential input of each transition into codes 1 to 1023, by bisection, noise-free.
+def transitions(converter, search_code, tolerance_v=1e-12):
+    """Differential input of each transition into codes 1 to 1023, noise-free, by a bracketed root search.
 
     The comparator is static, so the SAR's code never falls as the input rises, and each transition
     is the lowest input that reaches its code.
     """
     lsb = converter.lsb
+    common = converter.vref / 2
     targets = np.arange(1, CODES)
+
+    # The search sees only whether each code is reached, so the two searches either side of a missing
+    # code take the same steps and end on the same level.
+    def reached(vdiff, target):
+        codes = converter.convert(common + vdiff / 2, common - vdiff / 2, search_code, chain=False)
+        return np.where(codes >= target, 0.5, -0.5)
+
     low = np.full(targets.size, -converter.vref - 8 * lsb)
     high = np.full(targets.size, converter.vref + 8 * lsb)
-    common = converter.vref / 2
-    for _ in range(iterations):
-        middle = (low + high) / 2
-        codes = converter.convert(common + middle / 2, common - middle / 2, search_code, chain=False)
-        reached = codes >= targets
-        high = np.where(reached, middle, high)
-        low = np.where(reached, low, middle)
-    return (low + high) / 2
+    found = elementwise.find_root(reached, (low, high), args=(targets,),
+                                  tolerances={"xatol": tolerance_v, "xrtol": 0.0})
+    if not np.all(found.success):
+        failed = int(np.argmin(found.success))
+        raise ModelError(f"no transition into code {targets[failed]} (search status {int(found.status[failed])})")
+    return (found.bracket[0] + found.bracket[1]) / 2
 
 
 def transition_dnl_inl(levels):
@@ -427,12 +435,20 @@ def sine_input(converter, samples=4096, cycles=2039, dbfs=-1.0, phase=0.3):
     return np.arange(samples) / SAMPLE_RATE, side(1), side(-1), frequency
 
 
+def power_spectrum(codes):
+    """One-sided power of each bin up to Nyquist with the mean removed; no window, the record is coherent."""
+    codes = np.asarray(codes, dtype=float)
+    if codes.ndim != 1 or codes.size < 4 or not np.all(np.isfinite(codes)):
+        raise ModelError("a record must be a row of at least four finite codes")
+    _, power = periodogram(codes, window="boxcar", detrend="constant", scaling="spectrum")
+    return power
+
+
 def sndr_db(codes, cycles):
     """SNDR of a coherent record: the signal bin against every other bin but DC, up to Nyquist."""
-    codes = np.asarray(codes, dtype=float)
-    spectrum = np.abs(np.fft.rfft(codes - codes.mean())) ** 2
-    signal = spectrum[cycles]
-    rest = spectrum[1:].sum() - signal
+    power = power_spectrum(codes)
+    signal = power[cycles]
+    rest = power[1:].sum() - signal
     if signal <= 0 or rest <= 0:
         raise ModelError("the record has no signal or no noise")
     return 10 * math.log10(signal / rest)
@@ -440,9 +456,8 @@ def sndr_db(codes, cycles):
 
 def spectrum_db(codes):
     """Power of each bin up to Nyquist in dB against the largest."""
-    codes = np.asarray(codes, dtype=float)
-    spectrum = np.abs(np.fft.rfft(codes - codes.mean())) ** 2
-    return 10 * np.log10(np.maximum(spectrum / spectrum.max(), 1e-30))
+    power = power_spectrum(codes)
+    return 10 * np.log10(np.maximum(power / power.max(), 1e-30))
 
 
 # a converter drawn from capacitances, for the tests and as the ideal reference

@@ -122,7 +122,7 @@ def test_dnl_sigma_at_midcode_matches_the_analytic_one():
             p=model.ideal_side(mismatch=rng.normal(0, 1e-3, UNIT_OFFSETS[-1])),
             n=model.ideal_side(mismatch=rng.normal(0, 1e-3, UNIT_OFFSETS[-1])),
         )
-        dnl, _ = model.transition_dnl_inl(model.transitions(converter, 15, iterations=30))
+        dnl, _ = model.transition_dnl_inl(model.transitions(converter, 15, tolerance_v=2e-9))
         values.append(dnl[511 - 1])
     analytic = 16 * 1e-3 * math.sqrt(31) * math.sqrt(2)
     assert np.std(values) == pytest.approx(analytic, rel=0.15)
