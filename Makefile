@@ -16,7 +16,7 @@ test: cosim
 	$(PYTHON) -m pytest -q tests
 
 # the main job at the typical corner
-convert: cosim
+convert: cosim layout
 	signoff sim signoff/jinbridge.toml convert --corner typ
 
 model: layout
