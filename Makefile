@@ -15,9 +15,10 @@ all: cosim layout
 test: cosim
 	$(PYTHON) -m pytest -q tests
 
-# the main job at the typical corner
+# The main job at the typical corner. The supply is named, because sim would otherwise also run
+# the low-supply rows' 1.08 V at typ.
 convert: cosim layout
-	signoff sim signoff/jinbridge.toml convert --corner typ
+	signoff sim signoff/jinbridge.toml convert --corner typ --at vdd=1.2
 
 model: layout
 	signoff sim signoff/jinbridge.toml model --corner typ --samples 0
