@@ -8,7 +8,11 @@ RTL := rtl/jinbridge_sar.sv rtl/jinbridge_cosim.sv
 COSIM_DIR := build/cosim
 COSIM_PAIRS := 1 4
 
-.PHONY: all cosim layout layout_plot test convert model logic flow crossings clean
+SPECTRUM_CORNERS ?= typ slow_cold fast_hot
+SPECTRUM_CONVERSIONS ?= 64
+SPECTRUM_FIGURES := $(foreach corner,$(SPECTRUM_CORNERS),build/spectrum/$(corner).txt)
+
+.PHONY: all cosim layout layout_plot test convert model logic flow crossings spectrum clean
 
 all: cosim layout
 
@@ -43,6 +47,20 @@ $(COSIM_DIR)/jinbridge_cosim_pairs%.so: $(RTL)
 # each block's shortest bench at the crossings of the specified ranges, outside CI
 crossings: cosim layout
 	$(PYTHON) -m jinbridge.crossings
+
+# The whole converter on a sine near Nyquist at each corner, the corners side by side, outside CI.
+# A shorter record makes a trial run, for example SPECTRUM_CORNERS=typ SPECTRUM_CONVERSIONS=8.
+spectrum: cosim layout
+	rm -rf build/spectrum
+	$(MAKE) -j3 $(SPECTRUM_FIGURES)
+	$(PYTHON) doc/spectrum_table.py $(SPECTRUM_FIGURES) > build/spectrum/table.rst
+	cat build/spectrum/table.rst
+
+build/spectrum/%.txt:
+	mkdir -p build/spectrum
+	signoff sim spectrum/jinbridge_spectrum.toml spectrum --corner $* -D conversions=$(SPECTRUM_CONVERSIONS) \
+		--out build/spectrum/$* > build/spectrum/$*.log 2>&1 || (cat build/spectrum/$*.log; false)
+	cp build/spectrum/$*/spec/spectrum/$*/command.log $@
 
 layout:
 	KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT_PYTHON) layout/dac_array.py

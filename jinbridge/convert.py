@@ -61,9 +61,20 @@ TOP_PORTS = (
 
 PLATES = ["v(xadc.topp)", "v(xadc.topn)", "v(xadc.xp)", "v(xadc.xn)"]
 
+# what calibration and the conversions are read from
+SEQUENCE_WAVES = (
+    [f"v({name})" for name in ("sample_top", "valid", "cal_valid", "cal_done", "inp_source", "inn_source")]
+    + [f"v(code{i})" for i in range(10)]
+    + [f"v(trim{i})" for i in range(5)]
+)
+
 
 class BenchError(RuntimeError):
     pass
+
+
+ERRORS = (BenchError, dac.BenchError, WaveformError, OSError, KeyError, ValueError, model.ModelError,
+          parameters.ParameterError)
 
 
 def rising_edge(cycle):
@@ -75,10 +86,10 @@ def first_release_cycle():
     return int(np.ceil((RESET_RELEASE - CLOCK_START) / PERIOD))
 
 
-def sample_instants():
-    """Predicted falling edges of SAMPLE_TOP in the six ramp conversions (period 4, falling edge)."""
+def sample_instants(count=RAMP_POINTS):
+    """Predicted falling edges of SAMPLE_TOP in the first conversions after calibration (period 4, falling edge)."""
     start = first_release_cycle() + FIRST_CONVERSION_CYCLES
-    return [rising_edge(start + 16 * k + 4) + PERIOD / 2 for k in range(RAMP_POINTS)]
+    return [rising_edge(start + 16 * k + 4) + PERIOD / 2 for k in range(count)]
 
 
 def ramp_levels():
@@ -131,7 +142,11 @@ def held_trim_lines(schedule, vdd):
     return lines
 
 
-def deck(header, netlist, root, cosim, vdd, vref, stop, waves, held_trim=None):
+def deck(header, netlist, root, cosim, vdd, vref, stop, waves, held_trim=None, inputs=None, title="jinbridge convert"):
+    """The whole converter with the sequencer. inputs are the values of the P and N input sources,
+    the ramp unless given."""
+    if inputs is None:
+        inputs = (f"pwl({ramp_pwl('p')})", f"pwl({ramp_pwl('n')})")
     # d_cosim takes a vector's first listed port as its highest bit
     sequencer_out = " ".join(f"o{i}" for i in reversed(range(len(OUTPUTS))))
     bridge_out = " ".join(f"o{i}" for i in range(len(OUTPUTS)))
@@ -144,7 +159,7 @@ def deck(header, netlist, root, cosim, vdd, vref, stop, waves, held_trim=None):
     top = " ".join(TOP_PORTS)
     saved = " ".join(waves)
     clock_high = PERIOD / 2 - 0.5e-9
-    return f"""jinbridge convert
+    return f"""{title}
 .include {header}
 .include {netlist}
 .include {root}/cells/jinbridge.spice
@@ -156,8 +171,8 @@ vvref vref_source 0 pwl(0 0 {SUPPLY_START} 0 {SUPPLY_START + SUPPLY_RISE} {vref}
 rvref vref_source VREF 50
 
 * inputs
-vinp inp_source 0 pwl({ramp_pwl("p")})
-vinn inn_source 0 pwl({ramp_pwl("n")})
+vinp inp_source 0 {inputs[0]}
+vinn inn_source 0 {inputs[1]}
 rinp inp_source VINP 100
 rinn inn_source VINN 100
 {trim_sources}
@@ -183,39 +198,38 @@ set wr_singlescale
 set wr_vecnames
 save {saved}
 tran {MAX_STEP} {stop:.6e}
-wrdata convert.txt {saved}
+wrdata waves.txt {saved}
 quit 0
 .endc
 .end
 """
 
 
-def simulate(workdir, text):
-    (workdir / "convert.sp").write_text(text)
+def simulate(workdir, text, name="convert"):
+    (workdir / f"{name}.sp").write_text(text)
     result = subprocess.run(
-        ["ngspice", "-b", "convert.sp"], cwd=workdir, capture_output=True, text=True, check=False
+        ["ngspice", "-b", f"{name}.sp"], cwd=workdir, capture_output=True, text=True, check=False
     )
-    (workdir / "convert.log").write_text(result.stdout + result.stderr)
+    (workdir / f"{name}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
-        raise BenchError(f"ngspice exited with {result.returncode}; see {workdir / 'convert.log'}")
+        raise BenchError(f"ngspice exited with {result.returncode}; see {workdir / f'{name}.log'}")
     for line in (result.stdout + result.stderr).splitlines():
         lowered = line.lower()
         if lowered.startswith("error") or "timestep too small" in lowered or "singular matrix" in lowered:
             raise BenchError(f"ngspice: {line.strip()}")
-    return read_wrdata(workdir / "convert.txt")
+    return read_wrdata(workdir / "waves.txt")
 
 
-def figures(waves, vdd, vref, table):
+def calibration(waves, vdd, table):
+    """Figures of the calibration, and the time that CAL_DONE rose, or None where it never did."""
     time = waves["time"]
     code_bits = need(waves, *[f"v(code{i})" for i in range(10)])
     trim_bits = need(waves, *[f"v(trim{i})" for i in range(5)])
-    valid, cal_valid, cal_done, sample_top = need(waves, "v(valid)", "v(cal_valid)", "v(cal_done)", "v(sample_top)")
+    cal_valid, cal_done = need(waves, "v(cal_valid)", "v(cal_done)")
     out = {}
 
-    # calibration
     cal_rises = crossings(time, cal_done, vdd / 2, "rise")
     cal_end = cal_rises[0] if cal_rises.size else np.inf
-    strobes = measure.strobe_times(time, valid, vdd)
     cal_strobes = measure.strobe_times(time, cal_valid, vdd)
     raw = []
     for when in cal_strobes[cal_strobes < cal_end]:
@@ -234,10 +248,33 @@ def figures(waves, vdd, vref, table):
     out["trim_best"] = best_code
     out["trim_settled"] = measure.trim_settled(cal_rises.size > 0, code, best_code, [v for _, v in raw])
     if not cal_rises.size:
-        return out
+        return out, None
     out["boundary_error_lsb"] = abs(table[code])
+    return out, float(cal_end)
+
+
+def conversions(waves, vdd, after, count):
+    """Falling edges of SAMPLE_TOP and codes of the first count conversions that start after a time."""
+    time = waves["time"]
+    code_bits = need(waves, *[f"v(code{i})" for i in range(10)])
+    valid, sample_top = need(waves, "v(valid)", "v(sample_top)")
+    falls = crossings(time, sample_top, vdd / 2, "fall")
+    falls = falls[falls > after][:count]
+    strobes = measure.strobe_times(time, valid, vdd)
+    done = strobes[strobes > after][:count]
+    if falls.size < count or done.size < count:
+        raise BenchError(f"{done.size} conversions finished after calibration, {count} expected")
+    return falls, [measure.bus_value(time, code_bits, when, vdd) for when in done]
+
+
+def figures(waves, vdd, vref, table):
+    time = waves["time"]
+    out, cal_end = calibration(waves, vdd, table)
+    if cal_end is None:
+        return out
 
     # bias current as calibration starts
+    (sample_top,) = need(waves, "v(sample_top)")
     first_fall = crossings(time, sample_top, vdd / 2, "fall")
     if not first_fall.size:
         raise BenchError("SAMPLE_TOP never fell")
@@ -246,21 +283,17 @@ def figures(waves, vdd, vref, table):
     out["bias_ua_at_cal"] = -float(np.interp(cal_start, time, ibias)) * 1e6
 
     # ramp
-    falls = first_fall[first_fall > cal_end][:RAMP_POINTS]
-    done = strobes[strobes > cal_end][:RAMP_POINTS]
-    if falls.size < RAMP_POINTS or done.size < RAMP_POINTS:
-        raise BenchError(f"{done.size} ramp conversions finished, {RAMP_POINTS} expected")
+    falls, codes = conversions(waves, vdd, cal_end, RAMP_POINTS)
     inp, inn = need(waves, "v(inp_source)", "v(inn_source)")
-    codes, vdiffs = [], []
+    vdiffs = []
     for k in range(RAMP_POINTS):
-        codes.append(measure.bus_value(time, code_bits, done[k], vdd))
         low, high = extremes(time, inp - inn, falls[k] - HOLD_BEFORE, falls[k] + HOLD_AFTER)
         if high - low > 1e-6:
             raise BenchError(f"the input moved by {(high - low) * 1e3:.3f} mV around sampling instant {k}")
         vdiffs.append(float(np.interp(falls[k], time, inp - inn)))
         out[f"vinp{k}_v"] = float(np.interp(falls[k], time, inp))
         out[f"vinn{k}_v"] = float(np.interp(falls[k], time, inn))
-        out[f"code{k}"] = codes[-1]
+        out[f"code{k}"] = codes[k]
         out[f"vdiff{k}_mv"] = vdiffs[-1] * 1e3
     out["ramp_error_lsb"] = measure.ramp_error_lsb(codes, vdiffs)
 
@@ -313,6 +346,16 @@ def environment():
     )
 
 
+def model_converter(header, netlist, workdir, vref):
+    """The model with every parameter from this corner's own block simulations, in workdir/model."""
+    return model.converter_from_simulations(header, netlist, workdir / "model", vref, float(os.environ["SIGNOFF_TEMP"]))
+
+
+def print_figures(results):
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+
 def sequencer(root):
     """The cosimulated sequencer with one calibration pair a trial."""
     cosim = root / "build" / "cosim" / "jinbridge_cosim_pairs1.so"
@@ -332,28 +375,17 @@ def main():
         cosim = sequencer(root)
         table = trim_table(header, netlist, workdir / "trim")
         stop = sample_instants()[-1] + 12 * PERIOD
-        waves_wanted = (
-            [f"v({name})" for name in ("sample_top", "valid", "cal_valid", "cal_done", "inp_source", "inn_source", "vref_source")]
-            + [f"v(code{i})" for i in range(10)]
-            + [f"v(trim{i})" for i in range(5)]
-            + ["i(vvdd)", "i(vvddb)", "i(vvref)"]
-            + PLATES
-        )
+        waves_wanted = SEQUENCE_WAVES + ["v(vref_source)", "i(vvdd)", "i(vvddb)", "i(vvref)"] + PLATES
         waves = simulate(workdir, deck(header, netlist, root, cosim, vdd, vref, stop, waves_wanted))
         results = figures(waves, vdd, vref, table)
         if "ramp_error_lsb" in results:
-            converter = model.converter_from_simulations(
-                header, netlist, workdir / "model", vref, float(os.environ["SIGNOFF_TEMP"])
-            )
-            results["agreement_lsb"], predicted = agreement(results, converter)
+            results["agreement_lsb"], predicted = agreement(results, model_converter(header, netlist, workdir, vref))
             for index, code in enumerate(predicted):
                 results[f"model_code{index}"] = code
-    except (BenchError, dac.BenchError, WaveformError, OSError, KeyError, ValueError,
-            model.ModelError, parameters.ParameterError) as error:
+    except ERRORS as error:
         print(f"convert: {error}", file=sys.stderr)
         return 1
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    print_figures(results)
     return 0
 
 

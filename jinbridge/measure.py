@@ -38,6 +38,11 @@ def ideal_code(vdiff):
     return MIDCODE + np.asarray(vdiff) / LSB
 
 
+def ideal_codes(vdiff):
+    """Codes of the ideal converter, floor(512 + Vdiff/LSB) clipped to 0 and 1023."""
+    return np.clip(np.floor(ideal_code(vdiff)), 0, 2 * MIDCODE - 1).astype(int)
+
+
 def ramp_error_lsb(codes, vdiffs):
     """Largest |CODE + 0.5 - (512 + Vdiff/LSB)| over the ramp; an ideal converter gives 0.5 at most."""
     codes = np.asarray(codes, dtype=float)
