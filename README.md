@@ -130,6 +130,7 @@ make model       # runs the model bench at typ, nominal draw
 make flow        # takes the sequencer through the stock OpenROAD flow and times it
 make test        # runs the pytest tests of the measurement code and the layout rule scripts
 make crossings   # runs each block's shortest bench at the crossings of the specified ranges, outside CI
+make spectrum    # runs the whole converter on a sine near Nyquist at the three corners, outside CI
 ```
 
 
