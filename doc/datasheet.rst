@@ -207,7 +207,7 @@ The DNL of the code below 512 spreads by 0.178 LSB (standard deviation) over the
 Spectrum on transistors
 -----------------------
 
-The spectrum bench runs the whole converter on transistors at one corner, from power-up and calibration through 64 conversions of a continuous sine at -1 dBFS and 484.375 kHz (31 cycles in 64 samples), with a common mode of 0.45 V and 100 Ohm sources. The SNDR of a record is the power of a sine fitted at the known frequency, together with an offset, over the power of what the fit leaves. The same fit is applied to the model's codes at the same sampling instants and search code and to an ideal quantiser of the input at each falling edge of SAMPLE_TOP. The model takes the input through its own sampling path, while the ideal quantiser has none, so its code differences include the delay of that path.
+The spectrum bench runs the whole converter on transistors at one corner, from power-up and calibration through 64 conversions of a continuous sine at -1 dBFS and 484.375 kHz (31 cycles in 64 samples), with a common mode of 0.45 V and 100 Ohm sources. The SNDR of a record is the power of a sine fitted at the known frequency, together with an offset, over the power of what the fit leaves. The same fit is applied to the model's codes at the same sampling instants and search code and to an ideal quantiser of the input at each falling edge of SAMPLE_TOP. The model takes the input through its own sampling path, while the ideal quantiser has none, so its code differences include the delay of that path. The phase of each fit gives the lag of its record behind the ideal quantiser's, which is the delay from the falling edge of SAMPLE_TOP to the effective sampling instant.
 
 The bench is not part of the sign-off configuration and is not run in CI. ``make spectrum`` runs it at the three corners side by side, each for about 40 minutes of CPU, and ``python3 doc/spectrum_table.py`` types out its table from the figures that each run leaves in build/spectrum. No run of the whole record is recorded at this revision.
 

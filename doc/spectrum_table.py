@@ -20,6 +20,8 @@ ROWS = [
     ("sndr_db", "SNDR, transistors", "dB", "{:.2f}"),
     ("model_sndr_db", "SNDR, model at the same instants and search code", "dB", "{:.2f}"),
     ("ideal_sndr_db", "SNDR, ideal quantiser of the sampled input", "dB", "{:.2f}"),
+    ("lag_ns", "lag of the fitted sine behind the ideal quantiser's, transistors", "ns", "{:.2f}"),
+    ("model_lag_ns", "lag of the fitted sine behind the ideal quantiser's, model", "ns", "{:.2f}"),
     ("codes_off_model", "codes unlike the model's", "count", "{:.0f}"),
     ("largest_off_model", "largest difference from the model", "code", "{:.0f}"),
     ("codes_off_ideal", "codes unlike the ideal quantiser's", "count", "{:.0f}"),

@@ -31,9 +31,9 @@ def cycles_of(conversions):
     return conversions // 2 - 1
 
 
-def sine_fit_sndr_db(codes, cycles):
-    """SNDR of a record from a least-squares fit of an offset, a sine and a cosine at the known
-    frequency of cycles per record: the fitted sine's power over the residue's."""
+def sine_fit(codes, cycles):
+    """Least-squares fit of an offset, a sine and a cosine at the known frequency of cycles per record:
+    the three amplitudes and what the fit leaves."""
     try:
         codes = np.asarray(codes, dtype=float)
     except (TypeError, ValueError):
@@ -48,11 +48,25 @@ def sine_fit_sndr_db(codes, cycles):
     basis = np.column_stack([np.ones(codes.size), np.sin(phase), np.cos(phase)])
     fitted, *_ = np.linalg.lstsq(basis, codes, rcond=None)
     signal = (fitted[1] ** 2 + fitted[2] ** 2) / 2
-    noise = float(np.mean((codes - basis @ fitted) ** 2))
+    residue = codes - basis @ fitted
     # rounding leaves about 1e-26 of either where there is none
-    if signal <= 1e-12 * float(np.mean(codes ** 2)) or noise <= 1e-12 * signal:
+    if signal <= 1e-12 * float(np.mean(codes ** 2)) or float(np.mean(residue ** 2)) <= 1e-12 * signal:
         raise SpectrumError("the record has no signal or no residue")
-    return 10 * math.log10(signal / noise)
+    return fitted, residue
+
+
+def sine_fit_sndr_db(codes, cycles):
+    """SNDR of a record: the power of the sine fitted at its known frequency over the power of the residue."""
+    fitted, residue = sine_fit(codes, cycles)
+    return 10 * math.log10((fitted[1] ** 2 + fitted[2] ** 2) / 2 / float(np.mean(residue ** 2)))
+
+
+def lag_s(codes, reference, cycles, frequency):
+    """Time by which the sine fitted to codes lags the one fitted to reference."""
+    fitted, _ = sine_fit(codes, cycles)
+    against, _ = sine_fit(reference, cycles)
+    turn = math.atan2(against[2], against[1]) - math.atan2(fitted[2], fitted[1])
+    return math.remainder(turn, 2 * math.pi) / (2 * math.pi * frequency)
 
 
 @dataclass(frozen=True)
@@ -106,6 +120,7 @@ def figures(waves, vdd, table, sine, conversions):
     out["ideal_sndr_db"] = sine_fit_sndr_db(ideal, cycles)
     out["codes_off_ideal"] = int(np.count_nonzero(np.array(codes) != ideal))
     out["largest_off_ideal"] = int(np.max(np.abs(np.array(codes) - ideal)))
+    out["lag_ns"] = lag_s(codes, ideal, cycles, sine.frequency) * 1e9
     return out, falls
 
 
@@ -116,10 +131,12 @@ def model_figures(results, falls, sine, converter):
     codes = np.array([results[f"code{index:02d}"] for index in range(results["conversions"])])
     level_p, level_n = converter.sampled(falls, lambda t: sine.level(1, t), lambda t: sine.level(-1, t))
     predicted = converter.convert(level_p, level_n, results["trim_code"])
+    ideal = measure.ideal_codes(sine.level(1, falls) - sine.level(-1, falls))
     return {
         "model_sndr_db": sine_fit_sndr_db(predicted, cycles),
         "codes_off_model": int(np.count_nonzero(codes != predicted)),
         "largest_off_model": int(np.max(np.abs(codes - predicted))),
+        "model_lag_ns": lag_s(predicted, ideal, cycles, sine.frequency) * 1e9,
     }
 
 

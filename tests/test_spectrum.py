@@ -36,6 +36,17 @@ def test_fit_ignores_offset_and_phase():
     assert spectrum.sine_fit_sndr_db(codes + 37, CYCLES) == pytest.approx(spectrum.sine_fit_sndr_db(codes, CYCLES))
 
 
+def test_lag_of_a_delayed_record():
+    sine = spectrum.tone(0.9, SAMPLES)
+    instants = np.arange(SAMPLES) * 1e-6 + 37e-6
+
+    def codes(delay):
+        return measure.ideal_codes(sine.level(1, instants - delay) - sine.level(-1, instants - delay))
+
+    assert spectrum.lag_s(codes(5e-9), codes(0), CYCLES, sine.frequency) == pytest.approx(5e-9, abs=0.2e-9)
+    assert spectrum.lag_s(codes(-3e-9), codes(0), CYCLES, sine.frequency) == pytest.approx(-3e-9, abs=0.2e-9)
+
+
 @pytest.mark.parametrize("codes", [None, [], [1, 2, 3], "codes", [[1] * 64] * 2, [float("nan")] + [1.0] * 63, ["a"] * 64])
 def test_missing_or_garbled_record_fails(codes):
     with pytest.raises(spectrum.SpectrumError):
@@ -129,7 +140,8 @@ def test_figures_of_an_ideal_record():
     assert [out[f"code{index:02d}"] for index in range(16)][3] == measure.ideal_codes(
         sine.level(1, falls[3]) - sine.level(-1, falls[3])) + 1
     more = spectrum.model_figures(out, instants, sine, model.ideal_converter())
-    assert set(more) == {"model_sndr_db", "codes_off_model", "largest_off_model"}
+    assert set(more) == {"model_sndr_db", "codes_off_model", "largest_off_model", "model_lag_ns"}
+    assert abs(out["lag_ns"]) < 1
     assert more["model_sndr_db"] == pytest.approx(out["ideal_sndr_db"], abs=6)
 
 
