@@ -144,7 +144,7 @@ Ramp read the sampling path's delay
    The ramp moved at 0.34 mV/ns through each sampling instant, so the delay of the sampling path (1.9 ns at typ and 4.4 ns at slow_cold) read as up to 0.85 LSB of code error. The six levels now stand still from two and a half periods before SAMPLE_TOP falls until a period after, past the opening of the input gates, and move to the next level while the conversion runs. The bench fails if the input moves by more than 1 uV in that window. With the other changes of this cut the convert runs (``signoff sim signoff/jinbridge.toml convert --corner C``, schematic with the extracted array) gave ramp_error_lsb 0.367 at every corner, where an error-free converter gives at most 0.5.
 
 Ramp blind to small code errors
-   The six levels were spaced evenly from -0.85 to 0.85 V and sat 0.13 to 0.44 LSB from their transitions, so an error-free converter read 0.367 LSB at every corner, and a code error or a disagreement with the model under 0.13 LSB could not show. Each level now stands a quarter LSB from the transition into a 32-code boundary (codes 32, 256, 384, 512, 768 and 992), alternately below and above, so the ideal transfer reads exactly 0.25 LSB and a quarter LSB of error at any of those boundaries changes a code.
+   The six levels were spaced evenly from -0.85 to 0.85 V and sat 0.13 to 0.44 LSB from their transitions, so an error-free converter read 0.367 LSB at every corner, and a code error or a disagreement with the model under 0.13 LSB could not show. Each level now stands a quarter LSB from the transition into a 32-code boundary (codes 32, 256, 384, 512, 768 and 992), alternately below and above, so the ideal transfer reads exactly 0.25 LSB and a quarter LSB of error at any of those boundaries changes a code. The convert run at fast_hot with the supply at 1.08 V (``signoff sim signoff/jinbridge.toml convert --corner fast_hot --at vdd=1.08``, schematic with the extracted array) read codes 31, 256, 383, 512, 767 and 992, the ideal transfer's, with ramp_error_lsb 0.25 and agreement_lsb 0, after calibration ended on search code 14, the best code of the dac table at that supply. It took 15.7 minutes of CPU with its dac table and the model's block decks.
 
 Sampler bench read each level late
    The sampler bench read each step 57 ns after the input moved, so every label named the level 50 mV below the one read, 0 V was never read and 0.9 V was read twice, and the drop across the gates had not settled (about 2 Ohm low at slow_cold and 0.5 Ohm at typ, found by the model's own sampler deck with 120 ns steps). The staircase now starts with 160 ns at 0 V, holds each level for 100 ns and reads it 2 ns before the next step. ``signoff sim signoff/jinbridge.toml sampler`` (schematic with the extracted array) then gave sampler_bump of 8.6 to 22.0 Ohm over the three corners, against 8.5 to 21.3 Ohm before.
