@@ -59,6 +59,8 @@ Transfer function
 
 The code is floor(512 + Vdiff / LSB), clipped to 0 and 1023, with Vdiff = VINP - VINN sampled on the falling edge of SAMPLE_TOP. The N side samples one LSB-array unit below midscale, which puts the transitions at whole multiples of an LSB from zero.
 
+The convert bench checks this transfer on transistors with a ramp of six levels. Each stands a quarter LSB below or above the transition into code 32, 256, 384, 512, 768 and 992 in turn, which include the three major carries and both ends of the range. An error-free converter reads 0.25 LSB of ramp error, and an error of more than a quarter LSB at any of these boundaries changes a code.
+
 Conversion timing
 -----------------
 
@@ -76,14 +78,14 @@ RST_N rising starts a wait of 32 periods for the bias, then five trials, one for
 
 The trim only adds load to the bridge node, so a higher search code makes the LSB half lighter. The search code sets the P side to its upper four bits and the N side to the same code or one more, which moves the differential weight in steps of about 0.17 LSB.
 
-On transistors with one pair a trial (the convert bench, whose devices are silent in a transient), calibration ended on search code 15 at typ and slow_cold and 14 at fast_hot, each the best code of the dac bench's table at its corner, and the six ramp codes that followed were 28, 221, 415, 608, 802 and 995 at every corner. The model, with four pairs and the comparator noise of its corner, ended within one code of the best code of its own table in every one of the 20 mismatch seeds at typ. Over 33 calibrations of each seed, one seed had a calibration that ended two codes away, where about 0.35 LSB of weight error is left.
+On transistors with one pair a trial (the convert bench, whose devices are silent in a transient), calibration ended on search code 15 at typ and slow_cold and 14 at fast_hot, each the best code of the dac bench's table at its corner, and the six ramp codes that followed, at that run's evenly spaced levels from -0.85 to 0.85 V, were 28, 221, 415, 608, 802 and 995 at every corner. The model, with four pairs and the comparator noise of its corner, ended within one code of the best code of its own table in every one of the 20 mismatch seeds at typ. Over 33 calibrations of each seed, one seed had a calibration that ended two codes away, where about 0.35 LSB of weight error is left.
 
 .. image:: plots/trim_table.png
 
 Results
 -------
 
-Every figure comes from one whole sign-off run of both configurations on a clean clone, named under Runs. "schematic, extracted array" marks a transistor bench that simulates the capacitance-only extraction of the drawn DAC array with every other block as its schematic, "model, extracted array" the model of errors and noise with the weights of that extraction, "RTL" the sequencer's bench in Icarus Verilog, and "flow" the routed sequencer. Two values in a cell are the row's two `at` settings (temperature -40 and 85 C for bias_startup, supply 1.08 and 1.32 V for the _supply rows). The margin is the worst value's distance inside its limit, and a negative margin is a miss. The rows without a margin are printed only.
+Every figure comes from one whole sign-off run of both configurations on a clean clone, named under Runs. "schematic, extracted array" marks a transistor bench that simulates the capacitance-only extraction of the drawn DAC array with every other block as its schematic, "model, extracted array" the model of errors and noise with the weights of that extraction, "RTL" the sequencer's bench in Icarus Verilog, and "flow" the routed sequencer. Two values in a cell are the row's two `at` settings (temperature -40 and 85 C for bias_startup, supply 1.08 and 1.32 V for the _supply rows), and the _low_supply rows run at fast_hot with the supply at 1.08 V. The margin is the worst value's distance inside its limit, and a negative margin is a miss. The rows without a margin are printed only.
 
 .. results: typed out by doc/results.py
 
@@ -201,6 +203,13 @@ The budgets of the plan are set beside the run's figures line by line. The noise
 .. end of budgets
 
 The DNL of the code below 512 spreads by 0.178 LSB (standard deviation) over the 20 seeds of the run. The kit's capacitor mismatch of 1% over the square root of the area gives 0.1% a unit, so the 16 units of plate 9 against the 15 below it and the LSB array give 16 x 0.001 x sqrt(31) = 0.089 LSB a side and 0.126 LSB for the two sides. The rest is each seed's calibration residue, which also lands at code 511 because it is a 32-code boundary. The model's own test draws 200 arrays without calibration and finds the analytic figure within 15%.
+
+Spectrum on transistors
+-----------------------
+
+The spectrum bench runs the whole converter on transistors at one corner, from power-up and calibration through 64 conversions of a continuous sine at -1 dBFS and 484.375 kHz (31 cycles in 64 samples), with a common mode of 0.45 V and 100 Ohm sources. The SNDR of a record is the power of a sine fitted at the known frequency, together with an offset, over the power of what the fit leaves. The same fit is applied to the model's codes at the same sampling instants and search code and to an ideal quantiser of the input at each falling edge of SAMPLE_TOP. The model takes the input through its own sampling path, while the ideal quantiser has none, so its code differences include the delay of that path. The phase of each fit gives the lag of its record behind the ideal quantiser's, which is the delay from the falling edge of SAMPLE_TOP to the effective sampling instant.
+
+The bench is not part of the sign-off configuration and is not run in CI. ``make spectrum`` runs it at the three corners side by side, each for about 40 minutes of CPU, and ``python3 doc/spectrum_table.py`` types out its table from the figures that each run leaves in build/spectrum. No run of the whole record is recorded at this revision.
 
 Power
 -----
