@@ -121,7 +121,23 @@ def figures(waves, vdd, table, sine, conversions):
     out["codes_off_ideal"] = int(np.count_nonzero(np.array(codes) != ideal))
     out["largest_off_ideal"] = int(np.max(np.abs(np.array(codes) - ideal)))
     out["lag_ns"] = lag_s(codes, ideal, cycles, sine.frequency) * 1e9
+    out.update(fitted_comparison(codes, cycles))
     return out, falls
+
+
+def fitted_comparison(codes, cycles):
+    """Codes against an ideal quantiser of the sine fitted to them, which absorbs the sampling path's
+    delay and gain: how many differ, and how far the farthest of those lies from its transition."""
+    codes = np.asarray(codes, dtype=float)
+    fitted, residue = sine_fit(codes, cycles)
+    level = codes - residue + 0.5
+    ideal = np.floor(level)
+    differ = ideal != codes
+    distance = np.abs(level - np.round(level))
+    return {
+        "codes_off_fitted": int(np.count_nonzero(differ)),
+        "farthest_off_fitted_lsb": float(np.max(distance[differ])) if differ.any() else 0.0,
+    }
 
 
 def model_figures(results, falls, sine, converter):

@@ -160,3 +160,16 @@ def test_record_short_of_its_conversions_fails():
     waves, _ = synthetic_waves(8, sine)
     with pytest.raises(convert.BenchError):
         spectrum.figures(waves, VDD, TABLE, sine, 16)
+
+
+def test_fitted_comparison_counts_codes_off_the_fitted_sine():
+    cycles = spectrum.cycles_of(64)
+    phase = 2 * np.pi * cycles * np.arange(64) / 64
+    level = 511.5 + 450.3 * np.sin(phase + 0.2)
+    codes = np.floor(level + 0.5)
+    assert spectrum.fitted_comparison(codes, cycles)["codes_off_fitted"] == 0
+    codes[5] += 1
+    codes[40] -= 2
+    found = spectrum.fitted_comparison(codes, cycles)
+    assert found["codes_off_fitted"] == 2
+    assert 0 < found["farthest_off_fitted_lsb"] <= 0.5
