@@ -65,6 +65,8 @@ Hold droop at fast_hot
 
    The hold bench now takes VCMT from the bias cell, 0.324 V at fast_hot against the ideal 0.35 V it used, so the held top plate sits at -0.107 V. With the 1 um bootstrapped reset gates the same run gave 1.21 LSB, and 0.70 LSB once the VCMT buffer was doubled, which raised VCMT to 0.331 V and the held plate to -0.086 V. A VCMT of 0.354 V at fast_hot from a cascoded bias (see VCMT over the supply range) gave 0.39 LSB and was not kept, so the droop stays open in signoff/pending with three attempts recorded in doc/attempts/.
 
+   The three figures (1.80 LSB at a VCMT of 0.294 V, 0.70 at 0.331 V and 0.39 at 0.354 V) fall on one exponential of about 39 mV an e-fold, so the generator's spread, not the gate, closed the window. VCMT now comes from VREF (see VCMT over the supply range), 0.377 to 0.381 V at fast_hot, and the hold bench (``signoff sim signoff/jinbridge.toml hold --corner fast_hot``, schematic with the extracted array) gave 0.181 LSB at 1.32 V and 0.172 LSB at 1.08 V. The row hold_droop_supply now holds both supply ends at every corner.
+
 Top plates below VSS at the end of sampling
    The same runs gave plate_low of -0.24 V at typ. When SAMPLE falls, the plates going to VSS were on in about 0.3 ns, through NMOS switches with the full supply on their gates, and the plates going to VREF took about 2 ns, through PMOS switches with only VREF across them. A plate still open in the break rides down with its top plate. The gate pull-ups that close the VSS switches were first made about six times weaker (channel length 0.8 um in the NAND and NOR drivers of the sampled plates, 1.5 um in the others), and plate_low became -0.17 V at typ. The switches themselves still differed, so the NMOS plate switches were then cut from 0.5 to 0.125 um a unit, an eighth of the PMOS, for about the same on-resistance. A copy of the hold bench that prints the lowest TOPP in the 50 ns after SAMPLE falls (schematic, run outside the project's benches) gave -0.221, -0.239 and -0.191 V before this change at typ, slow_cold and fast_hot and -0.082, -0.080 and -0.082 V after it, where -0.080 V is the settled level, and the held level 25 ns later was the same to 0.1 mV.
 
@@ -95,6 +97,11 @@ VCMT over the supply range
    A dc sweep of the bias cell alone (a deck outside the project's benches, schematic) showed the cause: the beta multiplier's core current rose by 20, 25 and 16% from 1.08 to 1.32 V at typ, slow_cold and fast_hot. The core NMOS on the resistor runs in weak inversion with its drain at VDD less a Vsg, so drain-induced barrier lowering moves its current with the supply, and the pbias reference device does the same. A core current that is purely PTAT cannot give a VCMT of the form Vgs + a·I·R inside the window at both slow_cold and fast_hot (about 113 mV apart at best). Three attempts were made, and the cell is back to its earlier form.
 
    The first gave the core device and the pbias reference NMOS cascodes, biased by two stacked diodes from a copy of the core mirror, cut the core resistor from 1000 to 600 um, made the start-up's pull-down 4 by 1 um, and built VCMT from 0.64 of a diode's Vgs (an rsil divider) plus four PTAT mirror units into the divider. The preamplifier loop bench (``signoff sim signoff/jinbridge.toml preamp_loop --corner C --at vdd=1.08,1.32``, schematic) gave VCMT of 0.340 to 0.354 V over every corner and both supply ends, and the hold droop at fast_hot fell from 0.70 to 0.39 LSB. But at slow_cold the dc operating point of every deck that holds the DAC with its drivers or sampler failed every dc method and fell back to a transient one (the dac bench, the dac table of convert and cal_probe, and the model's array deck), which those benches rightly count as a failed run. The bias cell alone converged, and so did the same deck with either the new core or the new replica alone, so the failure lies in the combination. The second attempt weakened the start-up's pull-down to 1 by 1 um, and the preamplifier loop bench's own operating point failed at slow_cold. The third returned the pull-down to 1 by 0.5 um: the dac bench then converged at slow_cold, but the model's array deck still fell back to a transient operating point at some trim codes and the VCMT loop bench's kick did not settle within 1 mV. The cascoded core with the old replica gave VCMT of 0.27 V at fast_hot. The row vcmt_supply stays open with these attempts.
+
+   VCMT is now 3/7 of VREF, from seven matched rsil units of 1600 um (157 kOhm, 5.2 uW from VREF) into the follower, so it no longer depends on the core current. The preamplifier loop bench (``signoff sim signoff/jinbridge.toml preamp_loop --corner C``, schematic) gave 0.382 to 0.386 V over every corner and both supply ends, where the divider gives 0.386 V and the rest is the follower's offset.
+
+Top plates shorted while they reset
+   A switch from TOPP to TOPN, on with the reset gates, lets the differential part of the reset charge flow between the top plates instead of through VCMT. While the top plates are held it is off with the whole differential swing across it, about 0.84 V with TOPP below VSS, and it leaks in subthreshold with drain-induced barrier lowering on top. A 1 um short beside the 1 um reset gates raised the hold droop at fast_hot from 0.18 to 0.44 LSB (a copy of the hold bench, outside the project's benches, schematic with the extracted array). A 0.5 um short with the reset gates also cut to 0.5 um gave 0.214 LSB and a VCMT recovery of 40 ns at slow_cold, against 119 ns without the short, but left 0.036 LSB of droop margin and a slower common-mode reset at slow_cold. The VCMT follower meets its recovery row at two mirror units without the short (see Bias), so the short was not kept.
 
 Layout
 ------
@@ -150,6 +157,11 @@ Start-up reference with VREF at zero
 
 VCMT slow to recover from a reset kick
    The first VCMT loop bench stepped one side's 32 sampled units by VREF with the reset gates on, about 4.4 pC through one top-plate reset gate, and VCMT took 561, 785 and 429 ns to return within 1 mV at typ, slow_cold and fast_hot (``signoff sim signoff/jinbridge.toml vcmt_loop --corner C``, schematic), against three of the 4.5 sampling periods (187.5 ns). No sampled plate makes that step while its top plate is reset, because the sequencer parks the plates at midscale first, and a full-scale input step moves the two sides in opposite directions. The kick now steps both sides' sampled plates by VREF/2 in opposite directions, and the bench charges the reset bootstrap first. It then gave 126 and 270 ns at typ and slow_cold. The buffer's tail was doubled to about 44 uA and its pair made four times wider, and the same runs gave 81 and 148 ns with phase margins of 100 and 102 deg.
+
+   The two sides' reset currents cancel at VCMT except for their common-mode part and the difference between the two gates' overdrive, so the kick settles in 11 to 16 ns at typ and fast_hot even with a far smaller buffer. Cut to two mirror units (3.8 uA at typ, 4.6 uW), the follower failed the bench at slow_cold only because VCMT was still moving when the kick came: the first reset after the operating point lifts VCMT by about 25 mV, and at 2.4 uA the follower returns it with a time constant of about 300 ns into the reset load of both top plates and bridge nodes. The kick now comes at 1.5 us, and the bench prints no recovery unless VCMT moved less than 0.2 mV in the 100 ns before it. The same runs then gave 16, 119 and 11 ns at typ, slow_cold and fast_hot, with phase margins of 105, 106 and 105 deg. In the converter every reset repeats that common-mode disturbance, which moves the common mode of both top plates alike.
+
+VCMT follower offset
+   The first follower cut to two and three mirror units drew its pair and its mirror as single wide fingers, one four times the width of the other, and gave VCMT 20 to 160 mV below the divider (a dc operating point of the bias cell alone, outside the project's benches) because the kit's threshold depends on finger width. The wide device of each pair is now four fingers of its partner's width, and the offset is -4.1 to 0.4 mV over the three corners.
 
 Benches
 -------

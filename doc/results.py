@@ -180,10 +180,10 @@ def budgets(spec, values):
     convert = printed(spec, "convert", "typ")
     lines += ["", ".. csv-table:: Power at typ, uW, convert bench on transistors",
               "   :header: supply, blocks, budget, run", ""]
-    lines.append(f'   VDDB, "bias cell with the VCMT buffer", "18 (bias alone)", {convert["power_vddb_uw"]:.1f}')
-    lines.append(f'   VREF, DAC, 22, {convert["power_vref_uw"]:.1f}')
-    lines.append(f'   VDD, "preamplifier, latch, drivers, sampler", 106, {convert["power_vdd_uw"]:.1f}')
-    lines.append(f'   all, , "200 (150 planned)", {convert["power_uw"]:.1f}')
+    lines.append(f'   VDDB, "bias cell with the VCMT follower", 10, {convert["power_vddb_uw"]:.1f}')
+    lines.append(f'   VREF, "DAC and the VCMT divider", 18, {convert["power_vref_uw"]:.1f}')
+    lines.append(f'   VDD, "preamplifier, latch, drivers, sampler", 17, {convert["power_vdd_uw"]:.1f}')
+    lines.append(f'   all, , "200 (70 at most, 45 planned)", {convert["power_uw"]:.1f}')
     return lines
 
 
