@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed by reading and hand calculation before any circuit was drawn, and a second reading of the plan against the specification added three cases (rows 12 to 14). The first transistor cut was then reviewed by reading its netlists, benches, logic and measurement code and by short diagnosis runs (rows 15 to 20). Every row gives the failing case, its severity, the fix now in the design, and the run or test that covers it. Rows still open are listed in signoff/pending.
+The plan was reviewed by reading and hand calculation before any circuit was drawn, and a second reading of the plan against the specification added three cases (rows 12 to 14). The first transistor cut was then reviewed by reading its netlists, benches, logic and measurement code and by short diagnosis runs (rows 15 to 20). The built converter was reviewed in the same way, with one operating-point run of the bias and preamplifier at ff, 85 C and 1.08 V (rows 21 to 28). Every row gives the failing case, its severity, the fix now in the design, and the run or test that covers it. Rows still open are listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -100,8 +100,8 @@ The plan was reviewed by reading and hand calculation before any circuit was dra
    * - 18
      - A top plate below VSS leaks through its reset gate in subthreshold (71 nA at 6 um, ff, 85 C, 80 mV below VSS), and the hold bench used an ideal 0.35 V where the corner's VCMT is lower.
      - serious
-     - The hold bench takes VCMT from the bias cell, and the top-plate reset gates are 1 um with a bootstrapped gate. The droop is still over its limit at fast_hot and stays open with its three attempts, until VCMT, the swing or the gate's off level is taken up.
-     - hold at every corner (hold_droop, listed in signoff/pending), and the model's spectrum with the leakage of its corner (sndr).
+     - The hold bench takes VCMT from the bias cell, and the top-plate reset gates are 1 um with a bootstrapped gate. VCMT now comes from VREF (row 22), which holds the plate high enough.
+     - hold at every corner and both supply ends (hold_droop, hold_droop_supply), and the model's spectrum with the leakage of its corner (sndr).
    * - 19
      - VALID strobed every raw calibration result, so a consumer that latches CODE on VALID took them for samples.
      - moderate
@@ -112,3 +112,43 @@ The plan was reviewed by reading and hand calculation before any circuit was dra
      - moderate
      - A loop bench for the VCMT buffer with a reset kick, start-up measured on a bias output current and on VCMT from VDDB at 90% with a fast and a slow supply ramp, and a resolve time counted only after the set edge.
      - vcmt_loop (vcmt_stability, vcmt_recovery), startup (bias_startup at -40 and 85 C), comp_speed (comparator_speed).
+   * - 21
+     - NCASC and PCASC come from single diodes run far above threshold while the cascodes they bias sit about 70 mV above it, so at ff, 85 C and 1.08 V the PMOS output cascodes sit 61 mV inside triode and the common-mode loop stops regulating (worst margin -60.8 mV).
+     - serious
+     - ROW21_FIX
+     - preamp_loop at every corner and both supply ends (preamp_headroom, preamp_headroom_supply, preamp_stability), comp_speed at slow_cold (comparator_speed).
+   * - 22
+     - VCMT was built as I·R + Vgs and spread from 0.294 to 0.413 V over the corners and supply ends, and the hold droop follows VCMT with about 39 mV an e-fold, so the droop needed 0.371 V or more at fast_hot.
+     - serious
+     - VCMT is 3/7 of VREF from seven matched rsil units into the follower, 0.382 to 0.386 V over every corner and supply end. A switch that shorts the top plates while they reset was tried and not kept, because its leakage while they are held doubled the droop (design notes, Top plates shorted while they reset).
+     - preamp_loop (vcmt, vcmt_supply), hold at every corner and both supply ends (hold_droop, hold_droop_supply), convert (plate_low).
+   * - 23
+     - The VCMT buffer took about 53 uW and the preamplifier about 47 uW of the 139.8 uW at typ, sized for a reset kick and a speed that the converter does not need.
+     - moderate
+     - ROW23_FIX
+     - convert at typ (power, with its split by VDD, VDDB and VREF), vcmt_loop (vcmt_recovery, vcmt_stability), comp_speed, comp_noise (comparator_noise and its stretch row) and preamp_loop (preamp_stability) at every corner.
+   * - 24
+     - The six ramp levels sat 0.13 to 0.44 LSB from their transitions, so the ramp error was a fixed 0.367 LSB and the model agreement could not see an error below 0.13 LSB.
+     - moderate
+     - Each level stands a quarter LSB below or above the transition into codes 32, 256, 384, 512, 768 and 992 in turn, so the ideal transfer reads 0.25 LSB. A transistor spectrum outside CI puts the SNDR of 64 conversions of a near-Nyquist sine beside the model's.
+     - convert at every corner (ramp_typ, ramp_corners, model_agreement), tests/test_convert.py on the levels, ``make spectrum``.
+   * - 25
+     - No run showed the whole converter calibrating and converting at ff, 85 C and 1.08 V, where headroom, VCMT and droop are all worst.
+     - moderate
+     - convert also runs on the fast_hot corner at 1.08 V.
+     - calibration_low_supply and ramp_low_supply.
+   * - 26
+     - The model named scipy in its requirements and imported none of it, while it searched transitions and estimated spectra by hand.
+     - minor
+     - The transition search uses scipy's root finder and the spectrum scipy's periodogram, with the same figures to their resolution.
+     - tests/test_model.py.
+   * - 27
+     - ``make convert`` on a fresh clone stopped after 22 s, because its target did not build the drawn array that its configuration reads.
+     - moderate
+     - convert depends on the cosimulated sequencer and the layout, model on the layout, and spectrum and crossings on both.
+     - ``make convert`` on a fresh clone.
+   * - 28
+     - The start-up bench timed its slow ramp against a dc sweep that reached its point at slow_cold and -40 C only by ngspice's transient fallback, so a reference in the zero-current state could hide a start-up that never happened.
+     - moderate
+     - The reference sweep runs down from the full supply with the transient fallback switched off, ends short at a point that does not converge, and the bench prints no figure when the tail unit's reference current is below half its nominal value.
+     - startup at every corner and both temperature ends (bias_startup).

@@ -26,6 +26,8 @@ ROWS = [
     ("largest_off_model", "largest difference from the model", "code", "{:.0f}"),
     ("codes_off_ideal", "codes unlike the ideal quantiser's", "count", "{:.0f}"),
     ("largest_off_ideal", "largest difference from the ideal quantiser", "code", "{:.0f}"),
+    ("codes_off_fitted", "codes unlike an ideal quantiser of the fitted sine", "count", "{:.0f}"),
+    ("farthest_off_fitted_lsb", "farthest of those from its transition", "LSB", "{:.2f}"),
 ]
 
 
