@@ -6,7 +6,7 @@
 c1 plus minus {1.5e-3 * w * l}
 .ends cap_cmim
 
-.subckt bias VDDB VSS VCMT PBIAS PCASC NBIAS NCASC
+.subckt bias VDDB VSS VREF VCMT PBIAS PCASC NBIAS NCASC
 vcm VCMT VSS 0.35
 .ends bias
 
