@@ -50,13 +50,15 @@ xmtp2 top_p PBIAS VDD VDD sg13_lv_pmos w=4u l=1u ad=1.16p as=1.16p pd=8.58u ps=8
 xmtn1 top_n PBIAS VDD VDD sg13_lv_pmos w=4u l=1u ad=1.16p as=1.16p pd=8.58u ps=8.58u
 xmtn2 top_n PBIAS VDD VDD sg13_lv_pmos w=4u l=1u ad=1.16p as=1.16p pd=8.58u ps=8.58u
 
-* diode load; its current against the input current sets the gain near 23 dB
-xmdp OUTP OUTP sense VSS sg13_lv_nmos w=2u l=1u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-xmdn OUTN OUTN sense VSS sg13_lv_nmos w=2u l=1u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+* diode load; its current against the input current sets the gain near 25 dB.
+* narrow and long, so the diodes run in moderate inversion: vgs stays well above
+* vdsat at ff and 85 C, and their gm and noise are lower than in weak inversion
+xmdp OUTP OUTP sense VSS sg13_lv_nmos w=1u l=1.2u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xmdn OUTN OUTN sense VSS sg13_lv_nmos w=1u l=1.2u ad=0.29p as=0.29p pd=2.58u ps=2.58u
 xmds sense NBIAS VSS VSS sg13_lv_nmos w=2u l=4.5u ad=0.58p as=0.58p pd=4.58u ps=4.58u
 
 * replica of one load diode on ncasc, the common-mode reference
-xmdr VDD NCASC reference VSS sg13_lv_nmos w=8u l=1u ad=2.32p as=2.32p pd=16.58u ps=16.58u
+xmdr VDD NCASC reference VSS sg13_lv_nmos w=4u l=1.2u ad=1.16p as=1.16p pd=8.58u ps=8.58u
 xmdrs reference NBIAS VSS VSS sg13_lv_nmos w=2u l=4.5u ad=0.58p as=0.58p pd=4.58u ps=4.58u
 
 * common-mode amplifier
