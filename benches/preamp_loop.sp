@@ -15,9 +15,13 @@ rsn src_n topn 100
 xctp topp 0 cap_cmim w=58.9u l=58.9u
 xctn topn 0 cap_cmim w=58.9u l=58.9u
 
+* the latch has a supply of its own: at the operating point its nor latch
+* sits at the metastable point and draws tens of uA, which is no part of the
+* preamplifier's power
 vset latch_set 0 0
+vddl vddl 0 {vdd}
 xpre topp topn outp outn pbias pcasc nbias ncasc vdd 0 preamp
-xlatch outp outn latch_set decision vdd 0 latch
+xlatch outp outn latch_set decision vddl 0 latch
 
 * common-mode test current into both outputs
 iinjp 0 outp dc 0 ac 1
@@ -31,6 +35,16 @@ cbreak xpre.cmfb 0 1e-18
 op
 let vcmt_v = v(vcmt)
 echo "vcmt_v = $&vcmt_v"
+
+* power; the vcmt buffer's tail is the one large branch of the bias cell
+let preamp_power_uw = -vdd#branch * {vdd} * 1e6
+let bias_power_uw = -vddb#branch * {vdd} * 1e6
+let vcmt_buffer_power_uw = @n.xbias.xmb1.nsg13_lv_pmos[ids] * {vdd} * 1e6
+let bias_core_power_uw = bias_power_uw - vcmt_buffer_power_uw
+echo "preamp_power_uw = $&preamp_power_uw"
+echo "bias_power_uw = $&bias_power_uw"
+echo "vcmt_buffer_power_uw = $&vcmt_buffer_power_uw"
+echo "bias_core_power_uw = $&bias_core_power_uw"
 
 * saturation margin vds - vdsat; psp reports both as magnitudes for either type
 let sat_xmt1 = @n.xpre.xmt1.nsg13_lv_pmos[vsat] * 1e3
