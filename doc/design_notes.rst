@@ -54,6 +54,12 @@ Operating point of the loaded noise bench
 Resolve time before the set edge
    comp_speed measured from the set edge to the first fall of DECISION, so a latch that flips at the reset edge printed a negative time (-30.87 ns on a scratch latch whose DECISION follows la). The bench now prints no resolve time unless DECISION is still high at the set edge and flips inside that set phase.
 
+Preamplifier at a quarter of its current
+   A preamplifier at about a quarter of the current (three tail units, half-unit top sources and common-mode tail, 9.4 uA at typ) with 63 fF of cap_cmim on each output gave 142 uVrms at typ in a copy of the noise bench, but a copy of comp_speed (both run outside the project's benches, schematic) never flipped at typ or slow_cold. During the full-scale input the outputs sat at 1.16 and 0.02 V. The diode pair shares one sink, so the differential current that can pull the outputs back is the diode current, 0.25 uA against about 90 fF. The fold node of the side that took the whole tail rose to the tail, because its cascode turned off, and came back down with only the cascode current. The diode pair's common node also follows the higher output, so the common-mode loop pulled both outputs down during the overload. The first cut's preamplifier recovers by the same slewing, 4 ns before the set edge at slow_cold, so any cut in its current needs another load. A resistive load (rhigh) with a linear common-mode sense and a clamp between the fold nodes kept the low side up, but the clamped fold node still took about 30 ns to return. Recovery within the reset phase needs fold sinks of at least the tail current, so that neither cascode turns off, and a differential load that carries the top current at the overload swing. Neither was taken, and the preamplifier keeps its current.
+
+Latch current in the preamplifier's power
+   At the operating point of the preamplifier loop bench the latch's NOR latch sits at its metastable point (Q and Q_B at 0.65 V at typ) and draws 68 uA from VDD, more than the preamplifier. The latch is held in reset there and this current does not flow in operation. The bench gives the latch a supply of its own, so preamp_power_uw holds the preamplifier and its common-mode amplifier alone.
+
 Sampler and DAC
 ---------------
 
@@ -87,7 +93,7 @@ Operating point of the bootstrapped reset gates
    On the extracted array the convert run at typ (``signoff sim signoff/jinbridge.toml convert --corner typ``) then stopped in its own dac table run, because the bench failed on any log line with "failed" in it, and ngspice logs "gmin stepping failed" on its way to an operating point that source stepping then finds. The bench now fails only on errors, a vanishing timestep, or an operating point that no dc method finds and that falls back to a transient one, with tests on each kind of log.
 
 Preamplifier headroom at the low end of the supply
-   The crossings run (``make crossings``, doc/crossings.rst, schematic with the extracted array) gave a smallest saturation margin of -60.8 mV at ff, 1.08 V and 85 C, and the preamplifier loop bench at typ and 1.08 V (``signoff sim signoff/jinbridge.toml preamp_loop --corner typ --at vdd=1.08``) gave 20.8 mV, against 50 mV. The output common mode follows NCASC, about 0.65 V at ff and 85 C, and PCASC sits 0.74 V below VDD, so the PMOS output cascodes have under 0.1 V across them and the common-mode amplifier's tail is in triode too. Widening the PCASC diode from 1 to 2 um (a sweep of copies of the bench, outside the project's benches) left the common-mode amplifier's tail short (28.6 mV at typ and 1.08 V, -40.7 mV at ff), and 3 um moved the shortfall to the top sources (3.3 mV at slow_cold). Widening the common-mode amplifier's pair four and eight times with the 2 um diode cut the common-mode loop's phase margin to 17 to 39 deg and left -3.4 mV at ff. Lowering the output common mode instead, by narrowing the replica of the load diode on NCASC from 8 to 4 and 2 um, gave 60.3 and 97.4 mV at typ and 1.08 V, but -14.3 and -0.3 mV at ff and 1.08 V, where the NMOS output cascodes then run short, and 41.7 mV at ff and 1.32 V. With this stack of devices the common-mode window at ff, 85 C and 1.08 V is closed, so none of the three was taken. The row preamp_headroom_supply holds both supply ends at every corner and is listed in signoff/pending with these attempts.
+   The crossings run (``make crossings``, doc/crossings.rst, schematic with the extracted array) gave a smallest saturation margin of -60.8 mV at ff, 1.08 V and 85 C, and the preamplifier loop bench at typ and 1.08 V (``signoff sim signoff/jinbridge.toml preamp_loop --corner typ --at vdd=1.08``) gave 20.8 mV, against 50 mV. The output common mode follows NCASC, about 0.65 V at ff and 85 C, and PCASC sits 0.74 V below VDD, so the PMOS output cascodes have under 0.1 V across them and the common-mode amplifier's tail is in triode too. Widening the PCASC diode from 1 to 2 um (a sweep of copies of the bench, outside the project's benches) left the common-mode amplifier's tail short (28.6 mV at typ and 1.08 V, -40.7 mV at ff), and 3 um moved the shortfall to the top sources (3.3 mV at slow_cold). Widening the common-mode amplifier's pair four and eight times with the 2 um diode cut the common-mode loop's phase margin to 17 to 39 deg and left -3.4 mV at ff. Lowering the output common mode instead, by narrowing the replica of the load diode on NCASC from 8 to 4 and 2 um, gave 60.3 and 97.4 mV at typ and 1.08 V, but -14.3 and -0.3 mV at ff and 1.08 V, where the NMOS output cascodes then run short, and 41.7 mV at ff and 1.32 V. With this stack of devices and the cascode bias of that cut the common-mode window at ff, 85 C and 1.08 V is closed, so none of the three was taken. The cascode bias that closed it is described under Bias.
 
 VCMT over the supply range
    The same runs gave VCMT from 0.285 V (ff, wcs passives, 1.08 V) to 0.422 V (ss, bcs passives, 1.32 V), against 0.30 to 0.40 V. The replica builds VCMT as I·R + Vgs above VSS, so it does not track VDD minus the input pair's Vsg as planned.
@@ -131,6 +137,12 @@ Start-up measured on the supply current
 
 VCMT slow to recover from a reset kick
    The first VCMT loop bench stepped one side's 32 sampled units by VREF with the reset gates on, about 4.4 pC through one top-plate reset gate, and VCMT took 561, 785 and 429 ns to return within 1 mV at typ, slow_cold and fast_hot (``signoff sim signoff/jinbridge.toml vcmt_loop --corner C``, schematic), against three of the 4.5 sampling periods (187.5 ns). No sampled plate makes that step while its top plate is reset, because the sequencer parks the plates at midscale first, and a full-scale input step moves the two sides in opposite directions. The kick now steps both sides' sampled plates by VREF/2 in opposite directions, and the bench charges the reset bootstrap first. It then gave 126 and 270 ns at typ and slow_cold. The buffer's tail was doubled to about 44 uA and its pair made four times wider, and the same runs gave 81 and 148 ns with phase margins of 100 and 102 deg.
+
+Cascode bias far from the cascodes
+   NCASC and PCASC came from single diodes (0.5 by 9 um and 1 by 5 um) with 0.38 and 0.48 V of overdrive, while the cascodes they bias run about 0.07 V above threshold. At ff, 85 C and 1.08 V (``signoff sim signoff/jinbridge.toml preamp_loop --corner fast_hot``, schematic) the PMOS output cascodes sat 55 mV inside triode and the common-mode amplifier's tail 32 mV, while the folding sinks kept 262 mV and the top sources 168 mV. Each generator is now a self-cascode: a copy of the cascode it biases at the same current density, over a triode device whose gate is tied to the same node. A long triode device (1 by 40 um) drops I/(mobility times overdrive), which in an operating-point copy of the bench (outside the project's benches, schematic, with the quarter-current preamplifier described under Comparator) gave fold nodes of 0.15, 0.25 and 0.36 V at slow_cold, typ and fast_hot and 1.08 V, so the sinks ran short at slow_cold (35 mV) and the PMOS cascodes at fast_hot (20 mV). A short narrow device (0.15 by 6 um for NCASC, 0.3 by 5 um for PCASC) sits near saturation, and its drop follows the sink's vdsat over the corners. With the preamplifier of the first cut, the same copy then gave a smallest margin of 53.9 mV, the load diodes' at ff, 85 C and 1.08 V, because a diode in weak inversion keeps vgs only about a threshold above its vdsat. The diodes and their replica were made narrow and long (1 by 1.2 um and 4 by 1.2 um) to run in moderate inversion, which also lowered their gm and noise. The same bench at all three corners with the at settings gave a smallest margin of 77.2 mV (fast_hot, 1.08 V, load diodes) and phase margins of 52.9 to 67.2 deg.
+
+Bias branches
+   The bias core and its branches took 15.8 uW at typ, beside the VCMT buffer. The beta multiplier runs at half its current with the resistor doubled and the NMOS pair halved, so core_a and core_g keep their levels and the pbias unit's current stays within 0.6% at every corner and supply end. The NBIAS reference and the two cascode generators each take a quarter unit, from four units in series. preamp_loop gives bias_core_power_uw of 7.6 uW at typ.
 
 Benches
 -------
