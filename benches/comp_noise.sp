@@ -25,8 +25,8 @@ xarray topp topn xp xn
 
 * latch held in reset, as while the preamplifier settles
 vset latch_set 0 0
-xpre topp topn outp outn pbias pcasc nbias ncasc vdd 0 preamp
-xlatch outp outn latch_set decision vdd 0 latch
+xpre topp topn outp outn equalize pbias pcasc nbias ncasc vdd 0 preamp
+xlatch outp outn latch_set decision equalize vdd 0 latch
 
 .control
 * a .noise estimate: devices are silent in transient, and the clocked

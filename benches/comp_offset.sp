@@ -32,8 +32,8 @@ xctn topn 0 cap_cmim w=58.9u l=58.9u
 vset set_src 0 pulse(0 {vdd} 31.25n 0.5n 0.5n 30.75n 62.5n)
 rset set_src latch_set 100
 
-xpre topp topn outp outn pbias pcasc nbias ncasc vdd 0 preamp
-xlatch outp outn latch_set decision vdd 0 latch
+xpre topp topn outp outn equalize pbias pcasc nbias ncasc vdd 0 preamp
+xlatch outp outn latch_set decision equalize vdd 0 latch
 
 .control
 save v(decision)

@@ -27,8 +27,8 @@ vset set_src 0 pwl(0 0 31.25n 0 31.75n {vdd} 62.5n {vdd} 63n 0 93.75n 0 94.25n {
 + 125n {vdd} 125.5n 0 156.25n 0 156.75n {vdd} 187.5n {vdd} 188n 0)
 rset set_src latch_set 100
 
-xpre topp topn outp outn pbias pcasc nbias ncasc vdd 0 preamp
-xlatch outp outn latch_set decision vdd 0 latch
+xpre topp topn outp outn equalize pbias pcasc nbias ncasc vdd 0 preamp
+xlatch outp outn latch_set decision equalize vdd 0 latch
 
 .control
 tran 20p 190n

@@ -20,8 +20,8 @@ xctn topn 0 cap_cmim w=58.9u l=58.9u
 * preamplifier's power
 vset latch_set 0 0
 vddl vddl 0 {vdd}
-xpre topp topn outp outn pbias pcasc nbias ncasc vdd 0 preamp
-xlatch outp outn latch_set decision vddl 0 latch
+xpre topp topn outp outn equalize pbias pcasc nbias ncasc vdd 0 preamp
+xlatch outp outn latch_set decision equalize vddl 0 latch
 
 * common-mode test current into both outputs
 iinjp 0 outp dc 0 ac 1
@@ -46,7 +46,8 @@ echo "bias_power_uw = $&bias_power_uw"
 echo "vcmt_buffer_power_uw = $&vcmt_buffer_power_uw"
 echo "bias_core_power_uw = $&bias_core_power_uw"
 
-* saturation margin vds - vdsat; psp reports both as magnitudes for either type
+* saturation margin vds - vdsat; psp reports both as magnitudes for either type.
+* the equalizing switches and their inverter are off here and are no amplifying devices
 let sat_xmt1 = @n.xpre.xmt1.nsg13_lv_pmos[vsat] * 1e3
 echo "sat_xmt1_mv = $&sat_xmt1"
 let sat_xmt2 = @n.xpre.xmt2.nsg13_lv_pmos[vsat] * 1e3
@@ -55,26 +56,6 @@ let sat_xmt3 = @n.xpre.xmt3.nsg13_lv_pmos[vsat] * 1e3
 echo "sat_xmt3_mv = $&sat_xmt3"
 let sat_xmt4 = @n.xpre.xmt4.nsg13_lv_pmos[vsat] * 1e3
 echo "sat_xmt4_mv = $&sat_xmt4"
-let sat_xmt5 = @n.xpre.xmt5.nsg13_lv_pmos[vsat] * 1e3
-echo "sat_xmt5_mv = $&sat_xmt5"
-let sat_xmt6 = @n.xpre.xmt6.nsg13_lv_pmos[vsat] * 1e3
-echo "sat_xmt6_mv = $&sat_xmt6"
-let sat_xmt7 = @n.xpre.xmt7.nsg13_lv_pmos[vsat] * 1e3
-echo "sat_xmt7_mv = $&sat_xmt7"
-let sat_xmt8 = @n.xpre.xmt8.nsg13_lv_pmos[vsat] * 1e3
-echo "sat_xmt8_mv = $&sat_xmt8"
-let sat_xmt9 = @n.xpre.xmt9.nsg13_lv_pmos[vsat] * 1e3
-echo "sat_xmt9_mv = $&sat_xmt9"
-let sat_xmt10 = @n.xpre.xmt10.nsg13_lv_pmos[vsat] * 1e3
-echo "sat_xmt10_mv = $&sat_xmt10"
-let sat_xmt11 = @n.xpre.xmt11.nsg13_lv_pmos[vsat] * 1e3
-echo "sat_xmt11_mv = $&sat_xmt11"
-let sat_xmt12 = @n.xpre.xmt12.nsg13_lv_pmos[vsat] * 1e3
-echo "sat_xmt12_mv = $&sat_xmt12"
-let sat_xmt13 = @n.xpre.xmt13.nsg13_lv_pmos[vsat] * 1e3
-echo "sat_xmt13_mv = $&sat_xmt13"
-let sat_xmt14 = @n.xpre.xmt14.nsg13_lv_pmos[vsat] * 1e3
-echo "sat_xmt14_mv = $&sat_xmt14"
 let sat_xmip = @n.xpre.xmip.nsg13_lv_pmos[vsat] * 1e3
 echo "sat_xmip_mv = $&sat_xmip"
 let sat_xmin = @n.xpre.xmin.nsg13_lv_pmos[vsat] * 1e3
@@ -83,34 +64,14 @@ let sat_xmsp1 = @n.xpre.xmsp1.nsg13_lv_nmos[vsat] * 1e3
 echo "sat_xmsp1_mv = $&sat_xmsp1"
 let sat_xmsp2 = @n.xpre.xmsp2.nsg13_lv_nmos[vsat] * 1e3
 echo "sat_xmsp2_mv = $&sat_xmsp2"
-let sat_xmsp3 = @n.xpre.xmsp3.nsg13_lv_nmos[vsat] * 1e3
-echo "sat_xmsp3_mv = $&sat_xmsp3"
-let sat_xmsp4 = @n.xpre.xmsp4.nsg13_lv_nmos[vsat] * 1e3
-echo "sat_xmsp4_mv = $&sat_xmsp4"
-let sat_xmsp5 = @n.xpre.xmsp5.nsg13_lv_nmos[vsat] * 1e3
-echo "sat_xmsp5_mv = $&sat_xmsp5"
-let sat_xmsp6 = @n.xpre.xmsp6.nsg13_lv_nmos[vsat] * 1e3
-echo "sat_xmsp6_mv = $&sat_xmsp6"
-let sat_xmscp1 = @n.xpre.xmscp1.nsg13_lv_nmos[vsat] * 1e3
-echo "sat_xmscp1_mv = $&sat_xmscp1"
-let sat_xmscp2 = @n.xpre.xmscp2.nsg13_lv_nmos[vsat] * 1e3
-echo "sat_xmscp2_mv = $&sat_xmscp2"
+let sat_xmscp = @n.xpre.xmscp.nsg13_lv_nmos[vsat] * 1e3
+echo "sat_xmscp_mv = $&sat_xmscp"
 let sat_xmsn1 = @n.xpre.xmsn1.nsg13_lv_nmos[vsat] * 1e3
 echo "sat_xmsn1_mv = $&sat_xmsn1"
 let sat_xmsn2 = @n.xpre.xmsn2.nsg13_lv_nmos[vsat] * 1e3
 echo "sat_xmsn2_mv = $&sat_xmsn2"
-let sat_xmsn3 = @n.xpre.xmsn3.nsg13_lv_nmos[vsat] * 1e3
-echo "sat_xmsn3_mv = $&sat_xmsn3"
-let sat_xmsn4 = @n.xpre.xmsn4.nsg13_lv_nmos[vsat] * 1e3
-echo "sat_xmsn4_mv = $&sat_xmsn4"
-let sat_xmsn5 = @n.xpre.xmsn5.nsg13_lv_nmos[vsat] * 1e3
-echo "sat_xmsn5_mv = $&sat_xmsn5"
-let sat_xmsn6 = @n.xpre.xmsn6.nsg13_lv_nmos[vsat] * 1e3
-echo "sat_xmsn6_mv = $&sat_xmsn6"
-let sat_xmscn1 = @n.xpre.xmscn1.nsg13_lv_nmos[vsat] * 1e3
-echo "sat_xmscn1_mv = $&sat_xmscn1"
-let sat_xmscn2 = @n.xpre.xmscn2.nsg13_lv_nmos[vsat] * 1e3
-echo "sat_xmscn2_mv = $&sat_xmscn2"
+let sat_xmscn = @n.xpre.xmscn.nsg13_lv_nmos[vsat] * 1e3
+echo "sat_xmscn_mv = $&sat_xmscn"
 let sat_xmcp = @n.xpre.xmcp.nsg13_lv_nmos[vsat] * 1e3
 echo "sat_xmcp_mv = $&sat_xmcp"
 let sat_xmcn = @n.xpre.xmcn.nsg13_lv_nmos[vsat] * 1e3
@@ -119,14 +80,10 @@ let sat_xmpcp = @n.xpre.xmpcp.nsg13_lv_pmos[vsat] * 1e3
 echo "sat_xmpcp_mv = $&sat_xmpcp"
 let sat_xmpcn = @n.xpre.xmpcn.nsg13_lv_pmos[vsat] * 1e3
 echo "sat_xmpcn_mv = $&sat_xmpcn"
-let sat_xmtp1 = @n.xpre.xmtp1.nsg13_lv_pmos[vsat] * 1e3
-echo "sat_xmtp1_mv = $&sat_xmtp1"
-let sat_xmtp2 = @n.xpre.xmtp2.nsg13_lv_pmos[vsat] * 1e3
-echo "sat_xmtp2_mv = $&sat_xmtp2"
-let sat_xmtn1 = @n.xpre.xmtn1.nsg13_lv_pmos[vsat] * 1e3
-echo "sat_xmtn1_mv = $&sat_xmtn1"
-let sat_xmtn2 = @n.xpre.xmtn2.nsg13_lv_pmos[vsat] * 1e3
-echo "sat_xmtn2_mv = $&sat_xmtn2"
+let sat_xmtp = @n.xpre.xmtp.nsg13_lv_pmos[vsat] * 1e3
+echo "sat_xmtp_mv = $&sat_xmtp"
+let sat_xmtn = @n.xpre.xmtn.nsg13_lv_pmos[vsat] * 1e3
+echo "sat_xmtn_mv = $&sat_xmtn"
 let sat_xmdp = @n.xpre.xmdp.nsg13_lv_nmos[vsat] * 1e3
 echo "sat_xmdp_mv = $&sat_xmdp"
 let sat_xmdn = @n.xpre.xmdn.nsg13_lv_nmos[vsat] * 1e3
@@ -137,12 +94,8 @@ let sat_xmdr = @n.xpre.xmdr.nsg13_lv_nmos[vsat] * 1e3
 echo "sat_xmdr_mv = $&sat_xmdr"
 let sat_xmdrs = @n.xpre.xmdrs.nsg13_lv_nmos[vsat] * 1e3
 echo "sat_xmdrs_mv = $&sat_xmdrs"
-let sat_xmct1 = @n.xpre.xmct1.nsg13_lv_pmos[vsat] * 1e3
-echo "sat_xmct1_mv = $&sat_xmct1"
-let sat_xmct2 = @n.xpre.xmct2.nsg13_lv_pmos[vsat] * 1e3
-echo "sat_xmct2_mv = $&sat_xmct2"
-let sat_xmct3 = @n.xpre.xmct3.nsg13_lv_pmos[vsat] * 1e3
-echo "sat_xmct3_mv = $&sat_xmct3"
+let sat_xmct = @n.xpre.xmct.nsg13_lv_pmos[vsat] * 1e3
+echo "sat_xmct_mv = $&sat_xmct"
 let sat_xmca = @n.xpre.xmca.nsg13_lv_pmos[vsat] * 1e3
 echo "sat_xmca_mv = $&sat_xmca"
 let sat_xmcb = @n.xpre.xmcb.nsg13_lv_pmos[vsat] * 1e3
@@ -152,7 +105,7 @@ echo "sat_xmla_mv = $&sat_xmla"
 let sat_xmlb = @n.xpre.xmlb.nsg13_lv_nmos[vsat] * 1e3
 echo "sat_xmlb_mv = $&sat_xmlb"
 let sat_margin_mv = 1e6
-foreach value sat_xmt1 sat_xmt2 sat_xmt3 sat_xmt4 sat_xmt5 sat_xmt6 sat_xmt7 sat_xmt8 sat_xmt9 sat_xmt10 sat_xmt11 sat_xmt12 sat_xmt13 sat_xmt14 sat_xmip sat_xmin sat_xmsp1 sat_xmsp2 sat_xmsp3 sat_xmsp4 sat_xmsp5 sat_xmsp6 sat_xmscp1 sat_xmscp2 sat_xmsn1 sat_xmsn2 sat_xmsn3 sat_xmsn4 sat_xmsn5 sat_xmsn6 sat_xmscn1 sat_xmscn2 sat_xmcp sat_xmcn sat_xmpcp sat_xmpcn sat_xmtp1 sat_xmtp2 sat_xmtn1 sat_xmtn2 sat_xmdp sat_xmdn sat_xmds sat_xmdr sat_xmdrs sat_xmct1 sat_xmct2 sat_xmct3 sat_xmca sat_xmcb sat_xmla sat_xmlb
+foreach value sat_xmt1 sat_xmt2 sat_xmt3 sat_xmt4 sat_xmip sat_xmin sat_xmsp1 sat_xmsp2 sat_xmscp sat_xmsn1 sat_xmsn2 sat_xmscn sat_xmcp sat_xmcn sat_xmpcp sat_xmpcn sat_xmtp sat_xmtn sat_xmdp sat_xmdn sat_xmds sat_xmdr sat_xmdrs sat_xmct sat_xmca sat_xmcb sat_xmla sat_xmlb
   let candidate = $value
   if candidate < sat_margin_mv
     let sat_margin_mv = candidate

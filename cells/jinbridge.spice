@@ -20,7 +20,7 @@ xdrivers VREF
 + TGP0 TGP1 TGP2 TGP3 TGN0 TGN1 TGN2 TGN3
 + TRP0 TRP1 TRP2 TRP3 TRN0 TRN1 TRN2 TRN3 VDD VSS dac_drivers
 
-xpreamp TOPP TOPN OUTP OUTN PBIAS PCASC NBIAS NCASC VDD VSS preamp
-xlatch OUTP OUTN LATCH_SET DECISION VDD VSS latch
+xpreamp TOPP TOPN OUTP OUTN EQUALIZE PBIAS PCASC NBIAS NCASC VDD VSS preamp
+xlatch OUTP OUTN LATCH_SET DECISION EQUALIZE VDD VSS latch
 xbias VDDB VSS VREF VCMT PBIAS PCASC NBIAS NCASC bias
 .ends

@@ -1,4 +1,4 @@
-.subckt latch OUTP OUTN LATCH_SET DECISION VDD VSS
+.subckt latch OUTP OUTN LATCH_SET DECISION EQUALIZE VDD VSS
 
 * clock buffer
 xmck1p clock_b LATCH_SET VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
@@ -38,6 +38,15 @@ xmqb2p q q_b q_s VDD sg13_lv_pmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.5
 xmqb1n q set_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u
 xmqb2n q q_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u
 
+* decided: high once either isolation inverter has tripped, low again in reset; it releases
+* the preamplifier's equalizing switches only after the regenerating nodes are back at VDD
+xmdn1p undecided_s set_a VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.174p as=0.174p pd=1.78u ps=1.78u
+xmdn2p undecided set_b undecided_s VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.174p as=0.174p pd=1.78u ps=1.78u
+xmdn1n undecided set_a VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u
+xmdn2n undecided set_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u
+xmeqp EQUALIZE undecided VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xmeqn EQUALIZE undecided VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u
+
 * output buffer and its mirror-image dummy
 xmop DECISION q_b VDD VDD sg13_lv_pmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
 xmon DECISION q_b VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
@@ -51,5 +60,6 @@ xwsa set_a VSS cparasitic c=1f
 xwsb set_b VSS cparasitic c=1f
 xwck clock VSS cparasitic c=2f
 xwd DECISION VSS cparasitic c=10f
+xweq EQUALIZE VSS cparasitic c=5f
 
 .ends latch

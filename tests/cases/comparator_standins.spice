@@ -10,12 +10,13 @@ c1 plus minus {1.5e-3 * w * l}
 vcm VCMT VSS 0.35
 .ends bias
 
-.subckt preamp TOPP TOPN OUTP OUTN PBIAS PCASC NBIAS NCASC VDD VSS
+.subckt preamp TOPP TOPN OUTP OUTN EQUALIZE PBIAS PCASC NBIAS NCASC VDD VSS
 ep OUTP VSS TOPP VSS 1
 en OUTN VSS TOPN VSS 1
 .ends preamp
 
-.subckt latch OUTP OUTN LATCH_SET DECISION VDD VSS
+.subckt latch OUTP OUTN LATCH_SET DECISION EQUALIZE VDD VSS
+requalize EQUALIZE VSS 1meg
 * the threshold moves toward the held decision by test_memory
 bcompare compare VSS v = v(OUTP) - v(OUTN) - test_offset + test_memory * (2 * v(held) - 1)
 acompare [compare] [compare_d] sense
