@@ -22,8 +22,8 @@ vunit unit_d 0 {vdd-0.45}
 
 .control
 save v(vddb) v(vcmt) i(vunit)
-* nominal current of one tail unit
-let unit_nominal = 1.3e-6
+* nominal current of one tail unit, its value at typ
+let unit_nominal = 1.9e-6
 let unit_floor = 0.5 * unit_nominal
 let current_band = 0.02
 let vcmt_band = 2e-3

@@ -145,7 +145,7 @@ Start-up measured on the supply current
 Start-up reference with VREF at zero
    Once VCMT was taken from VREF, the start-up bench printed 10 us at every corner (``signoff sim signoff/jinbridge.toml startup --corner slow_cold``, schematic). Its dc sweep of VDDB held VREF at 0 V, so the slow ramp's VCMT was compared with a VCMT of 0 V until the ramp ended. VREF is now a controlled source at VREF/VDD times VDDB, which ramps it with the supply in both transients and in the sweep.
 
-   The same sweep ran up from 0 V, and at slow_cold and -40 C its point at 0.19 V failed gmin and source stepping, after which ngspice took a transient operating point. That transient is itself a start-up, and the beta multiplier has a zero-current solution, so a reference taken there could hide a start-up that never happened. The sweep now runs from the full supply down to half of it with the transient fallback switched off (``optran`` in the control section). A point that does not converge ends the sweep short, and the bench then prints no start_us. It prints none either when the tail unit's current at the full supply, or at the end of a ramp, is below half its nominal 1.3 uA. On the slow ramp the points below half the supply count as unsettled, so -40.05 us is the earliest slow figure. Both ramps are held to the reference at the full supply after the ramp ends.
+   The same sweep ran up from 0 V, and at slow_cold and -40 C its point at 0.19 V failed gmin and source stepping, after which ngspice took a transient operating point. That transient is itself a start-up, and the beta multiplier has a zero-current solution, so a reference taken there could hide a start-up that never happened. The sweep now runs from the full supply down to half of it with the transient fallback switched off (``optran`` in the control section). A point that does not converge ends the sweep short, and the bench then prints no start_us. It prints none either when the tail unit's current at the full supply, or at the end of a ramp, is below half its nominal 1.9 uA (its value at typ). On the slow ramp the points below half the supply count as unsettled, so -40.05 us is the earliest slow figure. Both ramps are held to the reference at the full supply after the ramp ends.
 
    The three corners then gave the figures below (``signoff sim signoff/jinbridge.toml startup --corner C``, schematic). The first point of each sweep converged directly or by gmin stepping.
 
