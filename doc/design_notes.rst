@@ -55,7 +55,12 @@ Resolve time before the set edge
    comp_speed measured from the set edge to the first fall of DECISION, so a latch that flips at the reset edge printed a negative time (-30.87 ns on a scratch latch whose DECISION follows la). The bench now prints no resolve time unless DECISION is still high at the set edge and flips inside that set phase.
 
 Preamplifier at a quarter of its current
-   A preamplifier at about a quarter of the current (three tail units, half-unit top sources and common-mode tail, 9.4 uA at typ) with 63 fF of cap_cmim on each output gave 142 uVrms at typ in a copy of the noise bench, but a copy of comp_speed (both run outside the project's benches, schematic) never flipped at typ or slow_cold. During the full-scale input the outputs sat at 1.16 and 0.02 V. The diode pair shares one sink, so the differential current that can pull the outputs back is the diode current, 0.25 uA against about 90 fF. The fold node of the side that took the whole tail rose to the tail, because its cascode turned off, and came back down with only the cascode current. The diode pair's common node also follows the higher output, so the common-mode loop pulled both outputs down during the overload. The first cut's preamplifier recovers by the same slewing, 4 ns before the set edge at slow_cold, so any cut in its current needs another load. A resistive load (rhigh) with a linear common-mode sense and a clamp between the fold nodes kept the low side up, but the clamped fold node still took about 30 ns to return. Recovery within the reset phase needs fold sinks of at least the tail current, so that neither cascode turns off, and a differential load that carries the top current at the overload swing. Neither was taken, and the preamplifier keeps its current.
+   A preamplifier at about a quarter of the current (three tail units, half-unit top sources and common-mode tail, 9.4 uA at typ) with 63 fF of cap_cmim on each output gave 142 uVrms at typ in a copy of the noise bench, but a copy of comp_speed (both run outside the project's benches, schematic) never flipped at typ or slow_cold. During the full-scale input the outputs sat at 1.16 and 0.02 V. The diode pair shares one sink, so the differential current that can pull the outputs back is the diode current, 0.25 uA against about 90 fF. The fold node of the side that took the whole tail rose to the tail, because its cascode turned off, and came back down with only the cascode current. The diode pair's common node also follows the higher output, so the common-mode loop pulled both outputs down during the overload. The first cut's preamplifier recovers by the same slewing, 4 ns before the set edge at slow_cold, so any cut in its current needs another load. A resistive load (rhigh) with a linear common-mode sense and a clamp between the fold nodes kept the low side up, but the clamped fold node still took about 30 ns to return. Recovery within the reset phase needs fold sinks of at least the tail current, so that neither cascode turns off, and a differential load that carries the top current at the overload swing. Neither was taken.
+
+   The overload is now undone before each bit trial instead. The latch gives EQUALIZE, a NOR of its two isolation inverters' outputs, which rises once the latch has decided and falls once its regenerating nodes are back at VDD in the next reset. It closes a transmission gate from OUTP to OUTN and an NMOS switch from fold_p to fold_n, so every trial starts from balanced outputs and fold nodes, and it comes from the latch's own decision, so no corner's resolve time can cut the latch's input short. With the switches the quarter-current preamplifier (3.5 tail units, 1.75 sink units and a common-mode unit a side, half-unit top sources, 25 fF of cap_cmim on each output) gave a resolve time of 1.26 ns at slow_cold, a memory of 0.0003 to 0.0085 mV, noise of 106, 94 and 116 uVrms at typ, slow_cold and fast_hot and 13 uW at typ (``signoff sim signoff/jinbridge.toml comp_speed|comp_offset|comp_noise|preamp_loop --corner C``, schematic). Its gain is 28 to 30 dB, above the 20 to 26 dB of the first cut, because the load diodes now run at a quarter of the w/l for their headroom, and the equalization makes the longer recovery of a higher gain harmless.
+
+Common-mode loop off its reference at a quarter of the current
+   The first quarter-current cut kept half a common-mode unit a side and 1.5 units of nbias sinks. The common-mode amplifier then ran at its limit, sense sat 28 mV above its reference at ff, 85 C and 1.08 V (an operating point of the preamplifier loop deck), and the PMOS output cascodes kept 2.6 mV of margin. The sinks are now 1.75 units and a common-mode unit a side, a copy of the common-mode amplifier's diode. The load diodes and the common-mode diodes then set the margin, at 34 to 48 mV, because a quarter of their current moved them toward weak inversion, where Vgs falls toward the threshold while Vdsat stays near four thermal voltages. The load diodes are now 0.5 by 2.4 um and their replica 2 by 2.4 um, a quarter of the w/l at a quarter of the current, and the common-mode diodes and sinks 1 by 1 um. The smallest margin is then 57 mV at slow_cold (folding sinks) and 60 mV at ff, 85 C and 1.08 V (load diodes).
 
 Latch current in the preamplifier's power
    At the operating point of the preamplifier loop bench the latch's NOR latch sits at its metastable point (Q and Q_B at 0.65 V at typ) and draws 68 uA from VDD, more than the preamplifier. The latch is held in reset there and this current does not flow in operation. The bench gives the latch a supply of its own, so preamp_power_uw holds the preamplifier and its common-mode amplifier alone.
