@@ -16,7 +16,7 @@ Block diagram
                      | TOPP, TOPN                          |
                   preamp --> latch --> DECISION --> jinbridge_sar --> CODE, VALID, CAL_VALID, CAL_DONE, TRIM
                      ^
-      bias (beta multiplier, start-up, VCMT replica and buffer)
+      bias (beta multiplier, start-up, VCMT from VREF and its follower)
 
 Each side has five MSB plates of 1 to 16 units and a sampling unit on its top plate, and five LSB plates of 1 to 16 units with a split termination on the bridge node X. The bridge joins X to the top plate, and four binary trim capacitors (0.36 unit each step) add to the load of X, which lowers the weight of the LSB half. Only the MSB plates and the sampling unit take the input, 32 units a side, with bottom-plate sampling.
 
@@ -27,7 +27,7 @@ Pins
    :header: pin, direction, function
 
    "VINP, VINN", analog in, "input, 0 to 0.9 V each, common mode 0.45 V"
-   VREF, analog in, "0.9 V reference, decoupled inside by 10 pF"
+   VREF, analog in, "0.9 V reference, decoupled inside by 10 pF, which also sets the top plates' reset level VCMT (3/7 of VREF) through a 157 kOhm divider"
    "VDD, VSS", supply, "1.08 to 1.32 V, switches, drivers, comparator and sampler"
    VDDB, supply, "the bias cell alone, at the level of VDD"
    CLK, digital in, "16 MHz, 50% duty"
@@ -68,7 +68,7 @@ Conversion timing
    :header: periods, activity
 
    0 to 4, "sampling, with the top-plate and bridge reset gates opening on the falling edge in period 4 and the input gates on the rising edge of period 5"
-   5 to 14, "bit trials 9 to 0: the DAC takes the trial code on the rising edge, the preamplifier settles while the latch is in reset (clock high), the latch is set on the falling edge and its decision is registered on the next rising edge"
+   5 to 14, "bit trials 9 to 0: the DAC takes the trial code on the rising edge, the preamplifier settles while the latch is in reset (clock high), the latch is set on the falling edge and its decision is registered on the next rising edge. The preamplifier's outputs are shorted from the latch's decision until the latch is reset again, so every trial starts from balance"
    15, "the last decision is registered, CODE and VALID are updated, and sampling resumes on the next edge"
 
 Calibration
