@@ -47,7 +47,7 @@ echo "vcmt_buffer_power_uw = $&vcmt_buffer_power_uw"
 echo "bias_core_power_uw = $&bias_core_power_uw"
 
 * saturation margin vds - vdsat; psp reports both as magnitudes for either type.
-* the equalizing switches and their inverter are off here and are no amplifying devices
+* the equalizing switches and their timing are off here and are no amplifying devices
 let sat_xmt1 = @n.xpre.xmt1.nsg13_lv_pmos[vsat] * 1e3
 echo "sat_xmt1_mv = $&sat_xmt1"
 let sat_xmt2 = @n.xpre.xmt2.nsg13_lv_pmos[vsat] * 1e3

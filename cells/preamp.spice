@@ -44,13 +44,23 @@ xmcb cmfb reference cm_tail cm_tail sg13_lv_pmos w=1u l=0.5u ad=0.29p as=0.29p p
 xmla cm_a cm_a VSS VSS sg13_lv_nmos w=1u l=1u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ long for its headroom at ff and 85 C
 xmlb cmfb cmfb VSS VSS sg13_lv_nmos w=1u l=1u ad=0.29p as=0.29p pd=2.58u ps=2.58u
 
-* equalizing switches, on from the latch's decision to the next reset, so every bit trial
-* starts from balanced outputs and fold nodes however far the last input drove them
+* equalizing switches, on from the latch's decision until a few ns into the next reset, so
+* every bit trial starts from balanced outputs and fold nodes however far the last input drove
+* them. The release waits for the top plates to settle after the dac steps, because the
+* outputs otherwise integrate the tail of the old input with the wrong sign.
 xmeqb equalize_b EQUALIZE VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.174p as=0.174p pd=1.78u ps=1.78u
 xmeqbn equalize_b EQUALIZE VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u
-xmeon OUTP EQUALIZE OUTN VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u
-xmeop OUTP equalize_b OUTN VDD sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
-xmef fold_p EQUALIZE fold_n VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u
+xmhp hold equalize_b VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xmhn hold equalize_b hold_s VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u
+xmhs hold_s NBIAS VSS VSS sg13_lv_nmos w=2u l=1u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ one sink unit discharges hold, about 5 ns at typ
+xchold hold VSS cap_cmim w=3u l=3u
+xmsbp switch_b hold VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.174p as=0.174p pd=1.78u ps=1.78u
+xmsbn switch_b hold VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u
+xmswp switch switch_b VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.174p as=0.174p pd=1.78u ps=1.78u
+xmswn switch switch_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u
+xmeon OUTP switch OUTN VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u
+xmeop OUTP switch_b OUTN VDD sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xmef fold_p switch fold_n VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u
 
 * output capacitance: at fixed gain the integrated input noise goes as 1/C
 xcop OUTP VSS cap_cmim w=5u l=5u

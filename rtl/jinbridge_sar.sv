@@ -212,8 +212,12 @@ module jinbridge_sar #(
         dac_p_next = SAMPLING_CODE_P;
         dac_n_next = SAMPLING_CODE_N;
 
+        // The latch also fires in the last sampling period, and its decision is dropped. Its
+        // EQUALIZE then holds the preamplifier balanced across the dac step of the first trial,
+        // as every decision does for the trial after it.
         case (mode_next)
             CONVERT: begin
+                if (period_next == SAMPLE_LAST) latch_window_next = 1'b1;
                 if (period_next >= TRIAL_FIRST) begin
                     trial_code = result_next;
                     if (period_next < CONVERT_LAST) begin
@@ -228,6 +232,7 @@ module jinbridge_sar #(
 
             CALIBRATE: begin
                 if (period_next <= SAMPLE_LAST) begin
+                    latch_window_next = period_next == SAMPLE_LAST;
                     dac_p_next = side_next ? resolve_code(RESOLVE_START) : STEP_RESET_CODE;
                     dac_n_next = side_next ? STEP_RESET_CODE : resolve_code(RESOLVE_START);
                 end else begin

@@ -167,16 +167,6 @@ module sar_channel #(
         base_trim_n = trimn;
     end
 
-    // latch decides on the set edge and holds through the next reset phase
-    always @(posedge latch_set) begin
-        real difference;
-        if (trimp !== base_trim_p[3:0] || trimn !== base_trim_n[3:0]) fail("trim changed while the top plates floated");
-        difference = top_shift(dac_p, VCM + vin_diff / 2.0, bridge_error_p, base_trim_p, 1'b1)
-                   - top_shift(dac_n, VCM - vin_diff / 2.0, bridge_error_n, base_trim_n, 1'b0)
-                   + (offset_lsb + noise_lsb * $dist_normal(noise_seed, 0, 1000) / 1000.0) * lsb_at_top;
-        #2 decision = difference > 0.0;
-    end
-
     // reference of the contract sequence
     integer ref_edges = 0;
     integer ref_mode = WAIT;
@@ -213,6 +203,20 @@ module sar_channel #(
             if (raw & (1 << bit_index)) resolving_plates[plate_of_bit[bit_index]] = 1'b1;
     endfunction
 
+    // latch decides on the set edge and holds through the next reset phase
+    // The set edge of the last sampling period only equalizes the preamplifier. Its decision
+    // is dropped, so it is not modelled and draws no noise, and the plates are let go on it.
+    always @(posedge latch_set) begin
+        real difference;
+        if (ref_period != 4) begin
+            if (trimp !== base_trim_p[3:0] || trimn !== base_trim_n[3:0]) fail("trim changed while the top plates floated");
+            difference = top_shift(dac_p, VCM + vin_diff / 2.0, bridge_error_p, base_trim_p, 1'b1)
+                       - top_shift(dac_n, VCM - vin_diff / 2.0, bridge_error_n, base_trim_n, 1'b0)
+                       + (offset_lsb + noise_lsb * $dist_normal(noise_seed, 0, 1000) / 1000.0) * lsb_at_top;
+            #2 decision = difference > 0.0;
+        end
+    end
+
     task automatic ref_expect;
         integer trial_value;
         exp_sample_high = 1'b0;
@@ -229,6 +233,7 @@ module sar_channel #(
             exp_sample_low = ref_period <= 4;
             exp_top_high = ref_period <= 4;
             exp_top_low = ref_period <= 3;
+            exp_latch_low = ref_period == 4;
             if (ref_period >= 5) begin
                 trial_value = ref_value;
                 if (ref_period <= 14) begin
@@ -242,6 +247,7 @@ module sar_channel #(
             exp_top_high = ref_period <= 4;
             exp_top_low = ref_period <= 3;
             if (ref_period <= 4) begin
+                exp_latch_low = ref_period == 4;
                 exp_dac_p = ref_side ? resolving_plates(64) : 14'h0020;
                 exp_dac_n = ref_side ? 14'h0020 : resolving_plates(64);
             end else begin

@@ -125,8 +125,9 @@ def edge_ns(index, falling=False):
     # SAMPLE_TOP is high through the bias wait; the second calibration conversion raises it again
     ("sample_top_rise", edge_ns(CALIBRATION_EDGE + 13)),
     ("sample_top_fall", edge_ns(CALIBRATION_EDGE + 4, falling=True)),
-    ("latch_set_rise", edge_ns(CALIBRATION_EDGE + 5, falling=True)),
-    ("latch_set_fall", edge_ns(CALIBRATION_EDGE + 6)),
+    # LATCH_SET first fires in the last sampling period, whose decision is dropped
+    ("latch_set_rise", edge_ns(CALIBRATION_EDGE + 4, falling=True)),
+    ("latch_set_fall", edge_ns(CALIBRATION_EDGE + 5)),
     ("latch_set_last_rise", edge_ns(CALIBRATION_EDGE + 11, falling=True)),
     ("sample_rise", edge_ns(NORMAL_EDGE, falling=True)),
     ("sample_fall", edge_ns(NORMAL_EDGE + 5)),

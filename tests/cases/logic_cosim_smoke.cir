@@ -54,7 +54,7 @@ meas tran sample_top_rise when v(sample_top)=0.6 rise=1 td=2600n
 meas tran sample_top_fall when v(sample_top)=0.6 fall=1
 meas tran latch_set_rise when v(latch_set)=0.6 rise=1
 meas tran latch_set_fall when v(latch_set)=0.6 fall=1
-meas tran latch_set_last_rise when v(latch_set)=0.6 rise=7
+meas tran latch_set_last_rise when v(latch_set)=0.6 rise=8
 meas tran sample_rise when v(sample)=0.6 rise=1
 meas tran sample_fall when v(sample)=0.6 fall=1
 meas tran cal_done_rise when v(cal_done)=0.6 rise=1
