@@ -67,8 +67,8 @@ Conversion timing
 .. csv-table::
    :header: periods, activity
 
-   0 to 4, "sampling, with the top-plate and bridge reset gates opening on the falling edge in period 4 and the input gates on the rising edge of period 5"
-   5 to 14, "bit trials 9 to 0: the DAC takes the trial code on the rising edge, the preamplifier settles while the latch is in reset (clock high), the latch is set on the falling edge and its decision is registered on the next rising edge. The preamplifier's outputs are shorted from the latch's decision until the latch is reset again, so every trial starts from balance"
+   0 to 4, "sampling, with the top-plate and bridge reset gates opening on the falling edge in period 4 and the input gates on the rising edge of period 5. The latch is also set on that falling edge and its decision is dropped, which equalizes the preamplifier before the first trial"
+   5 to 14, "bit trials 9 to 0: the DAC takes the trial code on the rising edge, the preamplifier settles while the latch is in reset (clock high), the latch is set on the falling edge and its decision is registered on the next rising edge. The preamplifier's outputs are shorted from the latch's decision until about 5 ns into the next reset, so every trial starts from balance"
    15, "the last decision is registered, CODE and VALID are updated, and sampling resumes on the next edge"
 
 Calibration

@@ -59,6 +59,12 @@ Preamplifier at a quarter of its current
 
    The overload is now undone before each bit trial instead. The latch gives EQUALIZE, a NOR of its two isolation inverters' outputs, which rises once the latch has decided and falls once its regenerating nodes are back at VDD in the next reset. It closes a transmission gate from OUTP to OUTN and an NMOS switch from fold_p to fold_n, so every trial starts from balanced outputs and fold nodes, and it comes from the latch's own decision, so no corner's resolve time can cut the latch's input short. With the switches the quarter-current preamplifier (3.5 tail units, 1.75 sink units and a common-mode unit a side, half-unit top sources, 25 fF of cap_cmim on each output) gave a resolve time of 1.26 ns at slow_cold, a memory of 0.0003 to 0.0085 mV, noise of 106, 94 and 116 uVrms at typ, slow_cold and fast_hot and 13 uW at typ (``signoff sim signoff/jinbridge.toml comp_speed|comp_offset|comp_noise|preamp_loop --corner C``, schematic). Its gain is 28 to 30 dB, above the 20 to 26 dB of the first cut, because the load diodes now run at a quarter of the w/l for their headroom, and the equalization makes the longer recovery of a higher gain harmless.
 
+Old input amplified after the equalizer let go
+   With the equalizer released as soon as the latch was reset, the convert run at typ (``signoff sim signoff/jinbridge.toml convert --corner typ --at vdd=1.2``, schematic with the extracted array) ended calibration on search code 22 where the dac table's best is 15, and slow_cold on 28. A copy of comp_speed at typ with -0.2 mV after the full-scale input (outside the project's benches) kept DECISION high. The equalizer let go about 1 ns into the reset phase, while the top plates were still moving from the old input, so the outputs took +44 mV of the old sign, and with an output time constant of about 17 ns they were still +10 mV at the set edge. The switches are now driven from a hold node that EQUALIZE charges at once and one nbias sink unit discharges through 13.5 fF of cap_cmim, so they let go about 5 ns into the reset phase at typ, later at slow_cold and earlier at fast_hot with the bias current. The same copies then resolved -0.1 mV after the full-scale input at every corner.
+
+First trial of calibration read without equalizing
+   The convert runs still ended calibration on codes 22 and 28, while cal_probe at typ (``signoff sim signoff/jinbridge.toml cal_probe --corner typ``) read codes 8 and 24 within 0.074 LSB of the table. The raw results read exactly 64 wherever the table's error was under about 1 LSB, which is a first decision of the wrong sign followed by decisions that cannot undo it. No decision comes before the first trial of a conversion, so nothing equalized the preamplifier across that trial's dac step, in which plate 5 falls and the LSB array rises through the bridge a little later. The sequencer now also sets the latch in the last sampling period and drops that decision, so EQUALIZE holds the preamplifier across the first trial's dac step as it does for every later trial. The logic bench expects LATCH_SET in that period, and its comparator model draws no noise for the dropped decision, so its seeded cases are unchanged. The convert runs then ended calibration on 15, 15 and 13 at typ, slow_cold and fast_hot at 1.08 V, against best codes of 15, 15 and 14, with ramp errors of 0.25, 0.25 and 0.75 LSB and power of 51.9 uW at typ.
+
 Common-mode loop off its reference at a quarter of the current
    The first quarter-current cut kept half a common-mode unit a side and 1.5 units of nbias sinks. The common-mode amplifier then ran at its limit, sense sat 28 mV above its reference at ff, 85 C and 1.08 V (an operating point of the preamplifier loop deck), and the PMOS output cascodes kept 2.6 mV of margin. The sinks are now 1.75 units and a common-mode unit a side, a copy of the common-mode amplifier's diode. The load diodes and the common-mode diodes then set the margin, at 34 to 48 mV, because a quarter of their current moved them toward weak inversion, where Vgs falls toward the threshold while Vdsat stays near four thermal voltages. The load diodes are now 0.5 by 2.4 um and their replica 2 by 2.4 um, a quarter of the w/l at a quarter of the current, and the common-mode diodes and sinks 1 by 1 um. The smallest margin is then 57 mV at slow_cold (folding sinks) and 60 mV at ff, 85 C and 1.08 V (load diodes).
 

@@ -125,7 +125,7 @@ The plan was reviewed by reading and hand calculation before any circuit was dra
    * - 23
      - The VCMT buffer took about 53 uW and the preamplifier about 47 uW of the 139.8 uW at typ, sized for a reset kick and a speed that the converter does not need.
      - moderate
-     - The VCMT follower runs at two mirror units (3.8 uA at typ), since the two sides' reset currents cancel at VCMT but for their common mode. The preamplifier runs at a quarter of its current with 25 fF of cap_cmim on each output, and its outputs and fold nodes are equalized from the latch's decision to the next reset, so an overload of the last trial no longer has to be slewed back. The bias core runs at half its current and its branches at a quarter unit. A short of the top plates while they reset was not kept (row 22).
+     - The VCMT follower runs at two mirror units (3.8 uA at typ), since the two sides' reset currents cancel at VCMT but for their common mode. The preamplifier runs at a quarter of its current with 25 fF of cap_cmim on each output, and its outputs and fold nodes are equalized from the latch's decision until about 5 ns into the next reset, so an overload of the last trial no longer has to be slewed back. The latch also fires in the last sampling period, with its decision dropped, so the first trial starts equalized too. The bias core runs at half its current and its branches at a quarter unit. A short of the top plates while they reset was not kept (row 22).
      - convert at typ (power, with its split by VDD, VDDB and VREF), vcmt_loop (vcmt_recovery, vcmt_stability), comp_speed, comp_noise (comparator_noise and its stretch row) and preamp_loop (preamp_stability) at every corner.
    * - 24
      - The six ramp levels sat 0.13 to 0.44 LSB from their transitions, so the ramp error was a fixed 0.367 LSB and the model agreement could not see an error below 0.13 LSB.
