@@ -196,9 +196,9 @@ def bias_lines():
         "vvref vref_source 0 {vref}",
         "rvref vref_source VREF 50",
         "xbias VDDB 0 VREF VCMT pbias pcasc nbias ncasc bias",
-        "* a starting guess for the bias outputs: from zero, gmin and source stepping missed the",
-        "* operating point of the self-cascode generators at some mismatch draws",
-        ".nodeset v(pbias)={vdd-0.44} v(pcasc)={vdd-0.74} v(nbias)=0.31 v(ncasc)=0.56",
+        "* a starting guess for the bias outputs and VCMT: from zero, gmin and source stepping missed",
+        "* the operating point of the sampler and dac decks at some mismatch draws",
+        ".nodeset v(pbias)={vdd-0.44} v(pcasc)={vdd-0.74} v(nbias)=0.31 v(ncasc)=0.56 v(VCMT)=0.385",
     ]
 
 
