@@ -78,7 +78,7 @@ RST_N rising starts a wait of 32 periods for the bias, then five trials, one for
 
 The trim only adds load to the bridge node, so a higher search code makes the LSB half lighter. The search code sets the P side to its upper four bits and the N side to the same code or one more, which moves the differential weight in steps of about 0.17 LSB.
 
-On transistors with one pair a trial (the convert bench, whose devices are silent in a transient), calibration ended on search code 15 at typ and slow_cold and 14 at fast_hot, each the best code of the dac bench's table at its corner, and the six ramp codes that followed, at that run's evenly spaced levels from -0.85 to 0.85 V, were 28, 221, 415, 608, 802 and 995 at every corner. The model, with four pairs and the comparator noise of its corner, ended within one code of the best code of its own table in every one of the 20 mismatch seeds at typ. Over 33 calibrations of each seed, one seed had a calibration that ended two codes away, where about 0.35 LSB of weight error is left.
+On transistors with one pair a trial (the convert bench, whose devices are silent in a transient), calibration ended on search code 15 at typ and slow_cold and 14 at fast_hot, each the best code of the dac bench's table at its corner, and on 13 at fast_hot with the supply at 1.08 V, where the best code is 14. The six ramp codes that followed were 31, 256, 383, 512, 767 and 992 at typ, slow_cold and fast_hot, the ideal transfer's, and at fast_hot and 1.08 V two codes (384 and 768) read one above the ideal transfer, at the two boundaries where the search code left 0.15 LSB of weight error. The model, with four pairs and the comparator noise of its corner, ended within one code of the best code of its own table in 19 of the 20 mismatch seeds at typ and two codes away in seed 19, which stays open in signoff/pending.
 
 .. image:: plots/trim_table.png
 
@@ -95,47 +95,51 @@ The converter's configuration:
    :header: row, limit, unit, typ, slow_cold, fast_hot, margin, view
 
    "calibration_typ", "at least 1", "flag", "1", "", "", "0", "schematic, extracted array"
-   "ramp_typ", "at most 2", "LSB", "0.3667", "", "", "1.63", "schematic, extracted array"
+   "ramp_typ", "at most 2", "LSB", "0.25", "", "", "1.75", "schematic, extracted array"
    "calibration_corners", "at least 1", "flag", "1", "1", "1", "0", "schematic, extracted array"
-   "ramp_corners", "at most 2", "LSB", "0.3667", "0.3667", "0.3667", "1.63", "schematic, extracted array"
+   "ramp_corners", "at most 2", "LSB", "0.25", "0.25", "0.25", "1.75", "schematic, extracted array"
    "model_agreement", "at most 1", "LSB", "0", "0", "0", "1", "schematic, extracted array"
-   "power", "at most 200", "uW", "139.8", "", "", "60.2", "schematic, extracted array"
-   "dnl", "at most 0.7, 20 seeds", "LSB", "0.1126 to 0.3212 over 20 seeds", "", "", "0.379", "model, extracted array"
-   "dnl_uncalibrated", "printed (stretch), 20 seeds", "LSB", "0.2186 to 0.6275 over 20 seeds", "", "", "", "model, extracted array"
-   "sndr", "at least 57", "dB", "60.19", "60.24", "60.05", "3.05", "model, extracted array"
-   "sndr_stretch", "at least 60 (stretch)", "dB", "60.19", "60.24", "60.05", "0.0529 (stretch)", "model, extracted array"
-   "comparator_noise", "at most 250", "uVrms", "202.4", "198.9", "213.7", "36.3", "schematic, extracted array"
-   "comparator_noise_stretch", "at most 150 (stretch)", "uVrms", "202.4", "198.9", "213.7", "-63.7 (stretch)", "schematic, extracted array"
-   "comparator_speed", "at most 12", "ns", "", "1.539", "", "10.5", "schematic"
-   "comparator_offset", "printed (stretch), 20 seeds", "mV", "-6.636 to 6.182 (mean ±3 sigma)", "", "", "", "schematic"
-   "preamp_stability", "at least 45", "deg", "53.38", "63", "46.73", "1.73", "schematic"
-   "bias_startup", "at most 1", "us", "0.2282 / 0.1889", "0.4403 / 0.459", "0.1705 / 0.27", "0.541", "schematic"
+   "power", "at most 200", "uW", "51.87", "", "", "148", "schematic, extracted array"
+   "dnl", "at most 0.7, 20 seeds", "LSB", "0.08559 to 0.3619 over 20 seeds", "", "", "0.338", "model, extracted array"
+   "dnl_uncalibrated", "printed (stretch), 20 seeds", "LSB", "0.2413 to 0.5387 over 20 seeds", "", "", "", "model, extracted array"
+   "sndr", "at least 57", "dB", "60.71", "60.78", "60.62", "3.62", "model, extracted array"
+   "sndr_stretch", "at least 60 (stretch)", "dB", "60.71", "60.78", "60.62", "0.624 (stretch)", "model, extracted array"
+   "comparator_noise", "at most 250", "uVrms", "106.1", "94.34", "116.1", "134", "schematic, extracted array"
+   "comparator_noise_stretch", "at most 150 (stretch)", "uVrms", "106.1", "94.34", "116.1", "33.9 (stretch)", "schematic, extracted array"
+   "comparator_speed", "at most 12", "ns", "", "1.167", "", "10.8", "schematic"
+   "comparator_offset", "printed (stretch), 20 seeds", "mV", "-6.934 to 6.814 (mean ±3 sigma)", "", "", "", "schematic"
+   "preamp_stability", "at least 45", "deg", "77.83", "81.07", "74.89", "29.9", "schematic"
+   "bias_startup", "at most 1", "us", "0.2255 / 0.3077", "0.4117 / 0.4719", "0.1477 / 0.2153", "0.528", "schematic"
    "logic_bench", "at most 0", "count", "0", "", "", "0", "RTL"
    "logic_reset", "at most 0", "count", "0", "", "", "0", "RTL"
    "flow_violations", "at most 0", "count", "0", "", "", "0", "flow"
-   "flow_slack_slow", "at least 0", "ns", "0.372", "", "", "0.372", "flow"
-   "flow_slack_fast", "at least 0", "ns", "0.128", "", "", "0.128", "flow"
-   "plate_low", "at least -0.15", "V", "-0.0648", "-0.02846", "-0.07436", "0.0756", "schematic, extracted array"
-   "top_headroom", "at least 0", "V", "0.4216", "0.2021", "0.5623", "0.202", "schematic, extracted array"
-   "boundary_error", "at most 0.25", "LSB", "0.04931", "0.02821", "0.00264", "0.201", "schematic, extracted array"
-   "calibration_reading", "at most 0.25", "LSB", "0.07394", "0.06531", "0.1371", "0.113", "schematic, extracted array"
-   "preamp_headroom", "at least 50", "mV", "87.27", "98.52", "65.21", "15.2", "schematic"
-   "vcmt", "at least 0.3, at most 0.4", "V", "0.3503", "0.3809", "0.3312", "0.0191", "schematic"
-   "comparator_memory", "at most 0.05", "mV", "0.0039", "0.0039", "0.0039", "0.0461", "schematic"
-   "vcmt_stability", "at least 45", "deg", "99.84", "101.7", "97.62", "52.6", "schematic, extracted array"
-   "vcmt_recovery", "at most 187.5", "ns", "80.6", "148.2", "44.16", "39.3", "schematic, extracted array"
-   "preamp_headroom_supply", "at least 50", "mV", "20.76 / 158.2", "98.52 / 130.9", "-60.8 / 65.21", "-111", "schematic"
-   "vcmt_supply", "at least 0.3, at most 0.4", "V", "0.3318 / 0.3675", "0.3809 / 0.4131", "0.2935 / 0.3312", "-0.0131", "schematic"
-   "sampler_bump", "at most 150", "Ohm", "8.829", "22.03", "8.631", "128", "schematic, extracted array"
-   "hold_droop", "at most 0.25", "LSB", "0.009061", "0.0001036", "0.7006", "-0.451", "schematic, extracted array"
-   "trim_step", "at most 0.25", "LSB", "0.1742", "0.1754", "0.1734", "0.0746", "schematic, extracted array"
+   "flow_slack_slow", "at least 0", "ns", "0.366", "", "", "0.366", "flow"
+   "flow_slack_fast", "at least 0", "ns", "0.125", "", "", "0.125", "flow"
+   "plate_low", "at least -0.15", "V", "-0.0257", "-0.02215", "-0.02517", "0.124", "schematic, extracted array"
+   "top_headroom", "at least 0", "V", "0.3224", "0.1458", "0.4671", "0.146", "schematic, extracted array"
+   "boundary_error", "at most 0.25", "LSB", "0.04939", "0.02798", "0.002457", "0.201", "schematic, extracted array"
+   "calibration_reading", "at most 0.25", "LSB", "0.07383", "0.06482", "0.1373", "0.113", "schematic, extracted array"
+   "calibration_low_supply", "at least 1", "flag", "", "", "1", "0", "schematic, extracted array"
+   "ramp_low_supply", "at most 2", "LSB", "", "", "0.75", "1.25", "schematic, extracted array"
+   "power_target", "at most 70", "uW", "51.87", "", "", "18.1", "schematic, extracted array"
+   "preamp_headroom", "at least 50", "mV", "89.34", "56.98", "71.19", "6.98", "schematic"
+   "vcmt", "at least 0.3, at most 0.4", "V", "0.3839", "0.3861", "0.3816", "0.0139", "schematic"
+   "comparator_memory", "at most 0.05", "mV", "0.0003", "0.0003", "0.0003", "0.0497", "schematic"
+   "vcmt_stability", "at least 45", "deg", "105.5", "106.2", "104.9", "59.9", "schematic, extracted array"
+   "vcmt_recovery", "at most 187.5", "ns", "16.02", "120.2", "11.34", "67.3", "schematic, extracted array"
+   "preamp_headroom_supply", "at least 50", "mV", "75.83 / 101.6", "56.98 / 80.15", "59.83 / 71.19", "6.98", "schematic"
+   "vcmt_supply", "at least 0.3, at most 0.4", "V", "0.3836 / 0.3842", "0.3861 / 0.3866", "0.3809 / 0.3816", "0.0134", "schematic"
+   "sampler_bump", "at most 150", "Ohm", "9.046", "21.85", "8.573", "128", "schematic, extracted array"
+   "hold_droop", "at most 0.25", "LSB", "0.003808", "0.0004875", "0.1811", "0.0689", "schematic, extracted array"
+   "hold_droop_supply", "at most 0.25", "LSB", "0.003276 / 0.004737", "0.0004875 / 0.0007008", "0.1724 / 0.1811", "0.0689", "schematic, extracted array"
+   "trim_step", "at most 0.25", "LSB", "0.1741", "0.1754", "0.1734", "0.0746", "schematic, extracted array"
    "trim_reach_light", "at least 2", "LSB", "2.413", "2.51", "2.27", "0.27", "schematic, extracted array"
    "trim_reach_heavy", "at least 2", "LSB", "2.182", "2.12", "2.283", "0.12", "schematic, extracted array"
-   "trim_residue", "at most 0.125, 20 seeds", "LSB", "0.02917 to 0.0805 over 20 seeds", "", "", "0.0445", "schematic, extracted array"
+   "trim_residue", "at most 0.125, 20 seeds", "LSB", "0.0004 to 0.08136 over 20 seeds", "", "", "0.0436", "schematic, extracted array"
    "trim_best_inside", "at least 1, at most 30, 20 seeds", "code", "14 to 15 over 20 seeds", "", "", "13", "schematic, extracted array"
    "plate_weights", "at most 0.1", "LSB", "0.008744", "0.007963", "0.009696", "0.0903", "schematic, extracted array"
-   "dnl_corners", "at most 0.7", "LSB", "0.06364", "0.05078", "0.02208", "0.636", "model, extracted array"
-   "model_trim", "at most 1, 20 seeds", "code", "0 to 1 over 20 seeds", "", "", "0", "model, extracted array"
+   "dnl_corners", "at most 0.7", "LSB", "0.06351", "0.05082", "0.01993", "0.636", "model, extracted array"
+   "model_trim", "at most 1, 20 seeds", "code", "0 to 2 over 20 seeds", "", "", "-1", "model, extracted array"
    "model_trim_spread", "at most 1 (stretch), 20 seeds", "code", "1 to 2 over 20 seeds", "", "", "-1 (stretch)", "model, extracted array"
 
 The drawn array's own configuration:
@@ -152,18 +156,15 @@ The drawn array's own configuration:
 Open items
 ----------
 
-Three rows of the converter's configuration are not met. Each is listed in signoff/pending with its reason and names the records of three attempts (doc/attempts/), which the design notes tell in full.
+Every row of the specification is met at every corner, and the supply ends of the VCMT, preamplifier headroom and hold droop rows are met too. Two items stand in signoff/pending.
 
 .. csv-table::
-   :header: row, limit, best figure, where
+   :header: item, limit, figure, where
 
-   hold_droop, at most 0.25 LSB, 0.70 LSB, "fast_hot, schematic with the extracted array"
-   preamp_headroom_supply, at least 50 mV, "-60.8 mV (20.8 mV at typ)", "fast_hot and typ at 1.08 V, schematic"
-   vcmt_supply, 0.30 to 0.40 V, "0.413 V and 0.294 V", "slow_cold at 1.32 V and fast_hot at 1.08 V, schematic"
+   model_trim, at most 1 code, "2 codes in seed 19 of 20", "model with the extracted array, typ"
+   logic_listed_miss, listed case, "code 15 where 13 is ideal", "RTL bench"
 
-The held top plate of a near-full-scale input sits about 86 mV below VSS for the first trial at fast_hot and leaks through its reset gate, and the model's spectrum carries that leakage at every corner (SNDR 60.05 dB at fast_hot). The preamplifier's common-mode window closes at ff, 85 C and 1.08 V with its present stack of devices. VCMT follows the supply because the beta multiplier's current does. A cascoded core met vcmt_supply and halved the hold droop, but left the DC operating point of the DAC's decks at slow_cold to ngspice's transient fallback, so it was not kept.
-
-The sequencer's bench keeps one calibration case as a listed miss (``MISS listed``), where the two sides' bridges are 1.7 LSB apart with a 5 LSB offset and the search ends two codes from the ideal. Sides drawn alike differ by mismatch alone, under 0.03 LSB. The comparator noise stretch row (150 uVrms) is missed, at 198.9 to 213.7 uVrms.
+The model's first calibration of seed 19 ends on search code 13 where its own table's best code is 15, with 0.238 LSB of weight error left, and the DNL of that seed stays within its row. The comparator before this revision gave at most one code in every seed, and its offset spread is unchanged, so the cause is not yet analysed. The sequencer's bench keeps one calibration case as a listed miss (``MISS listed``), where the two sides' bridges are 1.7 LSB apart with a 5 LSB offset and the search ends two codes from the ideal. Sides drawn alike differ by mismatch alone, under 0.03 LSB.
 
 Budgets
 -------
@@ -176,29 +177,29 @@ The budgets of the plan are set beside the run's figures line by line. The noise
    :header: line, budget, typ, slow_cold, fast_hot
 
    "quantization", "508", 507, 507, 507
-   "comparator noise", "275", 217, 213, 230
+   "comparator noise", "275", 114, 101, 125
    "kT/C", "40", 43, 36, 49
-   "sampling distortion", "320", 15, 27, 12
-   "residual DNL and calibration", "250", 37, 17, 29
-   "total", "800 (700 planned)", 555, 552, 560
-   "SNDR (dB)", "57", 60.19, 60.24, 60.05
+   "sampling distortion", "320", 15, 27, 11
+   "residual DNL and calibration", "250", 37, 17, 14
+   "total", "800 (700 planned)", 523, 520, 525
+   "SNDR (dB)", "57", 60.71, 60.78, 60.62
 
 .. csv-table:: DNL after calibration, LSB, model, 20 seeds at typ
    :header: line, budget, run
 
-   "MSB mismatch, codes below 256, 512 and 768", "0.45", "0.321"
-   "trim residue at the code found", "0.125", "0.144"
+   "MSB mismatch, codes below 256, 512 and 768", "0.45", "0.362"
+   "trim residue at the code found", "0.125", "0.238"
    "calibration noise, largest distance from the best code over 33 calibrations", "0.1 LSB rms", "2 codes"
    "extracted coupling (plate_weights)", "0.1", "0.010"
-   "largest DNL", "0.7", "0.321"
+   "largest DNL", "0.7", "0.362"
 
 .. csv-table:: Power at typ, uW, convert bench on transistors
    :header: supply, blocks, budget, run
 
-   VDDB, "bias cell with the VCMT buffer", "18 (bias alone)", 70.7
-   VREF, DAC, 22, 17.6
-   VDD, "preamplifier, latch, drivers, sampler", 106, 51.5
-   all, , "200 (150 planned)", 139.8
+   VDDB, "bias cell with the VCMT follower", 10, 12.2
+   VREF, "DAC and the VCMT divider", 18, 23.0
+   VDD, "preamplifier, latch, drivers, sampler", 17, 16.7
+   all, , "200 (70 at most, 45 planned)", 51.9
 
 .. end of budgets
 
@@ -209,7 +210,7 @@ Spectrum on transistors
 
 The spectrum bench runs the whole converter on transistors at one corner, from power-up and calibration through 64 conversions of a continuous sine at -1 dBFS and 484.375 kHz (31 cycles in 64 samples), with a common mode of 0.45 V and 100 Ohm sources. The SNDR of a record is the power of a sine fitted at the known frequency, together with an offset, over the power of what the fit leaves. The same fit is applied to the model's codes at the same sampling instants and search code and to an ideal quantiser of the input at each falling edge of SAMPLE_TOP. The model takes the input through its own sampling path, while the ideal quantiser has none, so its code differences include the delay of that path. The phase of each fit gives the lag of its record behind the ideal quantiser's, which is the delay from the falling edge of SAMPLE_TOP to the effective sampling instant.
 
-The bench is not part of the sign-off configuration and is not run in CI. ``make spectrum`` runs it at the three corners side by side, each for about 40 minutes of CPU, and ``python3 doc/spectrum_table.py`` types out its table from the figures that each run leaves in build/spectrum. No run of the whole record is recorded at this revision.
+The bench is not part of the sign-off configuration and is not run in CI. ``make spectrum`` runs it at the three corners side by side, each for about 40 minutes of CPU, and ``python3 doc/spectrum_table.py`` types out its table from the figures that each run leaves in build/spectrum. ``make spectrum`` was started at revision e21ee87 beside the whole run above. At fast_hot it stopped at 15.5 us, inside the record, on a vanishing timestep at node vref, so it gave no figure, and the typ and slow_cold runs had not finished when this datasheet was written. No transistor SNDR is recorded yet, and the datasheet's SNDR figure is the model's.
 
 Power
 -----
@@ -232,4 +233,4 @@ The DNL and INL are those of the seed with the largest DNL, the spectrum that of
 Runs
 ----
 
-The figures come from ``.ci/run`` on a clean clone of revision bba9a56 with an empty HOME, which ran ``signoff run signoff/dac_array.toml`` (SIGNOFF PASS) and ``signoff run signoff/jinbridge.toml`` (SIGNOFF OPEN, with every failing row in signoff/pending) on an 8-core machine in 22.7 minutes of wall time. The tables and plots were typed out from that run. The records of three attempts for each open row were then named in the configuration, and ``.ci/run`` on a clean clone of revision 299474b gave the same value for every row in 19.2 minutes, with the three open rows reported as unmet and recorded as out of reach. The model bench took 35 to 47 s a run there (its own block simulations and the model), the convert bench 11 to 13 minutes a corner, and the flow bench 2.6 minutes.
+The figures come from ``.ci/run`` on a clean clone of revision e21ee87 with an empty HOME, 37.1 minutes of wall time and 251 CPU minutes on an 8-core machine, over the 30 minutes aimed at, because the convert bench now also runs at fast_hot and 1.08 V and the comparator benches take longer with the slower quarter-current preamplifier (comp_offset about 100 s a seed against 23 s). ``signoff run signoff/dac_array.toml`` ended SIGNOFF PASS. ``signoff run signoff/jinbridge.toml`` ended SIGNOFF FAIL, only because the model's sampler deck at mismatch seed 3 fell back to a transient operating point. The shared bias lines now start the bias outputs and VCMT from their levels (revision 23d0adf). The operating points of the sampler and dac decks of every seed and corner of that run were checked with it, and the four seeded model rows, the DNL budget and the plots were typed out from ``signoff sim signoff/jinbridge.toml model --corner typ --samples 20`` at that revision. No whole run of revision 23d0adf is recorded here. The convert bench took 15.5 to 19.4 minutes a corner and the model bench about 1 minute a run.

@@ -51,7 +51,7 @@ The layout is typed out by `make layout` (build/layout/dac_array.gds, never comm
 
 ## Results
 
-Every figure below comes from one whole run of .ci/run on a clean clone of revision bba9a56 with an empty HOME (`signoff run signoff/dac_array.toml`, SIGNOFF PASS, and `signoff run signoff/jinbridge.toml`, SIGNOFF OPEN with every failing row in signoff/pending), 22.7 minutes of wall time on an 8-core machine. A second run at revision 299474b, which names the records of three attempts for each open row, gave the same value for every row in 19.2 minutes. "schematic, extracted array" marks a bench that simulates the capacitance-only extraction of the drawn DAC array with every other block as its schematic, and "model, extracted array" the model with the weights of that extraction. Two values in a cell are the row's two `at` settings (temperature -40 and 85 C for bias_startup, supply 1.08 and 1.32 V for the _supply rows), and the _low_supply rows run at fast_hot with the supply at 1.08 V. The margin is the worst value's distance inside its limit, negative outside. Rows that are not met are listed with their reasons in signoff/pending. The tables are typed out by `python3 doc/results.py build/signoff`, which fills the same tables into the datasheet.
+Every figure below comes from one whole run of .ci/run on a clean clone of revision e21ee87 with an empty HOME, 37.1 minutes of wall time and 251 CPU minutes on an 8-core machine (`signoff run signoff/dac_array.toml` SIGNOFF PASS, `signoff run signoff/jinbridge.toml` SIGNOFF FAIL). That run failed only because the operating point of the model's sampler deck at mismatch seed 3 fell back to a transient one, so the four seeded model rows (dnl, dnl_uncalibrated, model_trim, model_trim_spread), the DNL budget and the plots come from `signoff sim signoff/jinbridge.toml model --corner typ --samples 20` at revision 23d0adf, which starts the bias outputs and VCMT of the shared bias lines from their levels. That revision's operating points were checked on the sampler and dac decks of every seed and corner of the whole run, not by another whole run. "schematic, extracted array" marks a bench that simulates the capacitance-only extraction of the drawn DAC array with every other block as its schematic, and "model, extracted array" the model with the weights of that extraction. Two values in a cell are the row's two `at` settings (temperature -40 and 85 C for bias_startup, supply 1.08 and 1.32 V for the _supply rows), and the _low_supply rows run at fast_hot with the supply at 1.08 V. The margin is the worst value's distance inside its limit, negative outside. Rows that are not met are listed with their reasons in signoff/pending. The tables are typed out by `python3 doc/results.py build/signoff`, which fills the same tables into the datasheet.
 
 <!-- results: typed out by doc/results.py -->
 
@@ -60,47 +60,51 @@ The converter's configuration:
 | row | limit | unit | typ | slow_cold | fast_hot | margin | view |
 |---|---|---|---|---|---|---|---|
 | calibration_typ | at least 1 | flag | 1 |  |  | 0 | schematic, extracted array |
-| ramp_typ | at most 2 | LSB | 0.3667 |  |  | 1.63 | schematic, extracted array |
+| ramp_typ | at most 2 | LSB | 0.25 |  |  | 1.75 | schematic, extracted array |
 | calibration_corners | at least 1 | flag | 1 | 1 | 1 | 0 | schematic, extracted array |
-| ramp_corners | at most 2 | LSB | 0.3667 | 0.3667 | 0.3667 | 1.63 | schematic, extracted array |
+| ramp_corners | at most 2 | LSB | 0.25 | 0.25 | 0.25 | 1.75 | schematic, extracted array |
 | model_agreement | at most 1 | LSB | 0 | 0 | 0 | 1 | schematic, extracted array |
-| power | at most 200 | uW | 139.8 |  |  | 60.2 | schematic, extracted array |
-| dnl | at most 0.7, 20 seeds | LSB | 0.1126 to 0.3212 over 20 seeds |  |  | 0.379 | model, extracted array |
-| dnl_uncalibrated | printed (stretch), 20 seeds | LSB | 0.2186 to 0.6275 over 20 seeds |  |  |  | model, extracted array |
-| sndr | at least 57 | dB | 60.19 | 60.24 | 60.05 | 3.05 | model, extracted array |
-| sndr_stretch | at least 60 (stretch) | dB | 60.19 | 60.24 | 60.05 | 0.0529 (stretch) | model, extracted array |
-| comparator_noise | at most 250 | uVrms | 202.4 | 198.9 | 213.7 | 36.3 | schematic, extracted array |
-| comparator_noise_stretch | at most 150 (stretch) | uVrms | 202.4 | 198.9 | 213.7 | -63.7 (stretch) | schematic, extracted array |
-| comparator_speed | at most 12 | ns |  | 1.539 |  | 10.5 | schematic |
-| comparator_offset | printed (stretch), 20 seeds | mV | -6.636 to 6.182 (mean ±3 sigma) |  |  |  | schematic |
-| preamp_stability | at least 45 | deg | 53.38 | 63 | 46.73 | 1.73 | schematic |
-| bias_startup | at most 1 | us | 0.2282 / 0.1889 | 0.4403 / 0.459 | 0.1705 / 0.27 | 0.541 | schematic |
+| power | at most 200 | uW | 51.87 |  |  | 148 | schematic, extracted array |
+| dnl | at most 0.7, 20 seeds | LSB | 0.08559 to 0.3619 over 20 seeds |  |  | 0.338 | model, extracted array |
+| dnl_uncalibrated | printed (stretch), 20 seeds | LSB | 0.2413 to 0.5387 over 20 seeds |  |  |  | model, extracted array |
+| sndr | at least 57 | dB | 60.71 | 60.78 | 60.62 | 3.62 | model, extracted array |
+| sndr_stretch | at least 60 (stretch) | dB | 60.71 | 60.78 | 60.62 | 0.624 (stretch) | model, extracted array |
+| comparator_noise | at most 250 | uVrms | 106.1 | 94.34 | 116.1 | 134 | schematic, extracted array |
+| comparator_noise_stretch | at most 150 (stretch) | uVrms | 106.1 | 94.34 | 116.1 | 33.9 (stretch) | schematic, extracted array |
+| comparator_speed | at most 12 | ns |  | 1.167 |  | 10.8 | schematic |
+| comparator_offset | printed (stretch), 20 seeds | mV | -6.934 to 6.814 (mean ±3 sigma) |  |  |  | schematic |
+| preamp_stability | at least 45 | deg | 77.83 | 81.07 | 74.89 | 29.9 | schematic |
+| bias_startup | at most 1 | us | 0.2255 / 0.3077 | 0.4117 / 0.4719 | 0.1477 / 0.2153 | 0.528 | schematic |
 | logic_bench | at most 0 | count | 0 |  |  | 0 | RTL |
 | logic_reset | at most 0 | count | 0 |  |  | 0 | RTL |
 | flow_violations | at most 0 | count | 0 |  |  | 0 | flow |
-| flow_slack_slow | at least 0 | ns | 0.372 |  |  | 0.372 | flow |
-| flow_slack_fast | at least 0 | ns | 0.128 |  |  | 0.128 | flow |
-| plate_low | at least -0.15 | V | -0.0648 | -0.02846 | -0.07436 | 0.0756 | schematic, extracted array |
-| top_headroom | at least 0 | V | 0.4216 | 0.2021 | 0.5623 | 0.202 | schematic, extracted array |
-| boundary_error | at most 0.25 | LSB | 0.04931 | 0.02821 | 0.00264 | 0.201 | schematic, extracted array |
-| calibration_reading | at most 0.25 | LSB | 0.07394 | 0.06531 | 0.1371 | 0.113 | schematic, extracted array |
-| preamp_headroom | at least 50 | mV | 87.27 | 98.52 | 65.21 | 15.2 | schematic |
-| vcmt | at least 0.3, at most 0.4 | V | 0.3503 | 0.3809 | 0.3312 | 0.0191 | schematic |
-| comparator_memory | at most 0.05 | mV | 0.0039 | 0.0039 | 0.0039 | 0.0461 | schematic |
-| vcmt_stability | at least 45 | deg | 99.84 | 101.7 | 97.62 | 52.6 | schematic, extracted array |
-| vcmt_recovery | at most 187.5 | ns | 80.6 | 148.2 | 44.16 | 39.3 | schematic, extracted array |
-| preamp_headroom_supply | at least 50 | mV | 20.76 / 158.2 | 98.52 / 130.9 | -60.8 / 65.21 | -111 | schematic |
-| vcmt_supply | at least 0.3, at most 0.4 | V | 0.3318 / 0.3675 | 0.3809 / 0.4131 | 0.2935 / 0.3312 | -0.0131 | schematic |
-| sampler_bump | at most 150 | Ohm | 8.829 | 22.03 | 8.631 | 128 | schematic, extracted array |
-| hold_droop | at most 0.25 | LSB | 0.009061 | 0.0001036 | 0.7006 | -0.451 | schematic, extracted array |
-| trim_step | at most 0.25 | LSB | 0.1742 | 0.1754 | 0.1734 | 0.0746 | schematic, extracted array |
+| flow_slack_slow | at least 0 | ns | 0.366 |  |  | 0.366 | flow |
+| flow_slack_fast | at least 0 | ns | 0.125 |  |  | 0.125 | flow |
+| plate_low | at least -0.15 | V | -0.0257 | -0.02215 | -0.02517 | 0.124 | schematic, extracted array |
+| top_headroom | at least 0 | V | 0.3224 | 0.1458 | 0.4671 | 0.146 | schematic, extracted array |
+| boundary_error | at most 0.25 | LSB | 0.04939 | 0.02798 | 0.002457 | 0.201 | schematic, extracted array |
+| calibration_reading | at most 0.25 | LSB | 0.07383 | 0.06482 | 0.1373 | 0.113 | schematic, extracted array |
+| calibration_low_supply | at least 1 | flag |  |  | 1 | 0 | schematic, extracted array |
+| ramp_low_supply | at most 2 | LSB |  |  | 0.75 | 1.25 | schematic, extracted array |
+| power_target | at most 70 | uW | 51.87 |  |  | 18.1 | schematic, extracted array |
+| preamp_headroom | at least 50 | mV | 89.34 | 56.98 | 71.19 | 6.98 | schematic |
+| vcmt | at least 0.3, at most 0.4 | V | 0.3839 | 0.3861 | 0.3816 | 0.0139 | schematic |
+| comparator_memory | at most 0.05 | mV | 0.0003 | 0.0003 | 0.0003 | 0.0497 | schematic |
+| vcmt_stability | at least 45 | deg | 105.5 | 106.2 | 104.9 | 59.9 | schematic, extracted array |
+| vcmt_recovery | at most 187.5 | ns | 16.02 | 120.2 | 11.34 | 67.3 | schematic, extracted array |
+| preamp_headroom_supply | at least 50 | mV | 75.83 / 101.6 | 56.98 / 80.15 | 59.83 / 71.19 | 6.98 | schematic |
+| vcmt_supply | at least 0.3, at most 0.4 | V | 0.3836 / 0.3842 | 0.3861 / 0.3866 | 0.3809 / 0.3816 | 0.0134 | schematic |
+| sampler_bump | at most 150 | Ohm | 9.046 | 21.85 | 8.573 | 128 | schematic, extracted array |
+| hold_droop | at most 0.25 | LSB | 0.003808 | 0.0004875 | 0.1811 | 0.0689 | schematic, extracted array |
+| hold_droop_supply | at most 0.25 | LSB | 0.003276 / 0.004737 | 0.0004875 / 0.0007008 | 0.1724 / 0.1811 | 0.0689 | schematic, extracted array |
+| trim_step | at most 0.25 | LSB | 0.1741 | 0.1754 | 0.1734 | 0.0746 | schematic, extracted array |
 | trim_reach_light | at least 2 | LSB | 2.413 | 2.51 | 2.27 | 0.27 | schematic, extracted array |
 | trim_reach_heavy | at least 2 | LSB | 2.182 | 2.12 | 2.283 | 0.12 | schematic, extracted array |
-| trim_residue | at most 0.125, 20 seeds | LSB | 0.02917 to 0.0805 over 20 seeds |  |  | 0.0445 | schematic, extracted array |
+| trim_residue | at most 0.125, 20 seeds | LSB | 0.0004 to 0.08136 over 20 seeds |  |  | 0.0436 | schematic, extracted array |
 | trim_best_inside | at least 1, at most 30, 20 seeds | code | 14 to 15 over 20 seeds |  |  | 13 | schematic, extracted array |
 | plate_weights | at most 0.1 | LSB | 0.008744 | 0.007963 | 0.009696 | 0.0903 | schematic, extracted array |
-| dnl_corners | at most 0.7 | LSB | 0.06364 | 0.05078 | 0.02208 | 0.636 | model, extracted array |
-| model_trim | at most 1, 20 seeds | code | 0 to 1 over 20 seeds |  |  | 0 | model, extracted array |
+| dnl_corners | at most 0.7 | LSB | 0.06351 | 0.05082 | 0.01993 | 0.636 | model, extracted array |
+| model_trim | at most 1, 20 seeds | code | 0 to 2 over 20 seeds |  |  | -1 | model, extracted array |
 | model_trim_spread | at most 1 (stretch), 20 seeds | code | 1 to 2 over 20 seeds |  |  | -1 (stretch) | model, extracted array |
 
 The drawn array's own configuration:
