@@ -121,7 +121,7 @@ The drawn array's own configuration:
 ![Spectrum at the corner with the lowest SNDR](doc/plots/model_spectrum.png)
 ![Trim table](doc/plots/trim_table.png)
 
-The plots are typed out by `python3 doc/plots.py build/signoff/jinbridge/spec` from the same run: the model bench's seed with the largest DNL, its corner with the lowest SNDR, and the dac bench's table at typ on the extracted array. The crossings of the specified ranges beyond the three corners are in doc/crossings.rst.
+The plots are typed out by `python3 doc/plots.py build/signoff/jinbridge/spec` from the same run: the model bench's seed with the largest DNL, its corner with the lowest SNDR, and the dac bench's table at typ on the extracted array. The crossings of the specified ranges beyond the three corners are in doc/crossings.rst, which was typed out before this revision's bias, VCMT and comparator and has not been rerun since.
 
 ## Set-up
 
