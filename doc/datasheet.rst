@@ -233,4 +233,4 @@ The DNL and INL are those of the seed with the largest DNL, the spectrum that of
 Runs
 ----
 
-The figures come from ``.ci/run`` on a clean clone of revision e21ee87 with an empty HOME, 37.1 minutes of wall time and 251 CPU minutes on an 8-core machine, over the 30 minutes aimed at, because the convert bench now also runs at fast_hot and 1.08 V and the comparator benches take longer with the slower quarter-current preamplifier (comp_offset about 100 s a seed against 23 s). ``signoff run signoff/dac_array.toml`` ended SIGNOFF PASS. ``signoff run signoff/jinbridge.toml`` ended SIGNOFF FAIL, only because the model's sampler deck at mismatch seed 3 fell back to a transient operating point. The shared bias lines now start the bias outputs and VCMT from their levels (revision 23d0adf). The operating points of the sampler and dac decks of every seed and corner of that run were checked with it, and the four seeded model rows, the DNL budget and the plots were typed out from ``signoff sim signoff/jinbridge.toml model --corner typ --samples 20`` at that revision. No whole run of revision 23d0adf is recorded here. The convert bench took 15.5 to 19.4 minutes a corner and the model bench about 1 minute a run.
+The figures come from ``.ci/run`` on a clean clone of revision e21ee87 with an empty HOME, 37.1 minutes of wall time and 251 CPU minutes on an 8-core machine, over the 30 minutes aimed at, because the convert bench now also runs at fast_hot and 1.08 V and the comparator benches take longer with the slower quarter-current preamplifier (comp_offset about 100 s a seed against 23 s). ``signoff run signoff/dac_array.toml`` ended SIGNOFF PASS. ``signoff run signoff/jinbridge.toml`` ended SIGNOFF FAIL, only because the model's sampler deck at mismatch seed 3 fell back to a transient operating point. The shared bias lines now start the bias outputs and VCMT from their levels (revision 23d0adf). The operating points of the sampler and dac decks of every seed and corner of that run were checked with it, and the four seeded model rows, the DNL budget and the plots were typed out from ``signoff sim signoff/jinbridge.toml model --corner typ --samples 20`` at that revision. At that revision ``signoff sim signoff/jinbridge.toml dac --corner typ --samples 20`` also met every dac row at every seed. No whole run of revision 23d0adf is recorded here. The convert bench took 15.5 to 19.4 minutes a corner and the model bench about 1 minute a run.
