@@ -209,6 +209,12 @@ Attempts named as text
 Report databases committed as test inputs
    The flow bench's tests read three KLayout result databases from tests/cases/, which are verification output in form. The tests now type out each database (clean, two markers, cut short) from a few lines of their own.
 
+Operating point lost at some mismatch seeds
+   The whole run at revision 8e1f6b7 (``.ci/run`` on a clean clone) failed at dac seed 10 and at the model's sampler deck at seed 13, where gmin and source stepping failed and ngspice fell back to a transient operating point, which those benches count as a failed run. The bias cell alone converged at the same seed. A starting guess for the four bias outputs in the shared bias lines fixed both, but the next whole run (revision e21ee87) failed the same way at the sampler deck of seed 3, so the guess had only moved the failure. With VCMT at 0.385 V added to the guess, the tran operating point of the sampler and dac decks of all 20 seeds and of the ten corner decks of that run converged without a fallback (those decks, cut after their operating point, outside the project's benches), and ``signoff sim signoff/jinbridge.toml dac --corner typ --samples 20`` and ``... model --corner typ --samples 20`` ran every seed.
+
+Sign-off run over its time
+   The whole run at e21ee87 took 37.1 minutes and 251 CPU minutes against about 22 minutes and 138 CPU minutes before. The convert bench runs a fourth time, at fast_hot and 1.08 V, each convert run now takes 15.5 to 19.4 minutes against 11 to 13, and comp_offset takes about 100 s a seed against 23 s. A copy of comp_offset at fast_hot without the equalizing switches, or without the output capacitors, took 89 and 99 s against 100 s, so neither is the cause, and the cause is not yet found.
+
 Model
 -----
 
