@@ -60,6 +60,7 @@ TOP_PORTS = (
 )
 
 PLATES = ["v(xadc.topp)", "v(xadc.topn)", "v(xadc.xp)", "v(xadc.xn)"]
+VCMT = "v(xadc.vcmt)"
 
 # what calibration and the conversions are read from
 SEQUENCE_WAVES = (
@@ -317,7 +318,30 @@ def figures(waves, vdd, vref, table):
         out[f"{label}_max_v"] = highs[label]
     out["plate_low_v"] = min(lows.values())
     out["top_headroom_v"] = vdd - max(highs["topp"], highs["topn"])
+
+    out.update(vcmt_at_releases(waves, vdd, falls[0]))
     return out
+
+
+def vcmt_at_releases(waves, vdd, first_conversion):
+    """VCMT as each top-plate reset lets go, from the first calibration conversion through the
+    first conversion after calibration: the level that every top plate is sampled at."""
+    time = waves["time"]
+    sample_top, vcmt = need(waves, "v(sample_top)", VCMT)
+    releases = crossings(time, sample_top, vdd / 2, "fall")
+    releases = releases[releases <= first_conversion + 1e-12]
+    if releases.size < 2:
+        raise BenchError(f"{releases.size} top-plate releases up to the first conversion, at least 2 expected")
+    levels = np.interp(releases, time, vcmt)
+    calibration = levels[:-1]
+    return {
+        "vcmt_release_first_v": float(levels[0]),
+        "vcmt_release_cal_min_v": float(calibration.min()),
+        "vcmt_release_cal_max_v": float(calibration.max()),
+        "vcmt_release_conversion_v": float(levels[-1]),
+        "vcmt_release_min_v": float(levels.min()),
+        "vcmt_release_max_v": float(levels.max()),
+    }
 
 
 def agreement(results, converter):
@@ -375,7 +399,7 @@ def main():
         cosim = sequencer(root)
         table = trim_table(header, netlist, workdir / "trim")
         stop = sample_instants()[-1] + 12 * PERIOD
-        waves_wanted = SEQUENCE_WAVES + ["v(vref_source)", "i(vvdd)", "i(vvddb)", "i(vvref)"] + PLATES
+        waves_wanted = SEQUENCE_WAVES + ["v(vref_source)", "i(vvdd)", "i(vvddb)", "i(vvref)"] + PLATES + [VCMT]
         waves = simulate(workdir, deck(header, netlist, root, cosim, vdd, vref, stop, waves_wanted))
         results = figures(waves, vdd, vref, table)
         if "ramp_error_lsb" in results:

@@ -93,6 +93,8 @@ def synthetic_waves(cal_words=RAW_WORDS, decoys=True):
         waves[name] = np.full_like(time, -10e-6)
     for name in convert.PLATES:
         waves[name] = np.full_like(time, 0.3)
+    # vcmt dips through the first calibration conversion and is back by the first conversion
+    waves[convert.VCMT] = np.where(time < 10 * PERIOD, 0.25, 0.38)
     return waves
 
 
@@ -110,6 +112,22 @@ def test_raw_results_come_on_their_own_strobe():
     assert out["trim_code"] == 15
     assert out["trim_best"] == 14
     assert out["boundary_error_lsb"] == pytest.approx(0.12)
+
+
+def test_vcmt_read_at_every_top_plate_release_up_to_the_first_conversion():
+    out = convert.figures(synthetic_waves(), VDD, 0.9, TABLE)
+    assert out["vcmt_release_first_v"] == pytest.approx(0.25)
+    assert out["vcmt_release_cal_min_v"] == pytest.approx(0.25)
+    assert out["vcmt_release_conversion_v"] == pytest.approx(0.38)
+    assert out["vcmt_release_min_v"] == pytest.approx(0.25)
+    assert out["vcmt_release_max_v"] == pytest.approx(0.38)
+
+
+def test_missing_vcmt_fails():
+    waves = synthetic_waves()
+    del waves[convert.VCMT]
+    with pytest.raises(WaveformError):
+        convert.figures(waves, VDD, 0.9, TABLE)
 
 
 def test_raw_results_short_of_a_calibration_fail():
