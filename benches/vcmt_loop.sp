@@ -2,6 +2,8 @@ vcmt buffer loop and its recovery from a reset kick
 
 .csparam low_level={vref/4}
 .csparam high_level={3*vref/4}
+.csparam mid_level={vref/2}
+.csparam quarter={vref/4}
 
 * the bootstrap nodes of the reset gates have no dc path while SAMPLE_TOP is high
 .option rshunt=1e13
@@ -23,11 +25,11 @@ vsample sample 0 0
 vsampletop sample_top 0 pwl(0 {vdd} 5n {vdd} 5.1n 0 20n 0 20.1n {vdd})
 vlow low 0 0
 vhigh high 0 {vdd}
-xsampler vinp vinn msb msb msb msb msb msb msb_n msb_n msb_n msb_n msb_n msb_n topp topn xp xn vcmt
+xsampler vinp vinn msb msb msb msb p9 msb msb_n msb_n msb_n msb_n n9 msb_n topp topn xp xn vcmt
 + sample sample_top vdd 0 sampler
 xarray topp topn xp xn
-+ low low low low vref msb msb msb msb msb msb low low low
-+ low low low low vref msb_n msb_n msb_n msb_n msb_n msb_n low low low
++ low low low low vref msb msb msb msb p9 msb low low low
++ low low low low vref msb_n msb_n msb_n msb_n n9 msb_n low low low
 + low low low high low low low high
 + high high high low high high high low vcmt 0 dac_array
 
@@ -57,12 +59,28 @@ rmsb msb_source msb 50
 vmsb_n msb_n_source 0 pwl(0 {vref - plate_from} 1500n {vref - plate_from} 1500.5n {vref - plate_to})
 rmsb_n msb_n_source msb_n 50
 
+* common-mode kick: plate 9 of both sides steps the same way by VREF/2 on top of the plate
+* levels, about 1.1 pC through each side's top-plate reset gate, all of it drawn from VCMT;
+* a mode change of the sequencer that moved plate 9 on one side made such a step
+.param common_from=0 common_to=0
+vp9 p9_source 0 pwl(0 {plate_from + common_from} 1500n {plate_from + common_from} 1500.5n {plate_to + common_to})
+rp9 p9_source p9 50
+vn9 n9_source 0 pwl(0 {vref - plate_from + common_from} 1500n {vref - plate_from + common_from}
++ 1500.5n {vref - plate_to + common_to})
+rn9 n9_source n9 50
+
 .control
 save v(vcmt) v(vcmt_idle) v(xsampler.rst)
 let margin = 1e6
 let recovery = 0
+let recovery_common = 0
 let kick_time = 1500e-9
+let kind = 0
+let stop_time = 0
+let last_time = 0
 let sign = 1
+let common_from = 0
+let common_to = 0
 
 op
 let vcmt_v = v(vcmt)
@@ -102,49 +120,87 @@ end
 echo "phase_margin_deg = $&margin"
 
 * kicks of both signs, each timed from its start to the last point 1 mV away; the first reset
-* after the operating point moves VCMT by tens of mV, so the kick waits until VCMT is still
-while sign > -2
-  if sign > 0
-    alterparam plate_from = $&low_level
-    alterparam plate_to = $&high_level
+* after the operating point moves VCMT by tens of mV, so the kick waits until VCMT is still.
+* kinds 0 and 1 are the differential kicks, 2 and 3 the common-mode ones
+while kind < 4
+  let sign = 1
+  if kind = 1 | kind = 3
+    let sign = -1
+  end
+  if kind < 2
+    alterparam common_from = 0
+    alterparam common_to = 0
+    if sign > 0
+      alterparam plate_from = $&low_level
+      alterparam plate_to = $&high_level
+    else
+      alterparam plate_from = $&high_level
+      alterparam plate_to = $&low_level
+    end
   else
-    alterparam plate_from = $&high_level
-    alterparam plate_to = $&low_level
+    let common_from = -sign * quarter
+    let common_to = sign * quarter
+    alterparam plate_from = $&mid_level
+    alterparam plate_to = $&mid_level
+    alterparam common_from = $&common_from
+    alterparam common_to = $&common_to
   end
   reset
-  tran 0.2n 2300n
+  let stop_time = 2300e-9
+  if kind > 1
+    let stop_time = 6500e-9
+  end
+  let last_time = stop_time - 1e-9
+  tran 0.2n $&stop_time
   meas tran before find v(vcmt) at=1499n
   meas tran earlier find v(vcmt) at=1399n
   let drift = abs(before - earlier)
   let away = abs(v(vcmt) - before) - 1e-3
-  meas tran at_end find away at=2299n
+  meas tran at_end find away at=$&last_time
+  let recovery_now = 1e6
   if drift > 0.2e-3
-    echo "vcmt still moving before the kick"
-    let recovery = 1e6
+    echo "vcmt still moving before kick $&kind"
   else
   if at_end > 0
-    echo "vcmt not back within 1 mV after the kick"
-    let recovery = 1e6
+    echo "vcmt not back within 1 mV after kick $&kind"
   else
     meas tran back when away=0 cross=last
     let recovery_now = (back - kick_time) * 1e9
     let swing_mv = vecmax(abs(v(vcmt) - before)) * 1e3
-    if sign > 0
+    if kind = 0
       echo "recovery_up_ns = $&recovery_now"
       echo "swing_up_mv = $&swing_mv"
-    else
+    end
+    if kind = 1
       echo "recovery_down_ns = $&recovery_now"
       echo "swing_down_mv = $&swing_mv"
     end
-    if recovery_now > recovery
-      let recovery = recovery_now
+    if kind = 2
+      echo "recovery_common_up_ns = $&recovery_now"
+      echo "swing_common_up_mv = $&swing_mv"
+    end
+    if kind = 3
+      echo "recovery_common_down_ns = $&recovery_now"
+      echo "swing_common_down_mv = $&swing_mv"
     end
   end
   end
-  let sign = sign - 2
+  if kind < 2
+    if recovery_now > recovery
+      let recovery = recovery_now
+    end
+  else
+    if recovery_now > recovery_common
+      let recovery_common = recovery_now
+    end
+  end
+  let kind = kind + 1
 end
 if recovery < 1e6
   echo "recovery_ns = $&recovery"
+end
+if recovery_common < 1e6
+  echo "recovery_common_ns = $&recovery_common"
 end
 .endc
 

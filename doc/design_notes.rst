@@ -1,5 +1,5 @@
 Design notes
-=====
+============
 
 Each entry is a failure met while the converter was built, with its cause and the fix that was made. Figures name the run that showed them and whether it simulated the schematic or the extracted array. Entries of the first transistor cut come first in each section.
 
@@ -179,7 +179,6 @@ VCMT slow to recover from a reset kick
 
 VCMT follower offset
    The first follower cut to two and three mirror units drew its pair and its mirror as single wide fingers, one four times the width of the other, and gave VCMT 20 to 160 mV below the divider (a dc operating point of the bias cell alone, outside the project's benches) because the kit's threshold depends on finger width. The wide device of each pair is now four fingers of its partner's width, and the offset is -4.1 to 0.4 mV over the three corners.
-=======
 Cascode bias far from the cascodes
    NCASC and PCASC came from single diodes (0.5 by 9 um and 1 by 5 um) with 0.38 and 0.48 V of overdrive, while the cascodes they bias run about 0.07 V above threshold. At ff, 85 C and 1.08 V (``signoff sim signoff/jinbridge.toml preamp_loop --corner fast_hot``, schematic) the PMOS output cascodes sat 55 mV inside triode and the common-mode amplifier's tail 32 mV, while the folding sinks kept 262 mV and the top sources 168 mV. Each generator is now a self-cascode: a copy of the cascode it biases at the same current density, over a triode device whose gate is tied to the same node. A long triode device (1 by 40 um) drops I/(mobility times overdrive), which in an operating-point copy of the bench (outside the project's benches, schematic, with the quarter-current preamplifier described under Comparator) gave fold nodes of 0.15, 0.25 and 0.36 V at slow_cold, typ and fast_hot and 1.08 V, so the sinks ran short at slow_cold (35 mV) and the PMOS cascodes at fast_hot (20 mV). A short narrow device (0.15 by 6 um for NCASC, 0.3 by 5 um for PCASC) sits near saturation, and its drop follows the sink's vdsat over the corners. With the preamplifier of the first cut, the same copy then gave a smallest margin of 53.9 mV, the load diodes' at ff, 85 C and 1.08 V, because a diode in weak inversion keeps vgs only about a threshold above its vdsat. The diodes and their replica were made narrow and long (1 by 1.2 um and 4 by 1.2 um) to run in moderate inversion, which also lowered their gm and noise. The same bench at all three corners with the at settings gave a smallest margin of 77.2 mV (fast_hot, 1.08 V, load diodes) and phase margins of 52.9 to 67.2 deg.
 
