@@ -61,6 +61,10 @@ TOP_PORTS = (
 
 PLATES = ["v(xadc.topp)", "v(xadc.topn)", "v(xadc.xp)", "v(xadc.xn)"]
 VCMT = "v(xadc.vcmt)"
+# high while the preamplifier's outputs and fold nodes are equalized
+RELEASE = "v(xadc.xpreamp.switch)"
+# a trial's top plates count as settled once TOPP - TOPN stays within this of its value at the set edge
+SETTLED_LSB = 0.1
 
 # what calibration and the conversions are read from
 SEQUENCE_WAVES = (
@@ -320,7 +324,49 @@ def figures(waves, vdd, vref, table):
     out["top_headroom_v"] = vdd - max(highs["topp"], highs["topn"])
 
     out.update(vcmt_at_releases(waves, vdd, falls[0]))
+    out.update(release_settling(waves, vdd, cal_start))
     return out
+
+
+def release_settling(waves, vdd, start):
+    """How long after TOPP - TOPN settles the preamplifier's equalizer lets go, in every bit trial
+    from start on: the release less the last instant that the difference stood more than
+    SETTLED_LSB from its value at the set edge, and the difference's distance from that value at
+    the release. A trial is a set edge whose reset phase had the top-plate reset gates off."""
+    time = waves["time"]
+    latch_set, sample_top, release, topp, topn = need(waves, "v(latch_set)", "v(sample_top)", RELEASE, *PLATES[:2])
+    difference = topp - topn
+    sets = crossings(time, latch_set, vdd / 2, "rise")
+    sets = sets[sets > start]
+    releases = crossings(time, release, vdd / 2, "fall")
+    margins, residues = [], []
+    for set_edge in sets:
+        reset_start = set_edge - PERIOD / 2
+        if extremes(time, sample_top, reset_start, set_edge)[1] > vdd / 2:
+            continue
+        inside = releases[(releases > reset_start) & (releases < set_edge)]
+        if inside.size != 1:
+            raise BenchError(f"{inside.size} equalizer releases in the reset phase before the set edge at {set_edge * 1e9:.1f} ns")
+        final = float(np.interp(set_edge, time, difference))
+        window = (time > reset_start) & (time < set_edge)
+        distance = np.abs(difference[window] - final) - SETTLED_LSB * measure.LSB
+        settled = reset_start
+        if (distance > 0).any():
+            last = np.flatnonzero(distance > 0)[-1]
+            times = time[window]
+            settled = times[last]
+            if last + 1 < times.size:
+                share = distance[last] / (distance[last] - distance[last + 1])
+                settled += share * (times[last + 1] - times[last])
+        margins.append(inside[0] - settled)
+        residues.append(abs(float(np.interp(inside[0], time, difference)) - final) / measure.LSB)
+    if not margins:
+        raise BenchError("no bit trial after the start of calibration")
+    return {
+        "release_trials": len(margins),
+        "release_margin_ns": float(min(margins)) * 1e9,
+        "release_residue_lsb": float(max(residues)),
+    }
 
 
 def vcmt_at_releases(waves, vdd, first_conversion):
@@ -399,7 +445,7 @@ def main():
         cosim = sequencer(root)
         table = trim_table(header, netlist, workdir / "trim")
         stop = sample_instants()[-1] + 12 * PERIOD
-        waves_wanted = SEQUENCE_WAVES + ["v(vref_source)", "i(vvdd)", "i(vvddb)", "i(vvref)"] + PLATES + [VCMT]
+        waves_wanted = SEQUENCE_WAVES + ["v(vref_source)", "i(vvdd)", "i(vvddb)", "i(vvref)"] + PLATES + [VCMT, RELEASE, "v(latch_set)"]
         waves = simulate(workdir, deck(header, netlist, root, cosim, vdd, vref, stop, waves_wanted))
         results = figures(waves, vdd, vref, table)
         if "ramp_error_lsb" in results:
