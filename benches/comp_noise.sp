@@ -29,6 +29,12 @@ xpre topp topn outp outn equalize pbias pcasc nbias ncasc vdd 0 preamp
 xlatch outp outn latch_set decision equalize vdd 0 latch
 
 .control
+op
+let load_p_na = @n.xpre.xmdp.nsg13_lv_nmos[ids] * 1e9
+let load_n_na = @n.xpre.xmdn.nsg13_lv_nmos[ids] * 1e9
+echo "load_p_na = $&load_p_na"
+echo "load_n_na = $&load_n_na"
+
 * a .noise estimate: devices are silent in transient, and the clocked
 * comparator has no periodic noise analysis here
 noise v(outp, outn) vin dec 20 1k 1G

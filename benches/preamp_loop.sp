@@ -46,6 +46,12 @@ echo "bias_power_uw = $&bias_power_uw"
 echo "vcmt_buffer_power_uw = $&vcmt_buffer_power_uw"
 echo "bias_core_power_uw = $&bias_core_power_uw"
 
+* load currents
+let load_p_na = @n.xpre.xmdp.nsg13_lv_nmos[ids] * 1e9
+let load_n_na = @n.xpre.xmdn.nsg13_lv_nmos[ids] * 1e9
+echo "load_p_na = $&load_p_na"
+echo "load_n_na = $&load_n_na"
+
 * saturation margin vds - vdsat; psp reports both as magnitudes for either type.
 * the equalizing switches and their timing are off here and are no amplifying devices
 let sat_xmt1 = @n.xpre.xmt1.nsg13_lv_pmos[vsat] * 1e3
@@ -64,14 +70,14 @@ let sat_xmsp1 = @n.xpre.xmsp1.nsg13_lv_nmos[vsat] * 1e3
 echo "sat_xmsp1_mv = $&sat_xmsp1"
 let sat_xmsp2 = @n.xpre.xmsp2.nsg13_lv_nmos[vsat] * 1e3
 echo "sat_xmsp2_mv = $&sat_xmsp2"
-let sat_xmscp = @n.xpre.xmscp.nsg13_lv_nmos[vsat] * 1e3
-echo "sat_xmscp_mv = $&sat_xmscp"
+let sat_xmsp3 = @n.xpre.xmsp3.nsg13_lv_nmos[vsat] * 1e3
+echo "sat_xmsp3_mv = $&sat_xmsp3"
 let sat_xmsn1 = @n.xpre.xmsn1.nsg13_lv_nmos[vsat] * 1e3
 echo "sat_xmsn1_mv = $&sat_xmsn1"
 let sat_xmsn2 = @n.xpre.xmsn2.nsg13_lv_nmos[vsat] * 1e3
 echo "sat_xmsn2_mv = $&sat_xmsn2"
-let sat_xmscn = @n.xpre.xmscn.nsg13_lv_nmos[vsat] * 1e3
-echo "sat_xmscn_mv = $&sat_xmscn"
+let sat_xmsn3 = @n.xpre.xmsn3.nsg13_lv_nmos[vsat] * 1e3
+echo "sat_xmsn3_mv = $&sat_xmsn3"
 let sat_xmcp = @n.xpre.xmcp.nsg13_lv_nmos[vsat] * 1e3
 echo "sat_xmcp_mv = $&sat_xmcp"
 let sat_xmcn = @n.xpre.xmcn.nsg13_lv_nmos[vsat] * 1e3
@@ -84,28 +90,34 @@ let sat_xmtp = @n.xpre.xmtp.nsg13_lv_pmos[vsat] * 1e3
 echo "sat_xmtp_mv = $&sat_xmtp"
 let sat_xmtn = @n.xpre.xmtn.nsg13_lv_pmos[vsat] * 1e3
 echo "sat_xmtn_mv = $&sat_xmtn"
+let sat_xmtcp = @n.xpre.xmtcp.nsg13_lv_pmos[vsat] * 1e3
+echo "sat_xmtcp_mv = $&sat_xmtcp"
+let sat_xmtcn = @n.xpre.xmtcn.nsg13_lv_pmos[vsat] * 1e3
+echo "sat_xmtcn_mv = $&sat_xmtcn"
 let sat_xmdp = @n.xpre.xmdp.nsg13_lv_nmos[vsat] * 1e3
 echo "sat_xmdp_mv = $&sat_xmdp"
 let sat_xmdn = @n.xpre.xmdn.nsg13_lv_nmos[vsat] * 1e3
 echo "sat_xmdn_mv = $&sat_xmdn"
-let sat_xmds = @n.xpre.xmds.nsg13_lv_nmos[vsat] * 1e3
-echo "sat_xmds_mv = $&sat_xmds"
+let sat_xmrs = @n.xpre.xmrs.nsg13_lv_pmos[vsat] * 1e3
+echo "sat_xmrs_mv = $&sat_xmrs"
 let sat_xmdr = @n.xpre.xmdr.nsg13_lv_nmos[vsat] * 1e3
 echo "sat_xmdr_mv = $&sat_xmdr"
-let sat_xmdrs = @n.xpre.xmdrs.nsg13_lv_nmos[vsat] * 1e3
-echo "sat_xmdrs_mv = $&sat_xmdrs"
-let sat_xmct = @n.xpre.xmct.nsg13_lv_pmos[vsat] * 1e3
+let sat_xmct = @n.xpre.xmct.nsg13_lv_nmos[vsat] * 1e3
 echo "sat_xmct_mv = $&sat_xmct"
-let sat_xmca = @n.xpre.xmca.nsg13_lv_pmos[vsat] * 1e3
+let sat_xmca = @n.xpre.xmca.nsg13_lv_nmos[vsat] * 1e3
 echo "sat_xmca_mv = $&sat_xmca"
-let sat_xmcb = @n.xpre.xmcb.nsg13_lv_pmos[vsat] * 1e3
+let sat_xmca2 = @n.xpre.xmca2.nsg13_lv_nmos[vsat] * 1e3
+echo "sat_xmca2_mv = $&sat_xmca2"
+let sat_xmcb = @n.xpre.xmcb.nsg13_lv_nmos[vsat] * 1e3
 echo "sat_xmcb_mv = $&sat_xmcb"
-let sat_xmla = @n.xpre.xmla.nsg13_lv_nmos[vsat] * 1e3
+let sat_xmcb2 = @n.xpre.xmcb2.nsg13_lv_nmos[vsat] * 1e3
+echo "sat_xmcb2_mv = $&sat_xmcb2"
+let sat_xmla = @n.xpre.xmla.nsg13_lv_pmos[vsat] * 1e3
 echo "sat_xmla_mv = $&sat_xmla"
-let sat_xmlb = @n.xpre.xmlb.nsg13_lv_nmos[vsat] * 1e3
+let sat_xmlb = @n.xpre.xmlb.nsg13_lv_pmos[vsat] * 1e3
 echo "sat_xmlb_mv = $&sat_xmlb"
 let sat_margin_mv = 1e6
-foreach value sat_xmt1 sat_xmt2 sat_xmt3 sat_xmt4 sat_xmip sat_xmin sat_xmsp1 sat_xmsp2 sat_xmscp sat_xmsn1 sat_xmsn2 sat_xmscn sat_xmcp sat_xmcn sat_xmpcp sat_xmpcn sat_xmtp sat_xmtn sat_xmdp sat_xmdn sat_xmds sat_xmdr sat_xmdrs sat_xmct sat_xmca sat_xmcb sat_xmla sat_xmlb
+foreach value sat_xmt1 sat_xmt2 sat_xmt3 sat_xmt4 sat_xmip sat_xmin sat_xmsp1 sat_xmsp2 sat_xmsp3 sat_xmsn1 sat_xmsn2 sat_xmsn3 sat_xmcp sat_xmcn sat_xmpcp sat_xmpcn sat_xmtp sat_xmtn sat_xmtcp sat_xmtcn sat_xmdp sat_xmdn sat_xmrs sat_xmdr sat_xmct sat_xmca sat_xmca2 sat_xmcb sat_xmcb2 sat_xmla sat_xmlb
   let candidate = $value
   if candidate < sat_margin_mv
     let sat_margin_mv = candidate

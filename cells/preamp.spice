@@ -10,39 +10,42 @@ xmt4 tail PBIAS VDD VDD sg13_lv_pmos w=2u l=1u ad=0.58p as=0.58p pd=4.58u ps=4.5
 xmip fold_n TOPP tail tail sg13_lv_pmos w=24u l=0.5u ng=4 ad=2.9p as=4.3p pd=15.5u ps=23.2u $ weak inversion for gm per current and low 1/f noise
 xmin fold_p TOPN tail tail sg13_lv_pmos w=24u l=0.5u ng=4 ad=2.9p as=4.3p pd=15.5u ps=23.2u
 
-* folding sinks, 1.75 units of the nbias reference and a common-mode unit a side
-xmsp1 fold_p NBIAS VSS VSS sg13_lv_nmos w=2u l=1u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-xmsp2 fold_p NBIAS VSS VSS sg13_lv_nmos w=1.5u l=1u ad=0.435p as=0.435p pd=3.58u ps=3.58u
-xmscp fold_p cmfb VSS VSS sg13_lv_nmos w=1u l=1u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ a copy of xmlb
-xmsn1 fold_n NBIAS VSS VSS sg13_lv_nmos w=2u l=1u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-xmsn2 fold_n NBIAS VSS VSS sg13_lv_nmos w=1.5u l=1u ad=0.435p as=0.435p pd=3.58u ps=3.58u
-xmscn fold_n cmfb VSS VSS sg13_lv_nmos w=1u l=1u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+* folding sinks, long because their mismatch sets most of the offset
+xmsp1 fold_p NBIAS VSS VSS sg13_lv_nmos w=1.6u l=1.5u ad=0.464p as=0.464p pd=3.78u ps=3.78u
+xmsp2 fold_p NBIAS VSS VSS sg13_lv_nmos w=1.6u l=1.5u ad=0.464p as=0.464p pd=3.78u ps=3.78u
+xmsp3 fold_p NBIAS VSS VSS sg13_lv_nmos w=1.6u l=1.5u ad=0.464p as=0.464p pd=3.78u ps=3.78u
+xmsn1 fold_n NBIAS VSS VSS sg13_lv_nmos w=1.6u l=1.5u ad=0.464p as=0.464p pd=3.78u ps=3.78u
+xmsn2 fold_n NBIAS VSS VSS sg13_lv_nmos w=1.6u l=1.5u ad=0.464p as=0.464p pd=3.78u ps=3.78u
+xmsn3 fold_n NBIAS VSS VSS sg13_lv_nmos w=1.6u l=1.5u ad=0.464p as=0.464p pd=3.78u ps=3.78u
 
-* cascodes, at the current density of their self-cascode copies in the bias cell
-xmcp OUTP NCASC fold_p VSS sg13_lv_nmos w=1u l=0.5u ad=0.29p as=0.29p pd=2.58u ps=2.58u
-xmcn OUTN NCASC fold_n VSS sg13_lv_nmos w=1u l=0.5u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+* cascodes
+xmcp OUTP NCASC fold_p VSS sg13_lv_nmos w=1.5u l=0.5u ad=0.435p as=0.435p pd=3.58u ps=3.58u $ below the density of its bias copy, which lifts the fold nodes for the sinks at ss, 1.08 V and -40 C
+xmcn OUTN NCASC fold_n VSS sg13_lv_nmos w=1.5u l=0.5u ad=0.435p as=0.435p pd=3.58u ps=3.58u
 xmpcp OUTP PCASC top_p VDD sg13_lv_pmos w=2u l=0.5u ad=0.58p as=0.58p pd=4.58u ps=4.58u
 xmpcn OUTN PCASC top_n VDD sg13_lv_pmos w=2u l=0.5u ad=0.58p as=0.58p pd=4.58u ps=4.58u
 
-* top sources, half a unit a side; little current here keeps their noise low
-xmtp top_p PBIAS VDD VDD sg13_lv_pmos w=2u l=1u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-xmtn top_n PBIAS VDD VDD sg13_lv_pmos w=2u l=1u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+* top sources, a fixed part and 1.4 times the common-mode amplifier's reference side
+xmtp top_p PBIAS VDD VDD sg13_lv_pmos w=0.8u l=1u ad=0.232p as=0.232p pd=2.18u ps=2.18u
+xmtn top_n PBIAS VDD VDD sg13_lv_pmos w=0.8u l=1u ad=0.232p as=0.232p pd=2.18u ps=2.18u
+xmtcp top_p cmfb VDD VDD sg13_lv_pmos w=1.4u l=1u ad=0.406p as=0.406p pd=3.38u ps=3.38u
+xmtcn top_n cmfb VDD VDD sg13_lv_pmos w=1.4u l=1u ad=0.406p as=0.406p pd=3.38u ps=3.38u
 
-* diode load; its current against the input current sets the gain near 25 dB
-xmdp OUTP OUTP sense VSS sg13_lv_nmos w=0.5u l=2.4u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ a quarter of the w/l at a quarter of the current keeps moderate inversion, so vgs stays above vdsat at ff and 85 C
-xmdn OUTN OUTN sense VSS sg13_lv_nmos w=0.5u l=2.4u ad=0.145p as=0.145p pd=1.58u ps=1.58u
-xmds sense NBIAS VSS VSS sg13_lv_nmos w=0.5u l=4.5u ad=0.145p as=0.145p pd=1.58u ps=1.58u
+* diode loads, each about half of its branch
+xmdp OUTP OUTP VSS VSS sg13_lv_nmos w=0.15u l=6u ad=0.044p as=0.044p pd=0.88u ps=0.88u $ strong inversion, I/gm near 0.2 V, so the offset current of a mismatch seed moves its gm little
+xmdn OUTN OUTN VSS VSS sg13_lv_nmos w=0.15u l=6u ad=0.044p as=0.044p pd=0.88u ps=0.88u
 
-* replica of one load diode on ncasc, the common-mode reference
-xmdr VDD NCASC reference VSS sg13_lv_nmos w=2u l=2.4u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-xmdrs reference NBIAS VSS VSS sg13_lv_nmos w=0.5u l=4.5u ad=0.145p as=0.145p pd=1.58u ps=1.58u
+* replica load diode on a quarter unit of pbias, the common-mode reference
+xmrs reference PBIAS VDD VDD sg13_lv_pmos w=1u l=1u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xmdr reference reference VSS VSS sg13_lv_nmos w=0.15u l=6u ad=0.044p as=0.044p pd=0.88u ps=0.88u
 
-* common-mode amplifier
-xmct cm_tail PBIAS VDD VDD sg13_lv_pmos w=4u l=1u ad=1.16p as=1.16p pd=8.58u ps=8.58u
-xmca cm_a sense cm_tail cm_tail sg13_lv_pmos w=1u l=0.5u ad=0.29p as=0.29p pd=2.58u ps=2.58u
-xmcb cmfb reference cm_tail cm_tail sg13_lv_pmos w=1u l=0.5u ad=0.29p as=0.29p pd=2.58u ps=2.58u
-xmla cm_a cm_a VSS VSS sg13_lv_nmos w=1u l=1u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ long for its headroom at ff and 85 C
-xmlb cmfb cmfb VSS VSS sg13_lv_nmos w=1u l=1u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+* common-mode amplifier; each output drives half of its sensing side
+xmct cm_tail NBIAS VSS VSS sg13_lv_nmos w=1.6u l=1.5u ad=0.464p as=0.464p pd=3.78u ps=3.78u $ a copy of one folding sink, so its current tracks theirs over the corners
+xmca cm_a OUTP cm_tail VSS sg13_lv_nmos w=1u l=0.5u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xmca2 cm_a OUTN cm_tail VSS sg13_lv_nmos w=1u l=0.5u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xmcb cmfb reference cm_tail VSS sg13_lv_nmos w=1u l=0.5u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xmcb2 cmfb reference cm_tail VSS sg13_lv_nmos w=1u l=0.5u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xmla cm_a cm_a VDD VDD sg13_lv_pmos w=1u l=1u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xmlb cmfb cmfb VDD VDD sg13_lv_pmos w=1u l=1u ad=0.29p as=0.29p pd=2.58u ps=2.58u
 
 * equalizing switches, on from the latch's decision until a few ns into the next reset, so
 * every bit trial starts from balanced outputs and fold nodes however far the last input drove
