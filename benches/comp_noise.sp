@@ -29,6 +29,7 @@ xpre topp topn outp outn equalize pbias pcasc nbias ncasc vdd 0 preamp
 xlatch outp outn latch_set decision equalize vdd 0 latch
 
 .control
+* load currents
 op
 let load_p_na = @n.xpre.xmdp.nsg13_lv_nmos[ids] * 1e9
 let load_n_na = @n.xpre.xmdn.nsg13_lv_nmos[ids] * 1e9
