@@ -63,8 +63,10 @@ PLATES = ["v(xadc.topp)", "v(xadc.topn)", "v(xadc.xp)", "v(xadc.xn)"]
 VCMT = "v(xadc.vcmt)"
 # high while the preamplifier's outputs and fold nodes are equalized
 RELEASE = "v(xadc.xpreamp.switch)"
-# a trial's top plates count as settled once TOPP - TOPN stays within this of its value at the set edge
-SETTLED_LSB = 0.1
+BOTTOM_PLATES = [f"v(xadc.{side}{index})" for side in ("bp", "bn") for index in range(14)]
+# A bottom plate counts as settled within this of its level at the set edge: a tenth of an LSB of
+# TOPP - TOPN, for plate 9, which moves its top plate by about half of its own step.
+SETTLED_V = 0.1 * measure.LSB / 0.5
 
 # what calibration and the conversions are read from
 SEQUENCE_WAVES = (
@@ -329,17 +331,19 @@ def figures(waves, vdd, vref, table):
 
 
 def release_settling(waves, vdd, start):
-    """How long after TOPP - TOPN settles the preamplifier's equalizer lets go, in every bit trial
-    from start on: the release less the last instant that the difference stood more than
-    SETTLED_LSB from its value at the set edge, and the difference's distance from that value at
-    the release. A trial is a set edge whose reset phase had the top-plate reset gates off."""
+    """How long after the DAC settles the preamplifier's equalizer lets go, in every bit trial from
+    start on: the release less the last instant that a bottom plate stood more than SETTLED_V from
+    its level at the set edge, with the earliest and latest release after the rising edge. A trial
+    is a set edge whose reset phase had the top-plate reset gates off. The top plates themselves
+    are not used, because the preamplifier's input pair couples its own fold nodes onto them for
+    the whole reset phase."""
     time = waves["time"]
-    latch_set, sample_top, release, topp, topn = need(waves, "v(latch_set)", "v(sample_top)", RELEASE, *PLATES[:2])
-    difference = topp - topn
+    latch_set, sample_top, release = need(waves, "v(latch_set)", "v(sample_top)", RELEASE)
+    plates = need(waves, *BOTTOM_PLATES)
     sets = crossings(time, latch_set, vdd / 2, "rise")
     sets = sets[sets > start]
     releases = crossings(time, release, vdd / 2, "fall")
-    margins, residues = [], []
+    margins, delays = [], []
     for set_edge in sets:
         reset_start = set_edge - PERIOD / 2
         if extremes(time, sample_top, reset_start, set_edge)[1] > vdd / 2:
@@ -347,25 +351,26 @@ def release_settling(waves, vdd, start):
         inside = releases[(releases > reset_start) & (releases < set_edge)]
         if inside.size != 1:
             raise BenchError(f"{inside.size} equalizer releases in the reset phase before the set edge at {set_edge * 1e9:.1f} ns")
-        final = float(np.interp(set_edge, time, difference))
         window = (time > reset_start) & (time < set_edge)
-        distance = np.abs(difference[window] - final) - SETTLED_LSB * measure.LSB
+        times = time[window]
         settled = reset_start
-        if (distance > 0).any():
-            last = np.flatnonzero(distance > 0)[-1]
-            times = time[window]
-            settled = times[last]
-            if last + 1 < times.size:
-                share = distance[last] / (distance[last] - distance[last + 1])
-                settled += share * (times[last + 1] - times[last])
+        for plate in plates:
+            distance = np.abs(plate[window] - np.interp(set_edge, time, plate)) - SETTLED_V
+            if (distance > 0).any():
+                last = np.flatnonzero(distance > 0)[-1]
+                when = times[last]
+                if last + 1 < times.size:
+                    when += distance[last] / (distance[last] - distance[last + 1]) * (times[last + 1] - times[last])
+                settled = max(settled, when)
         margins.append(inside[0] - settled)
-        residues.append(abs(float(np.interp(inside[0], time, difference)) - final) / measure.LSB)
+        delays.append(inside[0] - reset_start)
     if not margins:
         raise BenchError("no bit trial after the start of calibration")
     return {
         "release_trials": len(margins),
         "release_margin_ns": float(min(margins)) * 1e9,
-        "release_residue_lsb": float(max(residues)),
+        "release_delay_min_ns": float(min(delays)) * 1e9,
+        "release_delay_max_ns": float(max(delays)) * 1e9,
     }
 
 
@@ -445,7 +450,7 @@ def main():
         cosim = sequencer(root)
         table = trim_table(header, netlist, workdir / "trim")
         stop = sample_instants()[-1] + 12 * PERIOD
-        waves_wanted = SEQUENCE_WAVES + ["v(vref_source)", "i(vvdd)", "i(vvddb)", "i(vvref)"] + PLATES + [VCMT, RELEASE, "v(latch_set)"]
+        waves_wanted = SEQUENCE_WAVES + ["v(vref_source)", "i(vvdd)", "i(vvddb)", "i(vvref)"] + PLATES + [VCMT, RELEASE, "v(latch_set)"] + BOTTOM_PLATES
         waves = simulate(workdir, deck(header, netlist, root, cosim, vdd, vref, stop, waves_wanted))
         results = figures(waves, vdd, vref, table)
         if "ramp_error_lsb" in results:

@@ -96,22 +96,22 @@ def synthetic_waves(cal_words=RAW_WORDS, decoys=True):
     # vcmt dips through the first calibration conversion and is back by the first conversion
     waves[convert.VCMT] = np.where(time < 10 * PERIOD, 0.25, 0.38)
 
-    # bit trials in periods 20 to 24: the dac steps 20 mV at each rising edge and settles with a
-    # 1 ns time constant, while the equalizer lets go 6 ns into the reset phase
+    # bit trials in periods 20 to 24: plate 9 of each side steps 0.9 V at each rising edge and
+    # settles with a 1 ns time constant, while the equalizer lets go 6 ns into the reset phase
     latch_set = np.zeros_like(time)
     release = np.zeros_like(time)
-    difference = np.zeros_like(time)
+    for name in convert.BOTTOM_PLATES:
+        waves[name] = np.zeros_like(time)
     for period in range(20, 25):
         edge = period * PERIOD
         latch_set[(time >= edge + PERIOD / 2) & (time < edge + PERIOD)] = VDD
         release[(time >= edge - PERIOD / 2) & (time < edge + 6e-9)] = VDD
         after = time >= edge
-        difference[after] = 20e-3 * (period % 2) * (1 - np.exp(-(time[after] - edge) / 1e-9)) \
-            + 20e-3 * ((period - 1) % 2) * np.exp(-(time[after] - edge) / 1e-9)
+        rising = 0.9 * (1 - np.exp(-(time[after] - edge) / 1e-9))
+        waves["v(xadc.bp9)"][after] = rising if period % 2 else 0.9 - rising
+        waves["v(xadc.bn9)"][after] = 0.9 - waves["v(xadc.bp9)"][after]
     waves["v(latch_set)"] = latch_set
     waves[convert.RELEASE] = release
-    waves[convert.PLATES[0]] = 0.3 + difference / 2
-    waves[convert.PLATES[1]] = 0.3 - difference / 2
     return waves
 
 
@@ -140,13 +140,13 @@ def test_vcmt_read_at_every_top_plate_release_up_to_the_first_conversion():
     assert out["vcmt_release_max_v"] == pytest.approx(0.38)
 
 
-def test_release_margin_counts_from_the_settled_top_plates():
+def test_release_margin_counts_from_the_settled_bottom_plates():
     out = convert.figures(synthetic_waves(), VDD, 0.9, TABLE)
-    # 20 mV settles to 0.1 LSB after ln(20 mV / 0.176 mV) = 4.73 time constants; the waves
-    # are sampled every ns, so the release edge reads half a ns early
+    # 0.9 V settles to 0.35 mV after ln(0.9 V / 0.35 mV) = 7.85 time constants, and the
+    # release at 6 ns reads half a ns early on waves sampled every ns
     assert out["release_trials"] == 5
-    assert out["release_margin_ns"] == pytest.approx(5.5 - 4.73, abs=0.1)
-    assert out["release_residue_lsb"] == pytest.approx(20e-3 * np.exp(-5.5) / (1.8 / 1024), rel=0.3)
+    assert out["release_delay_min_ns"] == pytest.approx(5.5, abs=0.3)
+    assert out["release_margin_ns"] == pytest.approx(5.5 - 7.85, abs=0.1)
 
 
 def test_early_release_gives_a_negative_margin():
@@ -155,7 +155,7 @@ def test_early_release_gives_a_negative_margin():
     waves[convert.RELEASE] = np.where((time % PERIOD) < 2e-9, VDD, 0.0) * (waves["v(latch_set)"] == 0) \
         + np.where((time % PERIOD) >= PERIOD / 2, VDD, 0.0)
     out = convert.figures(waves, VDD, 0.9, TABLE)
-    assert out["release_margin_ns"] == pytest.approx(1.5 - 4.73, abs=0.1)
+    assert out["release_margin_ns"] == pytest.approx(1.5 - 7.85, abs=0.1)
 
 
 def test_trial_without_a_release_fails():
