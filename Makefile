@@ -6,7 +6,7 @@ KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 RTL := rtl/jinbridge_sar.sv rtl/jinbridge_cosim.sv
 COSIM_DIR := build/cosim
-COSIM_PAIRS := 1 4
+COSIM_PAIRS := 1 8
 
 SPECTRUM_CORNERS ?= typ slow_cold fast_hot
 SPECTRUM_CONVERSIONS ?= 64

@@ -1,6 +1,6 @@
 // d_cosim takes one input and one output vector because vlnggen reorders ports
 module jinbridge_cosim #(
-    parameter int PAIRS = 4
+    parameter int PAIRS = 8
 ) (
     input  logic [2:0]  in,
     output logic [56:0] out

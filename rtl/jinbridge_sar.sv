@@ -1,5 +1,5 @@
 module jinbridge_sar #(
-    parameter int PAIRS = 4
+    parameter int PAIRS = 8
 ) (
     input  logic        CLK,
     input  logic        RST_N,
@@ -46,6 +46,12 @@ module jinbridge_sar #(
     localparam logic [13:0] STEP_CODE = 14'b111_0_00000_11111;
     localparam logic [13:0] RESOLVE_BASE_CODE = 14'b000_0_10000_00000;
     localparam logic [6:0] RESOLVE_START = 7'd64;
+
+    // The DAC holds the first calibration conversion's reset codes from reset through the bias
+    // wait, and the sampling codes in the last period before CAL_DONE, so the top plates see no
+    // common-mode step when a mode change finds the reset gates on.
+    localparam logic [13:0] WAIT_CODE_P = STEP_RESET_CODE;
+    localparam logic [13:0] WAIT_CODE_N = RESOLVE_BASE_CODE | 14'b000_0_00000_10000;  // raw 64
 
     typedef enum logic [1:0] {
         BIAS_WAIT,
@@ -108,6 +114,7 @@ module jinbridge_sar #(
         logic [9:0] trial_code;
         logic [6:0] raw;
         logic [2:0] raw_index;
+        logic       last_calibration_period;
 
         mode_next = mode;
         wait_count_next = wait_count;
@@ -211,6 +218,8 @@ module jinbridge_sar #(
         latch_window_next = 1'b0;
         dac_p_next = SAMPLING_CODE_P;
         dac_n_next = SAMPLING_CODE_N;
+        last_calibration_period = (mode_next == CALIBRATE) && (period_next == CALIBRATE_LAST) && side_next
+                                  && (pair_next == PAIR_BITS'(PAIRS - 1)) && (trial_next == 3'd0);
 
         // The latch also fires in the last sampling period, and its decision is dropped. Its
         // EQUALIZE then holds the preamplifier balanced across the dac step of the first trial,
@@ -245,6 +254,16 @@ module jinbridge_sar #(
                     dac_p_next = side_next ? resolve_code(raw) : STEP_CODE;
                     dac_n_next = side_next ? STEP_CODE : resolve_code(raw);
                 end
+                // the raw result is already registered, so the plates may leave early
+                if (last_calibration_period) begin
+                    dac_p_next = SAMPLING_CODE_P;
+                    dac_n_next = SAMPLING_CODE_N;
+                end
+            end
+
+            BIAS_WAIT: begin
+                dac_p_next = WAIT_CODE_P;
+                dac_n_next = WAIT_CODE_N;
             end
 
             default: ;
@@ -267,8 +286,8 @@ module jinbridge_sar #(
             sample_window <= 1'b0;
             top_window <= 1'b0;
             latch_window <= 1'b0;
-            DAC_P <= SAMPLING_CODE_P;
-            DAC_N <= SAMPLING_CODE_N;
+            DAC_P <= WAIT_CODE_P;
+            DAC_N <= WAIT_CODE_N;
             TRIMP <= '0;
             TRIMN <= '0;
             CODE <= '0;

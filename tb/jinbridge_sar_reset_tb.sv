@@ -12,7 +12,7 @@ module jinbridge_sar_reset_tb;
     always #31.25 if (clock_on) clk = !clk;
 
     wire [56:0] single_outputs;
-    wire [56:0] quad_outputs;
+    wire [56:0] eight_outputs;
 
     jinbridge_sar #(
         .PAIRS(1)
@@ -35,23 +35,23 @@ module jinbridge_sar_reset_tb;
     );
 
     jinbridge_sar #(
-        .PAIRS(4)
-    ) quad (
+        .PAIRS(8)
+    ) eight (
         .CLK       (clk),
         .RST_N     (rst_n),
         .DECISION  (decision),
-        .SAMPLE    (quad_outputs[0]),
-        .SAMPLE_TOP(quad_outputs[1]),
-        .LATCH_SET (quad_outputs[2]),
-        .DAC_P     (quad_outputs[16:3]),
-        .DAC_N     (quad_outputs[30:17]),
-        .TRIMP     (quad_outputs[34:31]),
-        .TRIMN     (quad_outputs[38:35]),
-        .CODE      (quad_outputs[48:39]),
-        .VALID     (quad_outputs[49]),
-        .CAL_DONE  (quad_outputs[50]),
-        .TRIM      (quad_outputs[55:51]),
-        .CAL_VALID (quad_outputs[56])
+        .SAMPLE    (eight_outputs[0]),
+        .SAMPLE_TOP(eight_outputs[1]),
+        .LATCH_SET (eight_outputs[2]),
+        .DAC_P     (eight_outputs[16:3]),
+        .DAC_N     (eight_outputs[30:17]),
+        .TRIMP     (eight_outputs[34:31]),
+        .TRIMN     (eight_outputs[38:35]),
+        .CODE      (eight_outputs[48:39]),
+        .VALID     (eight_outputs[49]),
+        .CAL_DONE  (eight_outputs[50]),
+        .TRIM      (eight_outputs[55:51]),
+        .CAL_VALID (eight_outputs[56])
     );
 
     task automatic count_unknowns(input string when);
@@ -61,8 +61,8 @@ module jinbridge_sar_reset_tb;
                 if (unknowns < 10) $display("unknown: pairs 1 output bit %0d %0s at %0t ns", index, when, $time);
                 unknowns = unknowns + 1;
             end
-            if (quad_outputs[index] === 1'bx || quad_outputs[index] === 1'bz) begin
-                if (unknowns < 10) $display("unknown: pairs 4 output bit %0d %0s at %0t ns", index, when, $time);
+            if (eight_outputs[index] === 1'bx || eight_outputs[index] === 1'bz) begin
+                if (unknowns < 10) $display("unknown: pairs 8 output bit %0d %0s at %0t ns", index, when, $time);
                 unknowns = unknowns + 1;
             end
         end

@@ -19,9 +19,9 @@ module jinbridge_sar_tb;
     );
 
     sar_channel #(
-        .PAIRS(4),
-        .NAME ("pairs4")
-    ) quad (
+        .PAIRS(8),
+        .NAME ("pairs8")
+    ) eight (
         .clk(clk)
     );
 
@@ -57,32 +57,32 @@ module jinbridge_sar_tb;
     task automatic set_model(input real error_p_lsb, input real error_n_lsb, input real offset, input real noise);
         single.bridge_error_p = error_p_lsb / 31.0;
         single.bridge_error_n = error_n_lsb / 31.0;
-        quad.bridge_error_p = error_p_lsb / 31.0;
-        quad.bridge_error_n = error_n_lsb / 31.0;
+        eight.bridge_error_p = error_p_lsb / 31.0;
+        eight.bridge_error_n = error_n_lsb / 31.0;
         single.offset_lsb = offset;
-        quad.offset_lsb = offset;
+        eight.offset_lsb = offset;
         single.noise_lsb = noise;
-        quad.noise_lsb = noise;
+        eight.noise_lsb = noise;
     endtask
 
-    task automatic calibrate_both(output integer found_single, output integer found_quad);
+    task automatic calibrate_both(output integer found_single, output integer found_eight);
         fork
             single.calibrate(found_single);
-            quad.calibrate(found_quad);
+            eight.calibrate(found_eight);
         join
     endtask
 
     task automatic conversion_case(input string name, input real input_lsb, input integer expected);
-        integer result_single, result_quad;
+        integer result_single, result_eight;
         real vdiff;
         vdiff = input_lsb * LSB;
         fork
             single.convert(vdiff, result_single);
-            quad.convert(vdiff, result_quad);
+            eight.convert(vdiff, result_eight);
         join
         case_result($sformatf("conversion %0s %0d", name, expected),
-                    result_single == expected && result_quad == expected,
-                    $sformatf("vdiff %.6f V (%.1f LSB), codes %0d and %0d", vdiff, input_lsb, result_single, result_quad));
+                    result_single == expected && result_eight == expected,
+                    $sformatf("vdiff %.6f V (%.1f LSB), codes %0d and %0d", vdiff, input_lsb, result_single, result_eight));
     endtask
 
     // The transfer is floor(512 + Vdiff/LSB), so code D is centred at (D - 511.5) LSB and
@@ -90,7 +90,7 @@ module jinbridge_sar_tb;
     task automatic conversions;
         integer centres[0:13];
         integer transitions[0:5];
-        integer index, found_single, found_quad;
+        integer index, found_single, found_eight;
         centres[0] = 0;
         centres[1] = 1;
         centres[2] = 2;
@@ -112,7 +112,7 @@ module jinbridge_sar_tb;
         transitions[4] = 513;
         transitions[5] = 1023;
         set_model(0.0, 0.0, 0.0, 0.0);
-        calibrate_both(found_single, found_quad);
+        calibrate_both(found_single, found_eight);
         for (index = 0; index < 14; index = index + 1)
             conversion_case("centre", centres[index] - 511.5, centres[index]);
         for (index = 0; index < 6; index = index + 1) begin
@@ -128,14 +128,14 @@ module jinbridge_sar_tb;
     endtask
 
     task automatic calibration_case(input real error_p, input real error_n, input real offset);
-        integer found_single, found_quad, ideal;
+        integer found_single, found_eight, ideal;
         set_model(error_p, error_n, offset, 0.0);
-        calibrate_both(found_single, found_quad);
+        calibrate_both(found_single, found_eight);
         ideal = single.ideal_trim();
         case_result($sformatf("calibration bridge %.2f %.2f LSB offset %.1f LSB", error_p, error_n, offset),
                     found_single >= ideal - 1 && found_single <= ideal + 1
-                    && found_quad >= ideal - 1 && found_quad <= ideal + 1,
-                    $sformatf("ideal %0d, pairs 1 %0d, pairs 4 %0d", ideal, found_single, found_quad));
+                    && found_eight >= ideal - 1 && found_eight <= ideal + 1,
+                    $sformatf("ideal %0d, pairs 1 %0d, pairs 8 %0d", ideal, found_single, found_eight));
     endtask
 
     // bridge errors across the trim range against offsets of both signs, first with the
@@ -166,121 +166,137 @@ module jinbridge_sar_tb;
 
     // comparator noise of the budget, 0.16 LSB at the input
     task automatic noise_averaging;
-        integer seed, found_single, found_quad, ideal, worst_quad, miss_quad;
-        real sum_single, sum_quad, square_single, square_quad, spread_single, spread_quad;
+        integer seed, found_single, found_eight, ideal, worst_eight, miss_eight;
+        real sum_single, sum_eight, square_single, square_eight, spread_single, spread_eight;
         set_model(0.55, 0.7, 1.5, 0.16);
         ideal = single.ideal_trim();
         sum_single = 0.0;
-        sum_quad = 0.0;
+        sum_eight = 0.0;
         square_single = 0.0;
-        square_quad = 0.0;
-        worst_quad = 0;
+        square_eight = 0.0;
+        worst_eight = 0;
         for (seed = 1; seed <= SEEDS; seed = seed + 1) begin
             single.noise_seed = 1000 + seed;
-            quad.noise_seed = 2000 + seed;
-            calibrate_both(found_single, found_quad);
+            eight.noise_seed = 2000 + seed;
+            calibrate_both(found_single, found_eight);
             sum_single = sum_single + found_single;
-            sum_quad = sum_quad + found_quad;
+            sum_eight = sum_eight + found_eight;
             square_single = square_single + found_single * found_single;
-            square_quad = square_quad + found_quad * found_quad;
-            miss_quad = found_quad - ideal;
-            if (miss_quad < 0) miss_quad = -miss_quad;
-            if (miss_quad > worst_quad) worst_quad = miss_quad;
+            square_eight = square_eight + found_eight * found_eight;
+            miss_eight = found_eight - ideal;
+            if (miss_eight < 0) miss_eight = -miss_eight;
+            if (miss_eight > worst_eight) worst_eight = miss_eight;
         end
         spread_single = $sqrt(square_single / SEEDS - (sum_single / SEEDS) * (sum_single / SEEDS));
-        spread_quad = $sqrt(square_quad / SEEDS - (sum_quad / SEEDS) * (sum_quad / SEEDS));
-        case_result("noise averaging spread", spread_quad <= 0.75 * spread_single,
-                    $sformatf("trim standard deviation over %0d seeds, pairs 1 %.3f, pairs 4 %.3f codes, means %.2f and %.2f",
-                              SEEDS, spread_single, spread_quad, sum_single / SEEDS, sum_quad / SEEDS));
-        case_result("noise averaging worst", worst_quad <= 1,
-                    $sformatf("largest trim error with pairs 4 %0d codes from ideal %0d", worst_quad, ideal));
+        spread_eight = $sqrt(square_eight / SEEDS - (sum_eight / SEEDS) * (sum_eight / SEEDS));
+        case_result("noise averaging spread", spread_eight <= 0.75 * spread_single,
+                    $sformatf("trim standard deviation over %0d seeds, pairs 1 %.3f, pairs 8 %.3f codes, means %.2f and %.2f",
+                              SEEDS, spread_single, spread_eight, sum_single / SEEDS, sum_eight / SEEDS));
+        case_result("noise averaging worst", worst_eight <= 1,
+                    $sformatf("largest trim error with pairs 8 %0d codes from ideal %0d", worst_eight, ideal));
     endtask
 
     task automatic restart_case(input string name, input integer mode, input integer period, input integer trial,
                                 input integer side, input bit low_half, input integer clean_single,
-                                input integer clean_quad, input integer code_single, input integer code_quad);
-        integer found_single, found_quad, result_single, result_quad, mismatches;
-        mismatches = single.failures + quad.failures;
+                                input integer clean_eight, input integer code_single, input integer code_eight);
+        integer found_single, found_eight, result_single, result_eight, mismatches;
+        mismatches = single.failures + eight.failures;
         fork
             single.reset_during(mode, period, trial, side, low_half, found_single);
-            quad.reset_during(mode, period, trial, side, low_half, found_quad);
+            eight.reset_during(mode, period, trial, side, low_half, found_eight);
         join
         fork
             single.convert(100 * LSB, result_single);
-            quad.convert(100 * LSB, result_quad);
+            eight.convert(100 * LSB, result_eight);
         join
         case_result($sformatf("restart in %0s, RST_N falling in the %0s half", name, low_half ? "low" : "high"),
-                    found_single == clean_single && found_quad == clean_quad
-                    && result_single == code_single && result_quad == code_quad
-                    && single.failures + quad.failures == mismatches,
+                    found_single == clean_single && found_eight == clean_eight
+                    && result_single == code_single && result_eight == code_eight
+                    && single.failures + eight.failures == mismatches,
                     $sformatf("trims %0d and %0d (clean %0d and %0d), codes %0d and %0d (clean %0d and %0d), %0d mismatches",
-                              found_single, found_quad, clean_single, clean_quad, result_single, result_quad,
-                              code_single, code_quad, single.failures + quad.failures - mismatches));
+                              found_single, found_eight, clean_single, clean_eight, result_single, result_eight,
+                              code_single, code_eight, single.failures + eight.failures - mismatches));
     endtask
 
     // RST_N low in the synchroniser and the bias wait, in both sides and several trials of
     // calibration, and in each of the 16 periods of a conversion
     task automatic restarts;
-        integer clean_single, clean_quad, code_single, code_quad, point;
+        integer clean_single, clean_eight, code_single, code_eight, point;
         set_model(0.7, -0.3, 2.0, 0.0);
-        calibrate_both(clean_single, clean_quad);
+        calibrate_both(clean_single, clean_eight);
         fork
             single.convert(100 * LSB, code_single);
-            quad.convert(100 * LSB, code_quad);
+            eight.convert(100 * LSB, code_eight);
         join
 
-        restart_case("the synchroniser, edge 1", WAIT, 1, -1, -1, 1'b0, clean_single, clean_quad, code_single, code_quad);
-        restart_case("the bias wait, edge 3", WAIT, 3, -1, -1, 1'b1, clean_single, clean_quad, code_single, code_quad);
-        restart_case("the bias wait, edge 10", WAIT, 10, -1, -1, 1'b0, clean_single, clean_quad, code_single, code_quad);
-        restart_case("the bias wait, edge 33", WAIT, 33, -1, -1, 1'b1, clean_single, clean_quad, code_single, code_quad);
+        restart_case("the synchroniser, edge 1", WAIT, 1, -1, -1, 1'b0, clean_single, clean_eight, code_single, code_eight);
+        restart_case("the bias wait, edge 3", WAIT, 3, -1, -1, 1'b1, clean_single, clean_eight, code_single, code_eight);
+        restart_case("the bias wait, edge 10", WAIT, 10, -1, -1, 1'b0, clean_single, clean_eight, code_single, code_eight);
+        restart_case("the bias wait, edge 33", WAIT, 33, -1, -1, 1'b1, clean_single, clean_eight, code_single, code_eight);
 
-        restart_case("calibration trial 4 side 0 period 0", CALIBRATE, 0, 4, 0, 1'b0, clean_single, clean_quad, code_single, code_quad);
-        restart_case("calibration trial 4 period 2", CALIBRATE, 2, 4, -1, 1'b0, clean_single, clean_quad, code_single, code_quad);
-        restart_case("calibration trial 4 period 8", CALIBRATE, 8, 4, -1, 1'b0, clean_single, clean_quad, code_single, code_quad);
-        restart_case("calibration trial 3 period 12", CALIBRATE, 12, 3, -1, 1'b0, clean_single, clean_quad, code_single, code_quad);
-        restart_case("calibration trial 2 side 1 period 4", CALIBRATE, 4, 2, 1, 1'b1, clean_single, clean_quad, code_single, code_quad);
-        restart_case("calibration trial 1 period 7", CALIBRATE, 7, 1, -1, 1'b0, clean_single, clean_quad, code_single, code_quad);
-        restart_case("calibration trial 0 side 1 period 11", CALIBRATE, 11, 0, 1, 1'b1, clean_single, clean_quad, code_single, code_quad);
-        restart_case("calibration trial 0 side 1 period 12", CALIBRATE, 12, 0, 1, 1'b0, clean_single, clean_quad, code_single, code_quad);
+        restart_case("calibration trial 4 side 0 period 0", CALIBRATE, 0, 4, 0, 1'b0, clean_single, clean_eight, code_single, code_eight);
+        restart_case("calibration trial 4 period 2", CALIBRATE, 2, 4, -1, 1'b0, clean_single, clean_eight, code_single, code_eight);
+        restart_case("calibration trial 4 period 8", CALIBRATE, 8, 4, -1, 1'b0, clean_single, clean_eight, code_single, code_eight);
+        restart_case("calibration trial 3 period 12", CALIBRATE, 12, 3, -1, 1'b0, clean_single, clean_eight, code_single, code_eight);
+        restart_case("calibration trial 2 side 1 period 4", CALIBRATE, 4, 2, 1, 1'b1, clean_single, clean_eight, code_single, code_eight);
+        restart_case("calibration trial 1 period 7", CALIBRATE, 7, 1, -1, 1'b0, clean_single, clean_eight, code_single, code_eight);
+        restart_case("calibration trial 0 side 1 period 11", CALIBRATE, 11, 0, 1, 1'b1, clean_single, clean_eight, code_single, code_eight);
+        restart_case("calibration trial 0 side 1 period 12", CALIBRATE, 12, 0, 1, 1'b0, clean_single, clean_eight, code_single, code_eight);
 
         for (point = 0; point < 16; point = point + 1)
             restart_case($sformatf("conversion period %0d", point), CONVERT, point, -1, -1, point % 2,
-                         clean_single, clean_quad, code_single, code_quad);
+                         clean_single, clean_eight, code_single, code_eight);
     endtask
 
     // every calibration that reaches CAL_DONE, counted apart from the reference sequence
     task automatic strobe_checks;
         case_result("calibration strobes",
-                    single.calibrations_counted > 0 && quad.calibrations_counted > 0
-                    && single.calibrations_miscounted == 0 && quad.calibrations_miscounted == 0,
-                    $sformatf("CAL_VALID strobes a calibration, pairs 1 %0d to %0d over %0d (expected 10), pairs 4 %0d to %0d over %0d (expected 40)",
+                    single.calibrations_counted > 0 && eight.calibrations_counted > 0
+                    && single.calibrations_miscounted == 0 && eight.calibrations_miscounted == 0,
+                    $sformatf("CAL_VALID strobes a calibration, pairs 1 %0d to %0d over %0d (expected 10), pairs 8 %0d to %0d over %0d (expected 80)",
                               single.fewest_strobes, single.most_strobes, single.calibrations_counted,
-                              quad.fewest_strobes, quad.most_strobes, quad.calibrations_counted));
-        case_result("VALID low before CAL_DONE", single.valid_before_done == 0 && quad.valid_before_done == 0,
-                    $sformatf("VALID strobes before CAL_DONE, %0d and %0d", single.valid_before_done, quad.valid_before_done));
+                              eight.fewest_strobes, eight.most_strobes, eight.calibrations_counted));
+        case_result("VALID low before CAL_DONE", single.valid_before_done == 0 && eight.valid_before_done == 0,
+                    $sformatf("VALID strobes before CAL_DONE, %0d and %0d", single.valid_before_done, eight.valid_before_done));
         case_result("VALID strobes every conversion and nothing else",
-                    single.valid_strobes > 0 && quad.valid_strobes > 0
-                    && single.valid_unmatched == 0 && quad.valid_unmatched == 0
-                    && single.conversions_unstrobed == 0 && quad.conversions_unstrobed == 0,
-                    $sformatf("pairs 1 %0d strobes, %0d out of place, %0d conversions without one; pairs 4 %0d, %0d, %0d",
+                    single.valid_strobes > 0 && eight.valid_strobes > 0
+                    && single.valid_unmatched == 0 && eight.valid_unmatched == 0
+                    && single.conversions_unstrobed == 0 && eight.conversions_unstrobed == 0,
+                    $sformatf("pairs 1 %0d strobes, %0d out of place, %0d conversions without one; pairs 8 %0d, %0d, %0d",
                               single.valid_strobes, single.valid_unmatched, single.conversions_unstrobed,
-                              quad.valid_strobes, quad.valid_unmatched, quad.conversions_unstrobed));
+                              eight.valid_strobes, eight.valid_unmatched, eight.conversions_unstrobed));
         case_result("CAL_VALID strobes every raw result and nothing else",
-                    single.cal_valid_strobes > 0 && quad.cal_valid_strobes > 0
-                    && single.cal_valid_unmatched == 0 && quad.cal_valid_unmatched == 0
-                    && single.calibration_conversions_unstrobed == 0 && quad.calibration_conversions_unstrobed == 0
-                    && single.cal_valid_wrong_code == 0 && quad.cal_valid_wrong_code == 0,
-                    $sformatf("pairs 1 %0d strobes, %0d out of place, %0d conversions without one, %0d codes unlike the resolving plates; pairs 4 %0d, %0d, %0d, %0d",
+                    single.cal_valid_strobes > 0 && eight.cal_valid_strobes > 0
+                    && single.cal_valid_unmatched == 0 && eight.cal_valid_unmatched == 0
+                    && single.calibration_conversions_unstrobed == 0 && eight.calibration_conversions_unstrobed == 0
+                    && single.cal_valid_wrong_code == 0 && eight.cal_valid_wrong_code == 0,
+                    $sformatf("pairs 1 %0d strobes, %0d out of place, %0d conversions without one, %0d codes unlike the resolving plates; pairs 8 %0d, %0d, %0d, %0d",
                               single.cal_valid_strobes, single.cal_valid_unmatched,
                               single.calibration_conversions_unstrobed, single.cal_valid_wrong_code,
-                              quad.cal_valid_strobes, quad.cal_valid_unmatched,
-                              quad.calibration_conversions_unstrobed, quad.cal_valid_wrong_code));
+                              eight.cal_valid_strobes, eight.cal_valid_unmatched,
+                              eight.calibration_conversions_unstrobed, eight.cal_valid_wrong_code));
+        case_result("DAC codes through the bias wait",
+                    single.wait_periods > 0 && eight.wait_periods > 0
+                    && single.wait_codes_wrong == 0 && eight.wait_codes_wrong == 0,
+                    $sformatf("first calibration conversion's reset codes, pairs 1 %0d periods off over %0d, pairs 8 %0d over %0d",
+                              single.wait_codes_wrong, single.wait_periods, eight.wait_codes_wrong, eight.wait_periods));
+        case_result("no DAC step into calibration",
+                    single.calibration_entries > 0 && eight.calibration_entries > 0
+                    && single.calibration_entry_steps == 0 && eight.calibration_entry_steps == 0,
+                    $sformatf("codes changed at the first calibration edge, pairs 1 %0d of %0d, pairs 8 %0d of %0d",
+                              single.calibration_entry_steps, single.calibration_entries,
+                              eight.calibration_entry_steps, eight.calibration_entries));
+        case_result("sampling codes before CAL_DONE",
+                    single.done_entries > 0 && eight.done_entries > 0
+                    && single.done_codes_wrong == 0 && eight.done_codes_wrong == 0,
+                    $sformatf("other codes in the last calibration period or the first conversion, pairs 1 %0d of %0d, pairs 8 %0d of %0d",
+                              single.done_codes_wrong, single.done_entries, eight.done_codes_wrong, eight.done_entries));
         case_result("CAL_VALID low after CAL_DONE",
-                    single.cal_valid_after_done == 0 && quad.cal_valid_after_done == 0
-                    && single.conversions_checked > 0 && quad.conversions_checked > 0,
+                    single.cal_valid_after_done == 0 && eight.cal_valid_after_done == 0
+                    && single.conversions_checked > 0 && eight.conversions_checked > 0,
                     $sformatf("CAL_VALID strobes after CAL_DONE, %0d and %0d, over %0d and %0d conversions",
-                              single.cal_valid_after_done, quad.cal_valid_after_done,
-                              single.conversions_checked, quad.conversions_checked));
+                              single.cal_valid_after_done, eight.cal_valid_after_done,
+                              single.conversions_checked, eight.conversions_checked));
     endtask
 
     initial begin
@@ -289,9 +305,9 @@ module jinbridge_sar_tb;
         noise_averaging();
         restarts();
         strobe_checks();
-        $display("half periods checked against the contract sequence: %0d and %0d", single.compares, quad.compares);
-        case_result("sequence checks", single.failures == 0 && quad.failures == 0,
-                    $sformatf("%0d and %0d mismatches", single.failures, quad.failures));
+        $display("half periods checked against the contract sequence: %0d and %0d", single.compares, eight.compares);
+        case_result("sequence checks", single.failures == 0 && eight.failures == 0,
+                    $sformatf("%0d and %0d mismatches", single.failures, eight.failures));
         $display("failures = %0d", failures);
         $display("listed_misses = %0d", listed_misses);
         $finish;

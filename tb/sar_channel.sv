@@ -3,7 +3,7 @@
 // one sequencer with a charge model of both DAC sides and the comparator, and a
 // reference of the contract sequence that checks every output twice a period
 module sar_channel #(
-    parameter int PAIRS = 4,
+    parameter int PAIRS = 8,
     parameter string NAME = "channel"
 ) (
     input logic clk
@@ -21,6 +21,8 @@ module sar_channel #(
 
     localparam logic [13:0] SAMPLING_CODE_P = 14'h0210;
     localparam logic [13:0] SAMPLING_CODE_N = 14'h020f;
+    localparam logic [13:0] WAIT_CODE_P = 14'h0020;
+    localparam logic [13:0] WAIT_CODE_N = 14'h0210;
 
     // bench controls
     logic   rst_n = 1'b0;
@@ -227,7 +229,10 @@ module sar_channel #(
         exp_latch_low = 1'b0;
         exp_dac_p = SAMPLING_CODE_P;
         exp_dac_n = SAMPLING_CODE_N;
-        if (ref_mode == CONVERT) begin
+        if (ref_mode == WAIT) begin
+            exp_dac_p = WAIT_CODE_P;
+            exp_dac_n = WAIT_CODE_N;
+        end else if (ref_mode == CONVERT) begin
             // the input gates close on the falling edge in period 0
             exp_sample_high = ref_period >= 1 && ref_period <= 4;
             exp_sample_low = ref_period <= 4;
@@ -258,6 +263,11 @@ module sar_channel #(
                 end
                 exp_dac_p = ref_side ? resolving_plates(trial_value) : 14'h381f;
                 exp_dac_n = ref_side ? 14'h381f : resolving_plates(trial_value);
+                // the last period before CAL_DONE
+                if (ref_period == 12 && ref_side && ref_pair == PAIRS - 1 && ref_trial == 0) begin
+                    exp_dac_p = SAMPLING_CODE_P;
+                    exp_dac_n = SAMPLING_CODE_N;
+                end
             end
         end
     endtask
@@ -453,20 +463,28 @@ module sar_channel #(
         end
     end
 
+    // The last conversion of a calibration leaves its plates at the sampling codes, so its code is
+    // read from the plates of its last trial, whose bit 0 the decision may have cleared.
     function automatic bit resolved_code_matches(input logic [13:0] stepped, input logic [13:0] resolving,
-                                                 input logic [9:0] value, input bit side);
+                                                 input logic [9:0] value, input bit side, input bit last_trial);
         logic [6:0] raw;
         raw = {resolving[4:0], resolving[11], resolving[12]};
-        resolved_code_matches = stepped === STEP_CODE && resolving[10:5] === 6'b010000 && resolving[13] === 1'b0
-                                && value === {2'b00, side, raw};
+        resolved_code_matches = stepped === STEP_CODE && resolving[10:5] === 6'b010000 && resolving[13] === 1'b0;
+        if (last_trial)
+            resolved_code_matches = resolved_code_matches && raw[0] === 1'b1
+                                    && (value === {2'b00, side, raw} || value === {2'b00, side, raw[6:1], 1'b0});
+        else
+            resolved_code_matches = resolved_code_matches && value === {2'b00, side, raw};
     endfunction
 
     function automatic bit after(input realtime start, input realtime delay);
         after = $realtime - start > delay - 0.5 && $realtime - start < delay + 0.5;
     endfunction
 
+    logic [13:0] trial_dac_p, trial_dac_n;
+
     task automatic check_strobes;
-        bit side;
+        bit side, last;
         if (rst_n !== 1'b1) return;
         if (valid === 1'b1) begin
             valid_strobes = valid_strobes + 1;
@@ -478,9 +496,16 @@ module sar_channel #(
             if (calibration_open && after(calibration_start, 7.5 * PERIOD + 5.0)) begin
                 calibration_open = 1'b0;
                 side = calibration_conversions % 2;
+                last = calibration_conversions == 10 * PAIRS - 1;
                 calibration_conversions = calibration_conversions + 1;
-                if (side ? !resolved_code_matches(dac_n, dac_p, code, side) : !resolved_code_matches(dac_p, dac_n, code, side))
+                if (last) begin
+                    if (dac_p !== SAMPLING_CODE_P || dac_n !== SAMPLING_CODE_N
+                        || !resolved_code_matches(trial_dac_n, trial_dac_p, code, side, 1'b1))
+                        cal_valid_wrong_code = cal_valid_wrong_code + 1;
+                end else if (side ? !resolved_code_matches(dac_n, dac_p, code, side, 1'b0)
+                                  : !resolved_code_matches(dac_p, dac_n, code, side, 1'b0)) begin
                     cal_valid_wrong_code = cal_valid_wrong_code + 1;
+                end
             end else begin
                 cal_valid_unmatched = cal_valid_unmatched + 1;
             end
@@ -489,6 +514,48 @@ module sar_channel #(
 
     always @(posedge clk) begin
         #5 check_strobes();
+        trial_dac_p = dac_p;
+        trial_dac_n = dac_n;
+    end
+
+    // DAC codes at the mode changes, apart from the reference
+    integer      wait_periods = 0;
+    integer      wait_codes_wrong = 0;
+    integer      calibration_entries = 0;
+    integer      calibration_entry_steps = 0;
+    integer      done_entries = 0;
+    integer      done_codes_wrong = 0;
+    logic [13:0] previous_dac_p, previous_dac_n;
+    logic        previous_cal_done = 1'b0;
+
+    task automatic check_mode_codes;
+        if (rst_n !== 1'b1) begin
+            previous_cal_done = 1'b0;
+        end else begin
+            if (ref_mode == WAIT) begin
+                wait_periods = wait_periods + 1;
+                if (dac_p !== WAIT_CODE_P || dac_n !== WAIT_CODE_N) wait_codes_wrong = wait_codes_wrong + 1;
+            end
+            if (ref_mode == CALIBRATE && ref_period == 0 && ref_trial == 4 && ref_pair == 0 && ref_side == 0) begin
+                calibration_entries = calibration_entries + 1;
+                if (dac_p !== previous_dac_p || dac_n !== previous_dac_n || dac_p !== WAIT_CODE_P || dac_n !== WAIT_CODE_N)
+                    calibration_entry_steps = calibration_entry_steps + 1;
+            end
+            // the period before CAL_DONE and the first period of the first conversion
+            if (cal_done === 1'b1 && previous_cal_done !== 1'b1) begin
+                done_entries = done_entries + 1;
+                if (previous_dac_p !== SAMPLING_CODE_P || previous_dac_n !== SAMPLING_CODE_N
+                    || dac_p !== SAMPLING_CODE_P || dac_n !== SAMPLING_CODE_N)
+                    done_codes_wrong = done_codes_wrong + 1;
+            end
+            previous_cal_done = cal_done;
+        end
+        previous_dac_p = dac_p;
+        previous_dac_n = dac_n;
+    endtask
+
+    always @(posedge clk) begin
+        #5 check_mode_codes();
     end
 
     // a second change of one output bit in the same time step is a glitch
@@ -517,8 +584,8 @@ module sar_channel #(
     endtask
 
     task automatic check_reset_values;
-        if (sample !== 1'b0 || sample_top !== 1'b0 || latch_set !== 1'b0 || dac_p !== SAMPLING_CODE_P
-            || dac_n !== SAMPLING_CODE_N || trimp !== 4'd0 || trimn !== 4'd0 || code !== 10'd0
+        if (sample !== 1'b0 || sample_top !== 1'b0 || latch_set !== 1'b0 || dac_p !== WAIT_CODE_P
+            || dac_n !== WAIT_CODE_N || trimp !== 4'd0 || trimn !== 4'd0 || code !== 10'd0
             || valid !== 1'b0 || cal_valid !== 1'b0 || cal_done !== 1'b0 || trim !== 5'd0)
             fail("outputs not at their reset values right after RST_N fell");
     endtask

@@ -154,6 +154,15 @@ def test_cosim_edges(smoke_figures, name, expected_ns):
     # a tied decision reads both sides alike, so a pair sums to -1 quarter unit, inside the
     # window the centred threshold keeps
     ("trimp3_end", VDD),
+    # plate 5 on P and raw 64 on N from the bias wait into calibration
+    ("dac_p5_wait", VDD),
+    ("dac_p4_wait", 0.0),
+    ("dac_n4_wait", VDD),
+    ("dac_n0_wait", 0.0),
+    # the N side leaves its step code for the sampling codes a period before CAL_DONE
+    ("dac_n9_before_done", VDD),
+    ("dac_n13_before_done", 0.0),
+    ("dac_p4_before_done", VDD),
     # the N side samples one LSB-array unit below the P side
     ("dac_p4_sampling", VDD),
     ("dac_p0_sampling", 0.0),

@@ -63,6 +63,15 @@ meas tran dac_n9_first_reset find v(dac_n9) at=2300n
 meas tran code7_first_b find v(code7) at=3810n
 meas tran code0_first_b find v(code0) at=3810n
 meas tran trimp3_end find v(trimp3) at=10900n
+* the first calibration conversion's reset codes in the bias wait
+meas tran dac_p5_wait find v(dac_p5) at=1000n
+meas tran dac_p4_wait find v(dac_p4) at=1000n
+meas tran dac_n4_wait find v(dac_n4) at=1000n
+meas tran dac_n0_wait find v(dac_n0) at=1000n
+* sampling codes in the last calibration period, before CAL_DONE rises at 10.34 us
+meas tran dac_n9_before_done find v(dac_n9) at=10310n
+meas tran dac_n13_before_done find v(dac_n13) at=10310n
+meas tran dac_p4_before_done find v(dac_p4) at=10310n
 * sampling codes in period 2 of the first conversion
 meas tran dac_p4_sampling find v(dac_p4) at=10480n
 meas tran dac_p0_sampling find v(dac_p0) at=10480n
