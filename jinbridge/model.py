@@ -25,7 +25,7 @@ PLATES = 14
 SIDE_TRIMS = 16
 SEARCH_CODES = 32
 SEARCH_BITS = 5
-PAIRS = 4
+PAIRS = 8
 LSB_PER_UNIT = 32
 
 PERIOD = 62.5e-9
@@ -301,57 +301,88 @@ class Converter:
 
     # calibration
 
-    def calibration_conversion(self, side, p_trim, n_trim, rng=None, previous=False):
-        """Raw result of one calibration conversion: side 0 steps P and resolves on N, side 1 the reverse."""
-        step = self.p if side == 0 else self.n
-        resolve = self.n if side == 0 else self.p
-        step_trim = p_trim if side == 0 else n_trim
-        resolve_trim = n_trim if side == 0 else p_trim
-        step_row = step.weights[step_trim]
-        resolve_row = resolve.weights[resolve_trim]
+    def _calibration_tables(self):
+        """Each side's top-plate step at every side trim (16,), and its resolving level at every side trim
+        and raw code (16, 128), both against the levels at the top-plate reset."""
+        step = plate_bits(STEP_CODE) - plate_bits(STEP_RESET_CODE)
+        reset = plate_bits(resolve_code(RESOLVE_START))
+        resolving = np.array([plate_bits(resolve_code(raw)) for raw in range(1 << RAW_BITS)]) - reset
+        return {label: (self.vref * side.weights @ step, self.vref * side.weights @ resolving.T)
+                for label, side in (("p", self.p), ("n", self.n))}
 
-        stepped = self.vref * (plate_bits(STEP_CODE) - plate_bits(STEP_RESET_CODE)) @ step_row
-        reset_levels = self.vref * plate_bits(resolve_code(RESOLVE_START))
-        if rng is not None:
-            stepped += rng.normal(0.0, self.ktc_v(step))
-            reset_noise = rng.normal(0.0, self.ktc_v(resolve))
+    def _calibration_conversions(self, side, p_trims, n_trims, tables, rng, last):
+        """Raw results of one calibration conversion in every draw: side 0 steps P and resolves on N, side 1
+        the reverse. last is DECISION before it in each draw."""
+        count = last.size
+        if side == 0:
+            step, resolve = self.p, self.n
+            stepped, resolving_table = tables["p"][0][p_trims], tables["n"][1][n_trims]
         else:
-            reset_noise = 0.0
+            step, resolve = self.n, self.p
+            stepped, resolving_table = tables["n"][0][n_trims], tables["p"][1][p_trims]
+        if rng is not None:
+            stepped = stepped + rng.normal(0.0, self.ktc_v(step), count)
+            reset_noise = rng.normal(0.0, self.ktc_v(resolve), count)
+        else:
+            reset_noise = np.zeros(count)
 
-        raw = 0
-        last = previous
+        draws = np.arange(count)
+        raw = np.zeros(count, dtype=np.int64)
         for bit in reversed(range(RAW_BITS)):
             trial = raw | (1 << bit)
-            resolving = self.vref * plate_bits(resolve_code(trial)) @ resolve_row - reset_levels @ resolve_row
-            resolving += reset_noise
+            resolving = resolving_table[draws, trial] + reset_noise
             difference = stepped - resolving if side == 0 else resolving - stepped
             if rng is not None and self.comparator.noise_v > 0:
-                difference += rng.normal(0.0, self.comparator.noise_v)
-            decision = bool(difference > float(self._threshold(np.array(last))))
-            keep = decision if side == 0 else not decision
-            if keep:
-                raw = trial
+                difference = difference + rng.normal(0.0, self.comparator.noise_v, count)
+            decision = difference > self._threshold(last)
+            keep = decision if side == 0 else ~decision
+            raw = np.where(keep, trial, raw)
             last = decision
         return raw, last
 
-    def calibrate(self, rng=None, pairs=PAIRS):
-        """The sequencer's search: five trials from the top bit, each of pairs conversion pairs."""
-        search = 1 << (SEARCH_BITS - 1)
+    def calibrate_draws(self, draws, rng=None, pairs=PAIRS):
+        """Search codes of independent calibrations taken side by side, each the sequencer's search of five
+        trials from the top bit with pairs conversion pairs a trial, and the raw results as (side, array)."""
+        if draws < 1 or pairs < 1:
+            raise ModelError(f"{draws} calibrations of {pairs} pairs a trial")
+        tables = self._calibration_tables()
+        split = np.array([split_trim(code) for code in range(SEARCH_CODES)])
+        search = np.full(draws, 1 << (SEARCH_BITS - 1))
+        last = np.zeros(draws, dtype=bool)
         raws = []
-        last = False
         for trial in reversed(range(SEARCH_BITS)):
-            p_trim, n_trim = split_trim(search)
-            total = 0
+            p_trims, n_trims = split[search, 0], split[search, 1]
+            total = np.zeros(draws, dtype=np.int64)
             for _ in range(pairs):
                 for side in (0, 1):
-                    raw, last = self.calibration_conversion(side, p_trim, n_trim, rng, last)
+                    raw, last = self._calibration_conversions(side, p_trims, n_trims, tables, rng, last)
                     raws.append((side, raw))
                     total += raw - RESOLVE_START
-            if total + search_threshold(pairs) <= 0:
-                search &= ~(1 << trial)
+            search = np.where(total + search_threshold(pairs) <= 0, search & ~(1 << trial), search)
             if trial > 0:
-                search |= 1 << (trial - 1)
+                search = search | (1 << (trial - 1))
         return search, raws
+
+    def calibrate(self, rng=None, pairs=PAIRS):
+        """One calibration: its search code and the raw result of each conversion as (side, raw)."""
+        search, raws = self.calibrate_draws(1, rng, pairs)
+        return int(search[0]), [(side, int(raw[0])) for side, raw in raws]
+
+
+def trim_draw_figures(draws, best):
+    """Spread of the search codes of many noisy calibrations, their largest distance from the best code,
+    and how many end more than one code from it."""
+    draws = np.asarray(draws)
+    if draws.ndim != 1 or draws.size == 0 or not np.issubdtype(draws.dtype, np.integer):
+        raise ModelError("search codes must be a non-empty row of integers")
+    if np.any((draws < 0) | (draws >= SEARCH_CODES)) or not 0 <= best < SEARCH_CODES:
+        raise ModelError(f"a search code outside 0 to {SEARCH_CODES - 1}")
+    distance = np.abs(draws - best)
+    return {
+        "trim_spread_codes": int(np.ptp(draws)),
+        "trim_off_best_codes": int(distance.max()),
+        "trim_far_draws": int(np.sum(distance > 1)),
+    }
 
 
 # linearity and spectrum
@@ -525,7 +556,7 @@ def ideal_converter(**side_options):
 # the model bench
 
 UNCALIBRATED_CODE = 1 << (SEARCH_BITS - 1)
-SPREAD_DRAWS = 32
+TRIM_DRAWS = 100
 SPECTRUM_SAMPLES = 4096
 SPECTRUM_CYCLES = 2039
 
@@ -580,17 +611,17 @@ def figures(converter, seed, workdir=None):
     out["noise_uv"] = converter.comparator.noise_v * 1e6
     out["ron_bump_ohm"] = float(np.ptp(converter.sampler.ron_ohm))
 
-    # calibration, with the comparator noise and kT/C of the corner
+    # Calibration with the comparator noise and kT/C of the corner. The first draw is the seed's own
+    # calibration, which the DNL and the spectrum use.
     table = converter.search_table()
     best = int(np.argmin(np.abs(table)))
-    trim, _ = converter.calibrate(rng)
-    draws = [converter.calibrate(rng)[0] for _ in range(SPREAD_DRAWS)]
+    draws, _ = converter.calibrate_draws(TRIM_DRAWS, rng)
+    trim = int(draws[0])
     out["trim_code"] = trim
     out["trim_best"] = best
     out["trim_error_codes"] = abs(trim - best)
     out["residue_lsb"] = abs(float(table[trim]))
-    out["trim_spread_codes"] = max(draws) - min(draws)
-    out["trim_off_best_codes"] = max(abs(code - best) for code in draws + [trim])
+    out.update(trim_draw_figures(draws, best))
 
     # linearity, noise-free, by transition search
     dnl, inl = transition_dnl_inl(transitions(converter, trim))

@@ -128,8 +128,8 @@ def test_dnl_sigma_at_midcode_matches_the_analytic_one():
     assert np.std(values) == pytest.approx(analytic, rel=0.15)
 
 
-def test_trim_spread_with_four_pairs():
-    # design review, finding 10: 250 uV of comparator noise, four pairs a trial
+def test_trim_spread_with_the_sequencer_pairs():
+    # design review, finding 10: 250 uV of comparator noise, the sequencer's pairs a trial
     converter = model.ideal_converter(bridge_error_lsb=0.3)
     converter.comparator = model.Comparator(noise_v=250e-6)
     table = converter.search_table()
@@ -141,8 +141,67 @@ def test_trim_spread_with_four_pairs():
     assert np.std(single) > np.std(found)
 
 
+def test_two_code_misses_are_rarer_with_eight_pairs():
+    # design review, finding 32: a balance between codes 12 and 13, next to a boundary of the search
+    converter = model.ideal_converter(bridge_error_lsb=0.39)
+    converter.comparator = model.Comparator(noise_v=250e-6)
+    best = int(np.argmin(np.abs(converter.search_table())))
+    far = {}
+    for pairs in (4, 8):
+        draws, _ = converter.calibrate_draws(2000, np.random.default_rng(32), pairs)
+        far[pairs] = model.trim_draw_figures(draws, best)["trim_far_draws"]
+    assert model.PAIRS == 8
+    assert far[4] > 20
+    assert 4 * far[8] < far[4]
+
+
+def test_calibrations_side_by_side_match_one_at_a_time():
+    converter = model.ideal_converter(bridge_error_lsb=-0.8)
+    converter.comparator = model.Comparator(offset_v=2e-3, memory_v=1e-4, noise_v=250e-6)
+    draws, raws = converter.calibrate_draws(1, np.random.default_rng(7))
+    found, single_raws = converter.calibrate(np.random.default_rng(7))
+    assert draws.tolist() == [found]
+    assert [(side, int(raw[0])) for side, raw in raws] == single_raws
+    assert len(single_raws) == 5 * 2 * model.PAIRS
+
+
+def test_far_draws_are_counted():
+    figures = model.trim_draw_figures(np.array([15, 15, 13, 17, 14, 16, 15]), 15)
+    assert figures == {"trim_spread_codes": 4, "trim_off_best_codes": 2, "trim_far_draws": 2}
+    assert model.trim_draw_figures(np.array([14, 16]), 15)["trim_far_draws"] == 0
+
+
+def test_model_bench_prints_far_draws():
+    converter = model.ideal_converter(bridge_error_lsb=0.39)
+    converter.comparator = model.Comparator(noise_v=250e-6)
+    figures = model.figures(converter, 3)
+    assert isinstance(figures["trim_far_draws"], int)
+    assert 0 <= figures["trim_far_draws"] <= model.TRIM_DRAWS
+    assert (figures["trim_far_draws"] > 0) == (figures["trim_off_best_codes"] > 1)
+    assert figures["trim_error_codes"] <= figures["trim_off_best_codes"]
+
+
+@pytest.mark.parametrize("draws, best", [
+    (np.array([], dtype=int), 15),
+    (np.array([15, 32]), 15),
+    (np.array([-1, 15]), 15),
+    (np.array([15.0, 14.0]), 15),
+    (np.array([[15, 14]]), 15),
+    (np.array([15, 14]), 32),
+])
+def test_bad_draws_fail(draws, best):
+    with pytest.raises(model.ModelError):
+        model.trim_draw_figures(draws, best)
+
+
+@pytest.mark.parametrize("draws, pairs", [(0, 8), (100, 0)])
+def test_calibrations_of_nothing_fail(draws, pairs):
+    with pytest.raises(model.ModelError):
+        model.ideal_converter().calibrate_draws(draws, pairs=pairs)
+
+
 def test_calibration_follows_the_sequencer_threshold():
-    assert [model.search_threshold(pairs) for pairs in (1, 2, 4)] == [2, 4, 7]
+    assert [model.search_threshold(pairs) for pairs in (1, 2, 4, 8)] == [2, 4, 7, 14]
 
 
 def test_memory_is_cancelled_by_nothing_but_stays_small():
