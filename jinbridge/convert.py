@@ -30,13 +30,15 @@ HOLD_AFTER = PERIOD
 MAX_STEP = "1n"
 
 # cycles of the sequencer from the first rising edge with RST_N high to period 0 of the
-# first conversion: two synchroniser edges, the bias wait and one pair a calibration trial
+# first conversion: two synchroniser edges, the bias wait, one pair a calibration trial and
+# the settling periods before CAL_DONE
 SYNC_CYCLES = 2
 BIAS_WAIT = 32
 CAL_TRIALS = 5
 CAL_CONVERSION = 13
 PAIRS = 1
-FIRST_CONVERSION_CYCLES = SYNC_CYCLES + BIAS_WAIT + CAL_TRIALS * PAIRS * 2 * CAL_CONVERSION
+CAL_SETTLE = 8
+FIRST_CONVERSION_CYCLES = SYNC_CYCLES + BIAS_WAIT + CAL_TRIALS * PAIRS * 2 * CAL_CONVERSION + CAL_SETTLE
 
 OUTPUTS = (
     ["SAMPLE", "SAMPLE_TOP", "LATCH_SET"]

@@ -28,6 +28,7 @@ module jinbridge_sar #(
     localparam logic signed [SUM_BITS-1:0] THRESHOLD = SUM_BITS'((17 * PAIRS + 9) / 10);
 
     localparam logic [4:0] WAIT_LAST = 5'd31;
+    localparam logic [4:0] SETTLE_LAST = 5'd7;
     localparam logic [3:0] SAMPLE_LAST = 4'd4;
     localparam logic [3:0] TRIAL_FIRST = 4'd5;
     localparam logic [3:0] CONVERT_LAST = 4'd15;
@@ -48,14 +49,14 @@ module jinbridge_sar #(
     localparam logic [6:0] RESOLVE_START = 7'd64;
 
     // The DAC holds the first calibration conversion's reset codes from reset through the bias
-    // wait, and the sampling codes in the last period before CAL_DONE, so the top plates see no
-    // common-mode step when a mode change finds the reset gates on.
+    // wait, so the step into calibration moves no charge while the top plates are held at VCMT.
     localparam logic [13:0] WAIT_CODE_P = STEP_RESET_CODE;
     localparam logic [13:0] WAIT_CODE_N = RESOLVE_BASE_CODE | 14'b000_0_00000_10000;  // raw 64
 
     typedef enum logic [1:0] {
         BIAS_WAIT,
         CALIBRATE,
+        SETTLE,
         CONVERT
     } mode_t;
 
@@ -185,8 +186,8 @@ module jinbridge_sar #(
                         pair_next = '0;
                         sum_next = '0;
                         if (trial == 3'd0) begin
-                            mode_next = CONVERT;
-                            cal_done_next = 1'b1;
+                            mode_next = SETTLE;
+                            wait_count_next = 5'd0;
                         end else begin
                             trial_next = trial - 3'd1;
                             trim_next[trial-3'd1] = 1'b1;
@@ -194,6 +195,17 @@ module jinbridge_sar #(
                     end
                 end else begin
                     period_next = period + 4'd1;
+                end
+            end
+
+            // The N side's step from its calibration reset code to the sampling code draws about
+            // 2 pC from VCMT at the next top-plate reset, however early the plates step, so the
+            // top plates reset at the sampling codes for eight periods before conversions start.
+            SETTLE: begin
+                wait_count_next = wait_count + 5'd1;
+                if (wait_count == SETTLE_LAST) begin
+                    mode_next = CONVERT;
+                    cal_done_next = 1'b1;
                 end
             end
 
@@ -214,7 +226,9 @@ module jinbridge_sar #(
         // The top plates sit at VCMT through the bias wait instead of floating from power-up.
         // SAMPLE_TOP stays low in reset and in the first period of the wait, because the reset
         // gates' bootstrap capacitor charges only while it is low.
-        top_window_next = (mode_next == BIAS_WAIT) ? (wait_count != 5'd0) : (period_next <= SAMPLE_LAST);
+        if (mode_next == BIAS_WAIT) top_window_next = wait_count != 5'd0;
+        else if (mode_next == SETTLE) top_window_next = 1'b1;
+        else top_window_next = period_next <= SAMPLE_LAST;
         latch_window_next = 1'b0;
         dac_p_next = SAMPLING_CODE_P;
         dac_n_next = SAMPLING_CODE_N;

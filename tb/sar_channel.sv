@@ -18,6 +18,7 @@ module sar_channel #(
     localparam int WAIT = 0;
     localparam int CALIBRATE = 1;
     localparam int CONVERT = 2;
+    localparam int SETTLE = 3;
 
     localparam logic [13:0] SAMPLING_CODE_P = 14'h0210;
     localparam logic [13:0] SAMPLING_CODE_N = 14'h020f;
@@ -248,6 +249,9 @@ module sar_channel #(
                 exp_dac_p = trial_value;
                 exp_dac_n = (~trial_value) & 10'h3ff;
             end
+        end else if (ref_mode == SETTLE) begin
+            exp_top_high = 1'b1;
+            exp_top_low = 1'b1;
         end else if (ref_mode == CALIBRATE) begin
             exp_top_high = ref_period <= 4;
             exp_top_low = ref_period <= 3;
@@ -322,8 +326,7 @@ module sar_channel #(
                         ref_pair = 0;
                         ref_sum = 0;
                         if (ref_trial == 0) begin
-                            ref_mode = CONVERT;
-                            ref_cal_done = 1'b1;
+                            ref_mode = SETTLE;
                         end else begin
                             ref_trial = ref_trial - 1;
                             ref_trim = ref_trim | (1 << ref_trial);
@@ -331,6 +334,15 @@ module sar_channel #(
                     end
                 end
                 ref_side = !ref_side;
+            end else begin
+                ref_period = ref_period + 1;
+            end
+        end else if (ref_mode == SETTLE) begin
+            // eight periods at the sampling codes with the top plates held, then CAL_DONE
+            if (ref_period == 7) begin
+                ref_mode = CONVERT;
+                ref_period = 0;
+                ref_cal_done = 1'b1;
             end else begin
                 ref_period = ref_period + 1;
             end
@@ -590,9 +602,9 @@ module sar_channel #(
             fail("outputs not at their reset values right after RST_N fell");
     endtask
 
-    // Two synchroniser edges and 32 bias-wait periods come before calibration, so CAL_DONE
-    // rises on the edge 34 + 130 * PAIRS after the release.
-    localparam int RELEASE_TO_DONE = 34 + 130 * PAIRS;
+    // Two synchroniser edges and 32 bias-wait periods come before calibration and eight settling
+    // periods after it, so CAL_DONE rises on the edge 42 + 130 * PAIRS after the release.
+    localparam int RELEASE_TO_DONE = 42 + 130 * PAIRS;
 
     task automatic wait_cal_done(output bit done);
         integer periods;

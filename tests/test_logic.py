@@ -16,7 +16,7 @@ PERIOD_NS = 62.5
 # RST_N rises at 100 ns, so the third rising edge is the first to see it, and calibration
 # starts 33 edges later after the synchroniser and the 32-period bias wait
 CALIBRATION_EDGE = 2 + 33
-NORMAL_EDGE = CALIBRATION_EDGE + 5 * 1 * 2 * 13
+NORMAL_EDGE = CALIBRATION_EDGE + 5 * 1 * 2 * 13 + 8
 
 
 def read(name):
@@ -159,10 +159,15 @@ def test_cosim_edges(smoke_figures, name, expected_ns):
     ("dac_p4_wait", 0.0),
     ("dac_n4_wait", VDD),
     ("dac_n0_wait", 0.0),
-    # the N side leaves its step code for the sampling codes a period before CAL_DONE
+    # the N side leaves its step code for the sampling codes in the last calibration period,
+    # and the top plates reset at those codes through the settling periods
     ("dac_n9_before_done", VDD),
     ("dac_n13_before_done", 0.0),
     ("dac_p4_before_done", VDD),
+    ("sample_top_last_cal", 0.0),
+    ("sample_top_settling", VDD),
+    ("dac_n9_settling", VDD),
+    ("dac_n5_settling", 0.0),
     # the N side samples one LSB-array unit below the P side
     ("dac_p4_sampling", VDD),
     ("dac_p0_sampling", 0.0),
