@@ -46,9 +46,10 @@ xmlb cmfb cmfb VSS VSS sg13_lv_nmos w=1u l=1u ad=0.29p as=0.29p pd=2.58u ps=2.58
 
 * equalizing switches, on from the latch's decision until the top plates have settled after
 * the dac step in the next reset. hold is discharged through a replica of a plate driver's
-* switch and an rsil resistor. The replica follows the drivers' gate drive from VDD and the cap
-* corner; the resistor adds a part that does not scale with the supply and slows when hot,
-* as the plates' settling does at slow_cold and at fast_hot and 1.08 V.
+* switch, which follows the drivers' gate drive from VDD and the cap corner, and through rsil,
+* which adds a part that does not scale with the supply and slows when hot. The plates settle
+* nearly as slowly at 1.32 V as at 1.08 V at slow_cold, and at fast_hot and 1.08 V nearly as
+* slowly as at typ, which the replica alone does not follow.
 xmeqb equalize_b EQUALIZE VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.174p as=0.174p pd=1.78u ps=1.78u
 xmeqbn equalize_b EQUALIZE VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u
 xmhp hold equalize_b VDD VDD sg13_lv_pmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ recharges hold within the shortest decided phase at slow_cold
@@ -56,11 +57,11 @@ xmhp hold equalize_b VDD VDD sg13_lv_pmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58
 * plate driver replica
 xmrp replica_gate EQUALIZE VDD VDD sg13_lv_pmos w=0.3u l=1.5u ad=0.087p as=0.087p pd=1.18u ps=1.18u $ the drivers' weak pull-up, so the replica switch turns on as late as theirs
 xmrn replica_gate EQUALIZE VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u
-xrr1 hold replica_r VSS rsil w=0.5u l=1000u
+xrr1 hold replica_r VSS rsil w=0.5u l=1000u $ two units of the bias cell's size
 xrr2 replica_r replica_d VSS rsil w=0.5u l=1000u
 xmrs1 replica_d replica_gate replica_s VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.044p as=0.044p pd=0.88u ps=0.88u $ two unit plate switches in series
 xmrs2 replica_s replica_gate VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.044p as=0.044p pd=0.88u ps=0.88u
-xchold hold VSS cap_cmim w=15u l=15u
+xchold hold VSS cap_cmim w=15u l=15u $ release 1.5 ns or more after the plates settle to 0.1 LSB, at every corner and supply end
 xmsbp switch_b hold VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.174p as=0.174p pd=1.78u ps=1.78u
 xmsbn switch_b hold VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u
 xmswp switch switch_b VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.174p as=0.174p pd=1.78u ps=1.78u
