@@ -1,4 +1,4 @@
-equalizer release against the top-plate settling of the first three bit trials
+equalizer release against the top-plate settling in the bit trials
 
 * the bootstrap nodes of the reset gates have no dc path while SAMPLE_TOP is high
 .option rshunt=1e13
