@@ -34,6 +34,11 @@ VALID strobed the raw calibration results
 Reset bootstrap never charged from power-up
    With the reset gates bootstrapped (see Sampler and DAC), the first calibration conversion of the convert run at slow_cold (``signoff sim signoff/jinbridge.toml convert --corner slow_cold``, schematic) read 0 on the N side, so trim_settled was 0. SAMPLE_TOP was held high from reset through the bias wait, and a bootstrap capacitor charges only while it is low. A power-up deck of the sampler, DAC and bias (schematic, run outside the project's benches) left the gate at 0.335 V with the top plates at 0.324 V against a VCMT of 0.369 V. The sequencer now holds SAMPLE_TOP low while RST_N is low and through the first period of the bias wait. The top plates float only in reset and for that one period.
 
+VCMT kicked at the mode changes
+   Through the bias wait the DAC sat at the sampling codes, and the first calibration conversion's reset codes (plate 9 and plate 4 falling and plate 5 rising on the P side) came with the reset gates on, so about 2 pC of common-mode charge was drawn from VCMT. Convert runs of the design before this change with VCMT printed at each top-plate release (``signoff sim signoff/jinbridge.toml convert --corner C``, schematic with the extracted array) read VCMT at the first calibration release of 0.240, 0.224 and 0.263 V at typ, slow_cold and fast_hot, and 0.249 V at fast_hot and 1.08 V, below the 0.30 V floor of its window. The DAC now holds the first calibration conversion's reset codes from reset through the wait, and the same runs at typ and slow_cold then read 0.365 and 0.367 V there.
+
+   At the first conversion after calibration VCMT read 0.450, 0.470 and 0.429 V, above the window. Moving the DAC to the sampling codes in the last calibration period, while the top plates float, left it at 0.451 and 0.471 V at typ and slow_cold, because the charge that a top plate draws at its next reset is set by the change of its reset code and not by when the plates step. Only the N side changes its reset code there, from plate 5 to the sampling code, about 15.5 units at VREF. That step is always upward, and the follower's 4:1 sinking mirror brought VCMT back within a few mV in about six periods. The sequencer now holds the top plates at the sampling codes for eight periods before CAL_DONE rises, which adds 0.5 us to calibration.
+
 Comparator
 ----------
 
@@ -70,6 +75,12 @@ Common-mode loop off its reference at a quarter of the current
 
 Latch current in the preamplifier's power
    At the operating point of the preamplifier loop bench the latch's NOR latch sits at its metastable point (Q and Q_B at 0.65 V at typ) and draws 68 uA from VDD, more than the preamplifier. The latch is held in reset there and this current does not flow in operation. The bench gives the latch a supply of its own, so preamp_power_uw holds the preamplifier and its common-mode amplifier alone.
+
+Load diodes starved at mismatch seeds
+   Each load diode carried about 0.11 uA in weak inversion, the difference of a top source, a folding sink and half the input pair, while a seed's offset moves about 85 uS times 4 to 6 mV, some 0.4 uA, from one side to the other. Over 20 seeds the gain of the loaded noise deck ran from 28.2 to 45.7 dB against 28.9 dB at the nominal draw (``signoff sim signoff/jinbridge.toml comp_noise --corner typ --samples 20``, schematic with the extracted array), and the preamplifier loop deck at two seeds put one diode at 0.02 nA against about 200 nA in the other, with saturation margins of -116 and -81 mV. The folding sinks set about 2.4 of the 2.6 mV of offset sigma, from the kit's mismatch parameters. The load diodes (0.15 by 6 um) now go to VSS in strong inversion and carry 0.59 uA against 0.60 uA in their cascodes at typ, the common-mode loop drives part of each top source from a replica diode on a quarter unit of pbias, and the sinks are three 1.6 by 1.5 um devices a side, all on nbias. Sinks 2 um long drifted from the nbias reference at slow_cold and kept 24 mV of margin there, so they are 1.5 um. Over 20 seeds the gain then ran from 26.4 to 28.8 dB against 27.2 dB, the smallest margin was 83.8 mV and the phase margin 77.5 deg or more, at 0.2 uW more preamplifier power. The common-mode loop's dc gain fell from 29.9 to 10.2 dB, so the outputs' common mode follows the replica loosely (0.59 against 0.55 uA at typ). At slow_cold over seeds, which no row holds, the smallest margin is 34 mV (a common-mode top source).
+
+Equalizer released before the plates settled
+   The equalizer's release delay came from one nbias sink unit discharging the hold node, so it shortened with fast process and heat while the plate drivers, on VDD, slowed at the low supply. A bench of the bias, drivers, array, sampler, preamplifier and latch stepping through the bit trials of a level a quarter LSB below code 384 (comp_release, schematic) put the release 3.7 to 6.4 ns before TOPP - TOPN settled to 0.1 LSB at every corner and supply end, worst at ff, 85 C and 1.08 V, where the bit-7 trial read -19.7 and -3.7 mV at 3 and 5 ns against -18.8 and -3.1 mV in the saved plates of the failing convert run. A copy of a plate driver's switch alone, sized for fast_hot at 1.08 V, released at about 20 ns at slow_cold, because the plates settle nearly as slowly at 1.32 V as at 1.08 V there. The hold node now discharges through a copy of the driver switch and two rsil units into 15 by 15 um of cap_cmim, and the release comes 1.5 to 5.6 ns after the plates settle. Recharging that node every trial costs about 6.5 uA at typ, estimated from a deck of the equalizer alone.
 
 Sampler and DAC
 ---------------
@@ -185,6 +196,9 @@ Cascode bias far from the cascodes
 Bias branches
    The bias core and its branches took 15.8 uW at typ, beside the VCMT buffer. The beta multiplier runs at half its current with the resistor doubled and the NMOS pair halved, so core_a and core_g keep their levels and the pbias unit's current stays within 0.6% at every corner and supply end. The NBIAS reference and the two cascode generators each take a quarter unit, from four units in series. preamp_loop gives bias_core_power_uw of 7.6 uW at typ.
 
+Common-mode kick
+   vcmt_loop's common-mode kick, plate 9 of both sides stepping by VREF/2 alike with the reset gates on (about 2.2 pC), took 1948, 2637 and 1496 ns at typ, slow_cold and fast_hot to bring VCMT back within 1 mV, against 16, 123 and 11 ns for the differential kick (``signoff sim signoff/jinbridge.toml vcmt_loop --corner C``, schematic). A follower tail of three mirror units gave 1947 ns at slow_cold but slowed the differential kick to 217 ns, over its 187.5 ns limit, and was not kept. The sequencer makes no such step at a top-plate release, so the common-mode recovery is printed against the 35.5 periods between the top plates' first connection in the bias wait and the first calibration release.
+
 Benches
 -------
 
@@ -213,6 +227,12 @@ Operating point lost at some mismatch seeds
 
 Sign-off run over its time
    The whole run at e21ee87 took 37.1 minutes and 251 CPU minutes against about 22 minutes and 138 CPU minutes before. The convert bench runs a fourth time, at fast_hot and 1.08 V, each convert run now takes 15.5 to 19.4 minutes against 11 to 13, and comp_offset takes about 100 s a seed against 23 s. A copy of comp_offset at fast_hot without the equalizing switches, or without the output capacitors, took 89 and 99 s against 100 s, so neither is the cause, and the cause is not yet found.
+
+Release margin read on the top plates
+   The convert bench first timed the release against the settling of TOPP - TOPN and gave -26 ns at typ, because the preamplifier's input pair couples its fold nodes onto the floating top plates through the whole reset phase: 3 LSB 5 ns into the MSB trial, falling to 0.1 LSB about 1 ns before the set edge, and 3 LSB more once the equalizer closes after the decision. The convert bench now times the release against the bottom plates, and comp_release reads the top plates only in trials that end near balance, where the preamplifier stays linear.
+
+Offset bench with a coarser step
+   With a largest step of 1 ns instead of 0.25 ns the offset bench gave the same offsets and memory at typ and three seeds in 42 s a run against 58 s, but over 20 seeds and the corners it stopped on a vanishing timestep at xbias.core_a at slow_cold and lost seeds, so the step stays 0.25 ns.
 
 Model
 -----

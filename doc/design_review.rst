@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed by reading and hand calculation before any circuit was drawn, and a second reading of the plan against the specification added three cases (rows 12 to 14). The first transistor cut was then reviewed by reading its netlists, benches, logic and measurement code and by short diagnosis runs (rows 15 to 20). The built converter was reviewed in the same way, with one operating-point run of the bias and preamplifier at ff, 85 C and 1.08 V (rows 21 to 28). Every row gives the failing case, its severity, the fix now in the design, and the run or test that covers it. Rows still open are listed in signoff/pending.
+The plan was reviewed by reading and hand calculation before any circuit was drawn, and a second reading of the plan against the specification added three cases (rows 12 to 14). The first transistor cut was then reviewed by reading its netlists, benches, logic and measurement code and by short diagnosis runs (rows 15 to 20). The built converter was reviewed in the same way, with one operating-point run of the bias and preamplifier at ff, 85 C and 1.08 V (rows 21 to 28), and its low-power revision by reading and by the saved runs of a clean-clone sign-off run, over the model bench's mismatch seeds and at ff, 85 C and 1.08 V (rows 29 to 33). Every row gives the failing case, its severity, the fix now in the design, and the run or test that covers it. Rows still open are listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -152,3 +152,28 @@ The plan was reviewed by reading and hand calculation before any circuit was dra
      - moderate
      - The reference sweep runs down from the full supply with the transient fallback switched off, ends short at a point that does not converge, and the bench prints no figure when the tail unit's reference current is below half its nominal value.
      - startup at every corner and both temperature ends (bias_startup).
+   * - 29
+     - Through the bias wait the DAC sat at the sampling codes, and the first calibration conversion's reset codes came with the top-plate reset gates on, about 2 pC of common-mode charge against a follower that sources 3.8 uA. VCMT read 0.240 V at the first calibration release at typ and 0.224 V at slow_cold. At the first conversion after calibration the N side's change of reset code kicked VCMT the other way, to 0.450 and 0.470 V at the release.
+     - moderate
+     - The sequencer holds the first calibration conversion's reset codes from reset through the bias wait, and holds the top plates at the sampling codes for eight periods before CAL_DONE rises. A step of the plates while they float does not help, because the charge that a top plate draws at a reset is set by the change of its reset code.
+     - convert prints VCMT at every top-plate release from the first calibration conversion through the first conversion after it (vcmt_release_low, vcmt_release_high, vcmt_release_low_supply). vcmt_loop kicks both sides' plate 9 alike and prints the common-mode recovery (vcmt_recovery_common, printed). The logic bench checks the wait codes, the step into calibration and the settling periods.
+   * - 30
+     - Each of the preamplifier's load diodes carried 0.11 uA, 12% of its branch, as the difference of three mirrored currents, so a few mV of offset starved one of them. Over 20 seeds the gain ran from 28.2 to 45.7 dB against a nominal 28.9 dB, and at one seed a diode carried 0.02 nA with a saturation margin of -116 mV.
+     - serious
+     - Each load diode goes to VSS in strong inversion and carries about half of its branch (0.59 uA against 0.60 uA in its cascode at typ). The common-mode loop drives part of each top source, and the folding sinks are longer for their matching.
+     - comp_noise and preamp_loop over 20 seeds (preamp_gain_seeds, preamp_headroom_seeds, preamp_stability_seeds), comp_speed_seeds at slow_cold with 1 mV beyond each seed's own offset (comparator_speed_seeds), and the corner rows comparator_noise, comparator_speed, comparator_memory, preamp_headroom, preamp_headroom_supply and preamp_stability.
+   * - 31
+     - At ff, 85 C and 1.08 V calibration ended one code from its best and the ramp read 384 and 768 where the ideal transfer reads 383 and 767. The equalizer's release was timed by the bias current, which rises with fast process and heat, while the plate drivers slow down at the low supply, so the preamplifier let go 6.4 ns before the top plates had settled to 0.1 LSB and integrated the tail of the DAC step.
+     - moderate
+     - The equalizer's hold node discharges through a copy of a plate driver's switch at its gate drive from VDD and two rsil units, so the release follows the drivers and the cap corner and comes after the plates settle at every corner and supply end.
+     - comp_release at every corner and both supply ends (equalizer_release). convert prints the release margin against the settled bottom plates in every trial, and holds calibration, the ramp, the agreement with the model and the boundary error at ff, 85 C and 1.08 V (calibration_low_supply, ramp_low_supply, model_agreement_low_supply, boundary_error_low_supply).
+   * - 32
+     - With four conversion pairs a trial the model's calibration ended two codes from the best in about one noisy draw in two hundred at some seeds, so model_trim failed on a rare draw, with one draw a seed deciding the row.
+     - moderate
+     - Eight pairs a trial (the sequencer's PAIRS parameter), 67.1 us of calibration at power-up. The model runs 100 noisy calibrations a seed side by side and counts those that end more than one code from the best.
+     - model at 20 seeds (model_trim, model_trim_far, model_trim_spread), tests/test_model.py, the logic bench with one and eight pairs.
+   * - 33
+     - The design notes carried a leftover merge marker and a title underline shorter than its title, and the crossings page predated the present bias, VCMT and comparator.
+     - minor
+     - Both removed, and ``make crossings`` was rerun on this revision.
+     - The crossings page names its run.

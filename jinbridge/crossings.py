@@ -28,6 +28,7 @@ BENCHES = {
     "comp_speed": "comparator",
     "comp_offset": "comparator",
     "comp_noise": "comparator",
+    "comp_release": "comparator with the drivers and DAC",
     "preamp_loop": "preamplifier",
     "vcmt_loop": "bias",
     "startup": "bias",
