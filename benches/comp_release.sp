@@ -89,7 +89,7 @@ xlatch outp outn latch_set decision equalize vdd 0 latch
 
 .control
 save v(topp) v(topn) v(xpre.switch) v(decision)
-tran 20p 625n
+tran 0.1n 625n
 let diff = v(topp) - v(topn)
 let tolerance = 0.1 * lsb
 

@@ -68,13 +68,13 @@ Conversion timing
    :header: periods, activity
 
    0 to 4, "sampling, with the top-plate and bridge reset gates opening on the falling edge in period 4 and the input gates on the rising edge of period 5. The latch is also set on that falling edge and its decision is dropped, which equalizes the preamplifier before the first trial"
-   5 to 14, "bit trials 9 to 0: the DAC takes the trial code on the rising edge, the preamplifier settles while the latch is in reset (clock high), the latch is set on the falling edge and its decision is registered on the next rising edge. The preamplifier's outputs are shorted from the latch's decision until about 5 ns into the next reset, so every trial starts from balance"
+   5 to 14, "bit trials 9 to 0: the DAC takes the trial code on the rising edge, the preamplifier settles while the latch is in reset (clock high), the latch is set on the falling edge and its decision is registered on the next rising edge. The preamplifier's outputs and fold nodes are shorted from the latch's decision until the top plates have settled in the next reset, so every trial starts from balance. The release is timed by a copy of a plate driver's switch and an rsil resistor discharging a hold capacitor, so it follows the drivers over supply, process and the cap corner, and comes 11 to 18 ns into the reset phase"
    15, "the last decision is registered, CODE and VALID are updated, and sampling resumes on the next edge"
 
 Calibration
 -----------
 
-RST_N rising starts a wait of 32 periods for the bias, then five trials, one for each bit of the 5-bit search code from the most significant. A trial sets its bit and makes four pairs of conversions with the input gates off. In the first conversion of a pair the P side's LSB array steps against one MSB unit, which leaves the bridge weight error on TOPP, and the N side resolves it with its own LSB array to a quarter unit. The second conversion swaps the sides. The comparator offset enters the two results with opposite signs, so the sum of a pair is twice the weight error free of offset, and its sign keeps or clears the trial bit. Calibration takes 34 + 520 periods (34.6 us), after which CAL_DONE rises and conversions run freely.
+RST_N rising starts a wait of 32 periods for the bias, through which the top plates are held at VCMT with the DAC already at the first calibration conversion's reset codes, so the step into calibration draws no charge from VCMT. Then come five trials, one for each bit of the 5-bit search code from the most significant. A trial sets its bit and makes eight pairs of conversions with the input gates off. In the first conversion of a pair the P side's LSB array steps against one MSB unit, which leaves the bridge weight error on TOPP, and the N side resolves it with its own LSB array to a quarter unit. The second conversion swaps the sides. The comparator offset enters the two results with opposite signs, so the sum of a pair is twice the weight error free of offset, and its sign keeps or clears the trial bit. After the last trial the top plates are held at VCMT with the DAC at the sampling codes for 32 periods, because the N side's change of reset code there draws about 2 pC from VCMT, which the follower returns into the whole reset load with a time constant of about seven periods. Calibration takes 34 + 1040 + 32 periods (69.1 us), after which CAL_DONE rises and conversions run freely.
 
 The trim only adds load to the bridge node, so a higher search code makes the LSB half lighter. The search code sets the P side to its upper four bits and the N side to the same code or one more, which moves the differential weight in steps of about 0.17 LSB.
 

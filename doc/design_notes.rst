@@ -37,7 +37,7 @@ Reset bootstrap never charged from power-up
 VCMT kicked at the mode changes
    Through the bias wait the DAC sat at the sampling codes, and the first calibration conversion's reset codes (plate 9 and plate 4 falling and plate 5 rising on the P side) came with the reset gates on, so about 2 pC of common-mode charge was drawn from VCMT. Convert runs of the design before this change with VCMT printed at each top-plate release (``signoff sim signoff/jinbridge.toml convert --corner C``, schematic with the extracted array) read VCMT at the first calibration release of 0.240, 0.224 and 0.263 V at typ, slow_cold and fast_hot, and 0.249 V at fast_hot and 1.08 V, below the 0.30 V floor of its window. The DAC now holds the first calibration conversion's reset codes from reset through the wait, and the same runs at typ and slow_cold then read 0.365 and 0.367 V there.
 
-   At the first conversion after calibration VCMT read 0.450, 0.470 and 0.429 V, above the window. Moving the DAC to the sampling codes in the last calibration period, while the top plates float, left it at 0.451 and 0.471 V at typ and slow_cold, because the charge that a top plate draws at its next reset is set by the change of its reset code and not by when the plates step. Only the N side changes its reset code there, from plate 5 to the sampling code, about 15.5 units at VREF. That step is always upward, and the follower's 4:1 sinking mirror brought VCMT back within a few mV in about six periods. The sequencer now holds the top plates at the sampling codes for eight periods before CAL_DONE rises, which adds 0.5 us to calibration.
+   At the first conversion after calibration VCMT read 0.450, 0.470 and 0.429 V, above the window. Moving the DAC to the sampling codes in the last calibration period, while the top plates float, left it at 0.451 and 0.471 V at typ and slow_cold, because the charge that a top plate draws at its next reset is set by the change of its reset code and not by when the plates step. Only the N side changes its reset code there, from plate 5 to the sampling code, about 15.5 units at VREF. That step is always upward, and in the old sequence the follower brought VCMT back within a few mV about six periods after the kick, because the reset gates let go 4.5 periods after it. Held at the sampling codes with the reset gates on for eight periods before CAL_DONE, VCMT still read 0.3995 and 0.412 V at the first conversion's release at typ and slow_cold, because the follower then returns the whole reset load with a time constant of about seven periods. The sequencer now holds the top plates at the sampling codes for 32 periods before CAL_DONE rises, which adds 2 us to calibration.
 
 Comparator
 ----------
@@ -229,7 +229,10 @@ Sign-off run over its time
    The whole run at e21ee87 took 37.1 minutes and 251 CPU minutes against about 22 minutes and 138 CPU minutes before. The convert bench runs a fourth time, at fast_hot and 1.08 V, each convert run now takes 15.5 to 19.4 minutes against 11 to 13, and comp_offset takes about 100 s a seed against 23 s. A copy of comp_offset at fast_hot without the equalizing switches, or without the output capacitors, took 89 and 99 s against 100 s, so neither is the cause, and the cause is not yet found.
 
 Release margin read on the top plates
-   The convert bench first timed the release against the settling of TOPP - TOPN and gave -26 ns at typ, because the preamplifier's input pair couples its fold nodes onto the floating top plates through the whole reset phase: 3 LSB 5 ns into the MSB trial, falling to 0.1 LSB about 1 ns before the set edge, and 3 LSB more once the equalizer closes after the decision. The convert bench now times the release against the bottom plates, and comp_release reads the top plates only in trials that end near balance, where the preamplifier stays linear.
+   The convert bench first timed the release against the settling of TOPP - TOPN and gave -26 ns at typ, because the preamplifier's input pair couples its fold nodes onto the floating top plates through the whole reset phase: 3 LSB 5 ns into the MSB trial, falling to 0.1 LSB about 1 ns before the set edge, and 3 LSB more once the equalizer closes after the decision. The convert bench now times the release against the bottom plates, and comp_release reads the top plates only in trials that end near balance, where the preamplifier stays linear. Read to the set edge, the bottom plates gave -3.9 ns at fast_hot, because the release's own switching and the reference's ripple move them by a few tenths of a mV after they have settled, so they are read up to the release only.
+
+Release bench time
+   comp_release took 192 s of CPU at fast_hot and 1.08 V with a 20 ps largest step and 56 s with 0.1 ns, with margins of 2.789 and 2.799 ns, so the step is 0.1 ns.
 
 Offset bench with a coarser step
    With a largest step of 1 ns instead of 0.25 ns the offset bench gave the same offsets and memory at typ and three seeds in 42 s a run against 58 s, but over 20 seeds and the corners it stopped on a vanishing timestep at xbias.core_a at slow_cold and lost seeds, so the step stays 0.25 ns.

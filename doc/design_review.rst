@@ -155,7 +155,7 @@ The plan was reviewed by reading and hand calculation before any circuit was dra
    * - 29
      - Through the bias wait the DAC sat at the sampling codes, and the first calibration conversion's reset codes came with the top-plate reset gates on, about 2 pC of common-mode charge against a follower that sources 3.8 uA. VCMT read 0.240 V at the first calibration release at typ and 0.224 V at slow_cold. At the first conversion after calibration the N side's change of reset code kicked VCMT the other way, to 0.450 and 0.470 V at the release.
      - moderate
-     - The sequencer holds the first calibration conversion's reset codes from reset through the bias wait, and holds the top plates at the sampling codes for eight periods before CAL_DONE rises. A step of the plates while they float does not help, because the charge that a top plate draws at a reset is set by the change of its reset code.
+     - The sequencer holds the first calibration conversion's reset codes from reset through the bias wait, and holds the top plates at the sampling codes for 32 periods before CAL_DONE rises. A step of the plates while they float does not help, because the charge that a top plate draws at a reset is set by the change of its reset code.
      - convert prints VCMT at every top-plate release from the first calibration conversion through the first conversion after it (vcmt_release_low, vcmt_release_high, vcmt_release_low_supply). vcmt_loop kicks both sides' plate 9 alike and prints the common-mode recovery (vcmt_recovery_common, printed). The logic bench checks the wait codes, the step into calibration and the settling periods.
    * - 30
      - Each of the preamplifier's load diodes carried 0.11 uA, 12% of its branch, as the difference of three mirrored currents, so a few mV of offset starved one of them. Over 20 seeds the gain ran from 28.2 to 45.7 dB against a nominal 28.9 dB, and at one seed a diode carried 0.02 nA with a saturation margin of -116 mV.

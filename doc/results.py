@@ -172,8 +172,10 @@ def budgets(spec, values):
               "   :header: line, budget, run", ""]
     lines.append(f'   "MSB mismatch, codes below 256, 512 and 768", "0.45", "{msb:.3f}"')
     lines.append(f'   "trim residue at the code found", "0.125", "{residue:.3f}"')
-    lines.append(f'   "calibration noise, largest distance from the best code over 33 calibrations", "0.1 LSB rms", '
+    far = max(run["trim_far_draws"] for run in sampled.values())
+    lines.append(f'   "calibration noise, largest distance from the best code over 100 calibrations", "0.1 LSB rms", '
                  f'"{int(off)} codes"')
+    lines.append(f'   "calibrations more than one code from the best, of 100 a seed", "rare", "{int(far)} at most"')
     lines.append(f'   "extracted coupling (plate_weights)", "0.1", "{coupling:.3f}"')
     lines.append(f'   "largest DNL", "0.7", "{dnl:.3f}"')
 

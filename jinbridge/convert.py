@@ -37,7 +37,7 @@ BIAS_WAIT = 32
 CAL_TRIALS = 5
 CAL_CONVERSION = 13
 PAIRS = 1
-CAL_SETTLE = 8
+CAL_SETTLE = 32
 FIRST_CONVERSION_CYCLES = SYNC_CYCLES + BIAS_WAIT + CAL_TRIALS * PAIRS * 2 * CAL_CONVERSION + CAL_SETTLE
 
 OUTPUTS = (
@@ -334,18 +334,20 @@ def figures(waves, vdd, vref, table):
 
 def release_settling(waves, vdd, start):
     """How long after the DAC settles the preamplifier's equalizer lets go, in every bit trial from
-    start on: the release less the last instant that a bottom plate stood more than SETTLED_V from
-    its level at the set edge, with the earliest and latest release after the rising edge. A trial
-    is a set edge whose reset phase had the top-plate reset gates off. The top plates themselves
-    are not used, because the preamplifier's input pair couples its own fold nodes onto them for
-    the whole reset phase."""
+    start on, with the earliest and latest release after the rising edge. A bottom plate has
+    settled once it stays within SETTLED_V of its level at the set edge up to the release; a plate
+    outside that band at the release gives a negative margin, the time it still takes to enter it.
+    A trial is a set edge whose reset phase had the top-plate reset gates off. The top plates
+    themselves are not used, because the preamplifier's input pair couples its own fold nodes onto
+    them for the whole reset phase, and the plates are read up to the release only, because the
+    release's own switching and the reference's ripple move them by a few tenths of a mV later."""
     time = waves["time"]
     latch_set, sample_top, release = need(waves, "v(latch_set)", "v(sample_top)", RELEASE)
     plates = need(waves, *BOTTOM_PLATES)
     sets = crossings(time, latch_set, vdd / 2, "rise")
     sets = sets[sets > start]
     releases = crossings(time, release, vdd / 2, "fall")
-    margins, delays = [], []
+    margins, delays, errors = [], [], []
     for set_edge in sets:
         reset_start = set_edge - PERIOD / 2
         if extremes(time, sample_top, reset_start, set_edge)[1] > vdd / 2:
@@ -353,24 +355,30 @@ def release_settling(waves, vdd, start):
         inside = releases[(releases > reset_start) & (releases < set_edge)]
         if inside.size != 1:
             raise BenchError(f"{inside.size} equalizer releases in the reset phase before the set edge at {set_edge * 1e9:.1f} ns")
-        window = (time > reset_start) & (time < set_edge)
-        times = time[window]
-        settled = reset_start
+        let_go = inside[0]
         for plate in plates:
-            distance = np.abs(plate[window] - np.interp(set_edge, time, plate)) - SETTLED_V
-            if (distance > 0).any():
-                last = np.flatnonzero(distance > 0)[-1]
-                when = times[last]
-                if last + 1 < times.size:
-                    when += distance[last] / (distance[last] - distance[last + 1]) * (times[last + 1] - times[last])
-                settled = max(settled, when)
-        margins.append(inside[0] - settled)
-        delays.append(inside[0] - reset_start)
-    if not margins:
+            final = float(np.interp(set_edge, time, plate))
+            error = abs(float(np.interp(let_go, time, plate)) - final)
+            errors.append(error)
+            if error > SETTLED_V:
+                after = (time > let_go) & (time < set_edge)
+                within = np.flatnonzero(np.abs(plate[after] - final) <= SETTLED_V)
+                if not within.size:
+                    raise BenchError(f"a bottom plate never settled before the set edge at {set_edge * 1e9:.1f} ns")
+                margins.append(let_go - time[after][within[0]])
+                continue
+            before = (time > reset_start) & (time < let_go)
+            away = np.flatnonzero(np.abs(plate[before] - final) > SETTLED_V)
+            # the first sample back inside the band, so the margin is never read long
+            entered = time[before][away[-1] + 1] if away.size and away[-1] + 1 < before.sum() else let_go
+            margins.append(let_go - entered if away.size else let_go - reset_start)
+        delays.append(let_go - reset_start)
+    if not delays:
         raise BenchError("no bit trial after the start of calibration")
     return {
-        "release_trials": len(margins),
+        "release_trials": len(delays),
         "release_margin_ns": float(min(margins)) * 1e9,
+        "release_plate_error_mv": float(max(errors)) * 1e3,
         "release_delay_min_ns": float(min(delays)) * 1e9,
         "release_delay_max_ns": float(max(delays)) * 1e9,
     }

@@ -28,7 +28,7 @@ module jinbridge_sar #(
     localparam logic signed [SUM_BITS-1:0] THRESHOLD = SUM_BITS'((17 * PAIRS + 9) / 10);
 
     localparam logic [4:0] WAIT_LAST = 5'd31;
-    localparam logic [4:0] SETTLE_LAST = 5'd7;
+    localparam logic [4:0] SETTLE_LAST = 5'd31;
     localparam logic [3:0] SAMPLE_LAST = 4'd4;
     localparam logic [3:0] TRIAL_FIRST = 4'd5;
     localparam logic [3:0] CONVERT_LAST = 4'd15;
@@ -200,7 +200,7 @@ module jinbridge_sar #(
 
             // The N side's step from its calibration reset code to the sampling code draws about
             // 2 pC from VCMT at the next top-plate reset, however early the plates step, so the
-            // top plates reset at the sampling codes for eight periods before conversions start.
+            // top plates reset at the sampling codes for 32 periods before conversions start.
             SETTLE: begin
                 wait_count_next = wait_count + 5'd1;
                 if (wait_count == SETTLE_LAST) begin

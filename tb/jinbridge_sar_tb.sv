@@ -244,7 +244,7 @@ module jinbridge_sar_tb;
         restart_case("calibration trial 0 side 1 period 11", CALIBRATE, 11, 0, 1, 1'b1, clean_single, clean_eight, code_single, code_eight);
         restart_case("calibration trial 0 side 1 period 12", CALIBRATE, 12, 0, 1, 1'b0, clean_single, clean_eight, code_single, code_eight);
         restart_case("settling period 0", SETTLE, 0, -1, -1, 1'b1, clean_single, clean_eight, code_single, code_eight);
-        restart_case("settling period 7", SETTLE, 7, -1, -1, 1'b0, clean_single, clean_eight, code_single, code_eight);
+        restart_case("settling period 31", SETTLE, 31, -1, -1, 1'b0, clean_single, clean_eight, code_single, code_eight);
 
         for (point = 0; point < 16; point = point + 1)
             restart_case($sformatf("conversion period %0d", point), CONVERT, point, -1, -1, point % 2,

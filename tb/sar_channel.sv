@@ -338,8 +338,8 @@ module sar_channel #(
                 ref_period = ref_period + 1;
             end
         end else if (ref_mode == SETTLE) begin
-            // eight periods at the sampling codes with the top plates held, then CAL_DONE
-            if (ref_period == 7) begin
+            // 32 periods at the sampling codes with the top plates held, then CAL_DONE
+            if (ref_period == 31) begin
                 ref_mode = CONVERT;
                 ref_period = 0;
                 ref_cal_done = 1'b1;
@@ -602,9 +602,9 @@ module sar_channel #(
             fail("outputs not at their reset values right after RST_N fell");
     endtask
 
-    // Two synchroniser edges and 32 bias-wait periods come before calibration and eight settling
-    // periods after it, so CAL_DONE rises on the edge 42 + 130 * PAIRS after the release.
-    localparam int RELEASE_TO_DONE = 42 + 130 * PAIRS;
+    // Two synchroniser edges and 32 bias-wait periods come before calibration and 32 settling
+    // periods after it, so CAL_DONE rises on the edge 66 + 130 * PAIRS after the release.
+    localparam int RELEASE_TO_DONE = 66 + 130 * PAIRS;
 
     task automatic wait_cal_done(output bit done);
         integer periods;
@@ -632,7 +632,7 @@ module sar_channel #(
         bit reached, done;
         restart();
         reached = 1'b0;
-        for (periods = 0; periods < 80 + 130 * PAIRS && !reached; periods = periods + 1) begin
+        for (periods = 0; periods < 110 + 130 * PAIRS && !reached; periods = periods + 1) begin
             @(posedge clk);
             #1 reached = ref_mode == mode && (mode == WAIT ? ref_edges == period : ref_period == period)
                          && (trial < 0 || ref_trial == trial) && (side < 0 || ref_side == side);

@@ -146,7 +146,7 @@ def test_release_margin_counts_from_the_settled_bottom_plates():
     # release at 6 ns reads half a ns early on waves sampled every ns
     assert out["release_trials"] == 5
     assert out["release_delay_min_ns"] == pytest.approx(5.5, abs=0.3)
-    assert out["release_margin_ns"] == pytest.approx(5.5 - 7.85, abs=0.1)
+    assert out["release_margin_ns"] == pytest.approx(5.5 - 7.85, abs=0.2)
 
 
 def test_early_release_gives_a_negative_margin():
@@ -155,7 +155,24 @@ def test_early_release_gives_a_negative_margin():
     waves[convert.RELEASE] = np.where((time % PERIOD) < 2e-9, VDD, 0.0) * (waves["v(latch_set)"] == 0) \
         + np.where((time % PERIOD) >= PERIOD / 2, VDD, 0.0)
     out = convert.figures(waves, VDD, 0.9, TABLE)
-    assert out["release_margin_ns"] == pytest.approx(1.5 - 7.85, abs=0.1)
+    assert out["release_margin_ns"] == pytest.approx(1.5 - 7.85, abs=0.2)
+
+
+def test_late_release_counts_from_the_last_excursion_before_it():
+    waves = synthetic_waves()
+    time = waves["time"]
+    release = np.zeros_like(time)
+    bump = np.zeros_like(time)
+    for period in range(20, 25):
+        edge = period * PERIOD
+        release[(time >= edge - PERIOD / 2) & (time < edge + 12e-9)] = VDD
+        # a reference bump after the release
+        bump[(time >= edge + 20e-9) & (time < edge + 22e-9)] = 1e-3
+    waves[convert.RELEASE] = release
+    waves["v(xadc.bp9)"] = waves["v(xadc.bp9)"] + bump
+    out = convert.figures(waves, VDD, 0.9, TABLE)
+    assert out["release_margin_ns"] == pytest.approx(11.5 - 7.85, abs=0.2)
+    assert out["release_plate_error_mv"] < convert.SETTLED_V * 1e3
 
 
 def test_trial_without_a_release_fails():

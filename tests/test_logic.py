@@ -16,7 +16,7 @@ PERIOD_NS = 62.5
 # RST_N rises at 100 ns, so the third rising edge is the first to see it, and calibration
 # starts 33 edges later after the synchroniser and the 32-period bias wait
 CALIBRATION_EDGE = 2 + 33
-NORMAL_EDGE = CALIBRATION_EDGE + 5 * 1 * 2 * 13 + 8
+NORMAL_EDGE = CALIBRATION_EDGE + 5 * 1 * 2 * 13 + 32
 
 
 def read(name):

@@ -48,7 +48,7 @@ aoutputs
 + input_load=1e-15 t_rise=1e-10 t_fall=1e-10
 
 .control
-tran 0.1n 12.5u
+tran 0.1n 14u
 meas tran sample_top_wait find v(sample_top) at=1000n
 meas tran sample_top_rise when v(sample_top)=0.6 rise=1 td=2600n
 meas tran sample_top_fall when v(sample_top)=0.6 fall=1
@@ -62,37 +62,37 @@ meas tran trimp3_first_trial find v(trimp3) at=2300n
 meas tran dac_n9_first_reset find v(dac_n9) at=2300n
 meas tran code7_first_b find v(code7) at=3810n
 meas tran code0_first_b find v(code0) at=3810n
-meas tran trimp3_end find v(trimp3) at=11400n
+meas tran trimp3_end find v(trimp3) at=12900n
 * the first calibration conversion's reset codes in the bias wait
 meas tran dac_p5_wait find v(dac_p5) at=1000n
 meas tran dac_p4_wait find v(dac_p4) at=1000n
 meas tran dac_n4_wait find v(dac_n4) at=1000n
 meas tran dac_n0_wait find v(dac_n0) at=1000n
 * sampling codes in the last calibration period, and with the top plates held through the eight
-* settling periods before CAL_DONE rises at 10.84 us
+* settling periods before CAL_DONE rises at 12.34 us
 meas tran dac_n9_before_done find v(dac_n9) at=10310n
 meas tran dac_n13_before_done find v(dac_n13) at=10310n
 meas tran dac_p4_before_done find v(dac_p4) at=10310n
 meas tran sample_top_last_cal find v(sample_top) at=10310n
-meas tran sample_top_settling find v(sample_top) at=10600n
-meas tran dac_n9_settling find v(dac_n9) at=10600n
-meas tran dac_n5_settling find v(dac_n5) at=10600n
+meas tran sample_top_settling find v(sample_top) at=11600n
+meas tran dac_n9_settling find v(dac_n9) at=11600n
+meas tran dac_n5_settling find v(dac_n5) at=11600n
 * sampling codes in period 2 of the first conversion
-meas tran dac_p4_sampling find v(dac_p4) at=10980n
-meas tran dac_p0_sampling find v(dac_p0) at=10980n
-meas tran dac_n4_sampling find v(dac_n4) at=10980n
-meas tran dac_n0_sampling find v(dac_n0) at=10980n
-meas tran dac_n3_sampling find v(dac_n3) at=10980n
+meas tran dac_p4_sampling find v(dac_p4) at=12480n
+meas tran dac_p0_sampling find v(dac_p0) at=12480n
+meas tran dac_n4_sampling find v(dac_n4) at=12480n
+meas tran dac_n0_sampling find v(dac_n0) at=12480n
+meas tran dac_n3_sampling find v(dac_n3) at=12480n
 meas tran cal_valid_rise when v(cal_valid)=0.6 rise=1
 meas tran cal_valid_fall when v(cal_valid)=0.6 fall=1
 meas tran cal_valid_last_rise when v(cal_valid)=0.6 rise=10
 meas tran valid_rise when v(valid)=0.6 rise=1
 meas tran valid_fall when v(valid)=0.6 fall=1
-* strobe widths in clock periods, before and just after CAL_DONE rises at 10.84 us
+* strobe widths in clock periods, before and just after CAL_DONE rises at 12.34 us
 meas tran vdd_level find v(vdd) at=1u
-meas tran cal_valid_before integ v(cal_valid) from=0 to=10.86u
-meas tran cal_valid_after integ v(cal_valid) from=10.86u to=12.5u
-meas tran valid_before integ v(valid) from=0 to=10.86u
+meas tran cal_valid_before integ v(cal_valid) from=0 to=12.36u
+meas tran cal_valid_after integ v(cal_valid) from=12.36u to=14u
+meas tran valid_before integ v(valid) from=0 to=12.36u
 let cal_valid_periods_calibration = cal_valid_before / (vdd_level * 62.5n)
 let cal_valid_periods_conversion = cal_valid_after / (vdd_level * 62.5n)
 let valid_periods_calibration = valid_before / (vdd_level * 62.5n)

@@ -24,11 +24,11 @@ VINP, VINN ──► sampler (bootstrapped input gates and top-plate reset gates
 | sampler | cells/sampler.spice | transmission gates with half-size dummies and one bootstrap circuit a side, NMOS reset gates of the top plates and bridge nodes with one bootstrap circuit of their own |
 | dac_array | cells/dac_array.spice, layout/dac_array.py | per side five MSB plates and the sampling unit, the bridge, five LSB plates, the split termination and four trim capacitors with their switches (netlist typed out by cells/dac_array.py); drawn in common centroid with a ring of dummy units, bottom-plate tracks under a grounded shield |
 | dac_drivers | cells/dac_drivers.spice | break-before-make plate switches to VREF and VSS, tri-stated on the sampled plates |
-| preamp | cells/preamp.spice | PMOS-input folded cascode with continuous-time common-mode feedback and output capacitance, its outputs and fold nodes equalized from the latch's decision until a few ns into the next reset |
+| preamp | cells/preamp.spice | PMOS-input folded cascode with strong-inversion diode loads that carry about half of each branch, continuous-time common-mode feedback on the top sources and output capacitance, its outputs and fold nodes equalized from the latch's decision until a copy of a plate driver times the settled top plates in the next reset |
 | latch | cells/latch.spice | regenerative latch with separate reset and set phases, an inverter a side between the regenerating nodes and the output latch, and EQUALIZE once it has decided |
 | bias | cells/bias.spice | rsil beta multiplier with start-up, cascoded mirrors whose cascode bias comes from self-cascode copies of the cascodes, and VCMT as 3/7 of VREF from an rsil divider through a follower |
 | jinbridge | cells/jinbridge.spice | top cell, wires the leaves only |
-| jinbridge_sar | rtl/jinbridge_sar.sv | conversion timing, 32-period bias wait, calibration search, RST_N restart |
+| jinbridge_sar | rtl/jinbridge_sar.sv | conversion timing, 32-period bias wait at the first calibration reset codes, calibration search of eight pairs a trial, 32 settling periods at the sampling codes, RST_N restart |
 
 ![DAC array layout](doc/plots/dac_array_layout.png)
 
