@@ -64,7 +64,7 @@ xrr1 hold replica_r VSS rsil w=0.5u l=1000u $ two units of the bias cell's size
 xrr2 replica_r replica_d VSS rsil w=0.5u l=1000u
 xmrs1 replica_d replica_gate replica_s VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.044p as=0.044p pd=0.88u ps=0.88u $ two unit plate switches in series
 xmrs2 replica_s replica_gate VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.044p as=0.044p pd=0.88u ps=0.88u
-xchold hold VSS cap_cmim w=15u l=15u $ release 1.5 ns or more after the plates settle to 0.1 LSB, at every corner and supply end
+xchold hold VSS cap_cmim w=16u l=16u $ release 2 ns or more after the plates settle to 0.1 LSB, at every corner and supply end and at the slow_bcs crossing
 xmsbp switch_b hold VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.174p as=0.174p pd=1.78u ps=1.78u
 xmsbn switch_b hold VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u
 xmswp switch switch_b VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.174p as=0.174p pd=1.78u ps=1.78u
