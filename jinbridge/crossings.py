@@ -82,12 +82,22 @@ def run_bench(bench, corners, log_dir):
     return bench, results
 
 
-def document(results):
+def revision():
+    """Short hash of the checked-out revision, with a mark when the tree differs from it."""
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    if head.returncode != 0:
+        raise CrossingError(f"git rev-parse failed: {head.stderr.strip()}")
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True,
+                           text=True).stdout.strip()
+    return head.stdout.strip() + (" with uncommitted changes" if dirty else "")
+
+
+def document(results, at_revision="an unnamed revision"):
     lines = [
         "Crossings",
         "=========",
         "",
-        "Each block's shortest bench was run once at the crossings of the specified ranges that lie beyond the three "
+        f"Each block's shortest bench was run once at revision {at_revision} at the crossings of the specified ranges that lie beyond the three "
         "sign-off corners, by ``make crossings`` (``signoff sim crossings/jinbridge_crossings.toml BENCH --corner C --samples 0``, "
         "schematic cells with the extracted DAC array where the configuration gives its layout). The crossing of slow "
         "process and cold is the slow_cold sign-off corner itself, so it is not repeated here. Every row is listed as "
@@ -125,9 +135,10 @@ def main(argv=None):
     benches = args.bench or list(BENCHES)
     log_dir = ROOT / "build" / "crossings"
     log_dir.mkdir(parents=True, exist_ok=True)
+    at_revision = revision()
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         results = list(pool.map(lambda bench: run_bench(bench, list(CROSSINGS), log_dir), benches))
-    Path(args.output).write_text(document(results))
+    Path(args.output).write_text(document(results, at_revision))
     failed = [(bench, corner) for bench, per_corner in results for corner, rows in per_corner if isinstance(rows, str)]
     for bench, corner in failed:
         print(f"crossings: {bench} at {corner} gave no table", file=sys.stderr)
