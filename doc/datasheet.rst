@@ -78,7 +78,7 @@ RST_N rising starts a wait of 32 periods for the bias, through which the top pla
 
 The trim only adds load to the bridge node, so a higher search code makes the LSB half lighter. The search code sets the P side to its upper four bits and the N side to the same code or one more, which moves the differential weight in steps of about 0.17 LSB.
 
-On transistors with one pair a trial (the convert bench, whose devices are silent in a transient), calibration ended on search code 15 at typ and slow_cold and 14 at fast_hot, each the best code of the dac bench's table at its corner, and on 13 at fast_hot with the supply at 1.08 V, where the best code is 14. The six ramp codes that followed were 31, 256, 383, 512, 767 and 992 at typ, slow_cold and fast_hot, the ideal transfer's, and at fast_hot and 1.08 V two codes (384 and 768) read one above the ideal transfer, at the two boundaries where the search code left 0.15 LSB of weight error. The model, with four pairs and the comparator noise of its corner, ended within one code of the best code of its own table in 19 of the 20 mismatch seeds at typ and two codes away in seed 19, which stays open in signoff/pending.
+On transistors with one pair a trial (the convert bench, whose devices are silent in a transient), calibration ended on search code 15 at typ and slow_cold and 14 at fast_hot, with the supply at 1.32 and at 1.08 V, each the best code of the dac bench's table at its corner and supply. The six ramp codes that followed were 31, 256, 383, 512, 767 and 992 at every corner and at fast_hot and 1.08 V, the ideal transfer's and the model's. VCMT at the top-plate releases, from the first calibration conversion through the first conversion after it, stayed from 0.365 to 0.388 V. The model, with eight pairs and the comparator noise of its corner, ends within one code of the best code of its own table at every one of the 20 mismatch seeds at typ, and none of 100 noisy calibrations a seed ends more than one code away.
 
 .. image:: plots/trim_table.png
 
@@ -99,48 +99,60 @@ The converter's configuration:
    "calibration_corners", "at least 1", "flag", "1", "1", "1", "0", "schematic, extracted array"
    "ramp_corners", "at most 2", "LSB", "0.25", "0.25", "0.25", "1.75", "schematic, extracted array"
    "model_agreement", "at most 1", "LSB", "0", "0", "0", "1", "schematic, extracted array"
-   "power", "at most 200", "uW", "51.87", "", "", "148", "schematic, extracted array"
-   "dnl", "at most 0.7, 20 seeds", "LSB", "0.08559 to 0.3619 over 20 seeds", "", "", "0.338", "model, extracted array"
+   "power", "at most 200", "uW", "59.2", "", "", "141", "schematic, extracted array"
+   "dnl", "at most 0.7, 20 seeds", "LSB", "0.09802 to 0.3758 over 20 seeds", "", "", "0.324", "model, extracted array"
    "dnl_uncalibrated", "printed (stretch), 20 seeds", "LSB", "0.2413 to 0.5387 over 20 seeds", "", "", "", "model, extracted array"
-   "sndr", "at least 57", "dB", "60.71", "60.78", "60.62", "3.62", "model, extracted array"
-   "sndr_stretch", "at least 60 (stretch)", "dB", "60.71", "60.78", "60.62", "0.624 (stretch)", "model, extracted array"
-   "comparator_noise", "at most 250", "uVrms", "106.1", "94.34", "116.1", "134", "schematic, extracted array"
-   "comparator_noise_stretch", "at most 150 (stretch)", "uVrms", "106.1", "94.34", "116.1", "33.9 (stretch)", "schematic, extracted array"
-   "comparator_speed", "at most 12", "ns", "", "1.167", "", "10.8", "schematic"
-   "comparator_offset", "printed (stretch), 20 seeds", "mV", "-6.934 to 6.814 (mean ±3 sigma)", "", "", "", "schematic"
-   "preamp_stability", "at least 45", "deg", "77.83", "81.07", "74.89", "29.9", "schematic"
+   "sndr", "at least 57", "dB", "60.68", "60.74", "60.62", "3.62", "model, extracted array"
+   "sndr_stretch", "at least 60 (stretch)", "dB", "60.68", "60.74", "60.62", "0.62 (stretch)", "model, extracted array"
+   "comparator_noise", "at most 250", "uVrms", "110.9", "95.33", "121.4", "129", "schematic, extracted array"
+   "comparator_noise_stretch", "at most 150 (stretch)", "uVrms", "110.9", "95.33", "121.4", "28.6 (stretch)", "schematic, extracted array"
+   "comparator_speed", "at most 12", "ns", "", "1.656", "", "10.3", "schematic"
+   "comparator_offset", "printed (stretch), 20 seeds", "mV", "-6.044 to 5.639 (mean ±3 sigma)", "", "", "", "schematic"
+   "preamp_stability", "at least 45", "deg", "79.49", "83.31", "76.5", "31.5", "schematic"
    "bias_startup", "at most 1", "us", "0.2255 / 0.3077", "0.4117 / 0.4719", "0.1477 / 0.2153", "0.528", "schematic"
    "logic_bench", "at most 0", "count", "0", "", "", "0", "RTL"
    "logic_reset", "at most 0", "count", "0", "", "", "0", "RTL"
    "flow_violations", "at most 0", "count", "0", "", "", "0", "flow"
    "flow_slack_slow", "at least 0", "ns", "0.366", "", "", "0.366", "flow"
    "flow_slack_fast", "at least 0", "ns", "0.125", "", "", "0.125", "flow"
-   "plate_low", "at least -0.15", "V", "-0.0257", "-0.02215", "-0.02517", "0.124", "schematic, extracted array"
-   "top_headroom", "at least 0", "V", "0.3224", "0.1458", "0.4671", "0.146", "schematic, extracted array"
+   "plate_low", "at least -0.15", "V", "-0.03328", "-0.02449", "-0.02769", "0.117", "schematic, extracted array"
+   "top_headroom", "at least 0", "V", "0.3912", "0.271", "0.5147", "0.271", "schematic, extracted array"
    "boundary_error", "at most 0.25", "LSB", "0.04939", "0.02798", "0.002457", "0.201", "schematic, extracted array"
-   "calibration_reading", "at most 0.25", "LSB", "0.07383", "0.06482", "0.1373", "0.113", "schematic, extracted array"
+   "calibration_reading", "at most 0.25", "LSB", "0.07383", "0.06488", "0.1373", "0.113", "schematic, extracted array"
    "calibration_low_supply", "at least 1", "flag", "", "", "1", "0", "schematic, extracted array"
-   "ramp_low_supply", "at most 2", "LSB", "", "", "0.75", "1.25", "schematic, extracted array"
-   "power_target", "at most 70", "uW", "51.87", "", "", "18.1", "schematic, extracted array"
-   "preamp_headroom", "at least 50", "mV", "89.34", "56.98", "71.19", "6.98", "schematic"
+   "ramp_low_supply", "at most 2", "LSB", "", "", "0.25", "1.75", "schematic, extracted array"
+   "power_target", "at most 70", "uW", "59.2", "", "", "10.8", "schematic, extracted array"
+   "vcmt_release_low", "at least 0.3", "V", "0.3647", "0.3663", "0.3708", "0.0647", "schematic, extracted array"
+   "vcmt_release_high", "at most 0.4", "V", "0.3844", "0.3877", "0.3816", "0.0123", "schematic, extracted array"
+   "vcmt_release_low_supply", "at least 0.3", "V", "", "", "0.3678", "0.0678", "schematic, extracted array"
+   "model_agreement_low_supply", "at most 1", "LSB", "", "", "0", "1", "schematic, extracted array"
+   "boundary_error_low_supply", "at most 0.25", "LSB", "", "", "0.001477", "0.249", "schematic, extracted array"
+   "preamp_headroom", "at least 50", "mV", "114.9", "61.39", "127.2", "11.4", "schematic"
    "vcmt", "at least 0.3, at most 0.4", "V", "0.3839", "0.3861", "0.3816", "0.0139", "schematic"
-   "comparator_memory", "at most 0.05", "mV", "0.0003", "0.0003", "0.0003", "0.0497", "schematic"
+   "comparator_memory", "at most 0.05", "mV", "0.0003", "0.0039", "0.0003", "0.0461", "schematic"
    "vcmt_stability", "at least 45", "deg", "105.5", "106.2", "104.9", "59.9", "schematic, extracted array"
-   "vcmt_recovery", "at most 187.5", "ns", "16.02", "120.2", "11.34", "67.3", "schematic, extracted array"
-   "preamp_headroom_supply", "at least 50", "mV", "75.83 / 101.6", "56.98 / 80.15", "59.83 / 71.19", "6.98", "schematic"
+   "vcmt_recovery", "at most 187.5", "ns", "15.78", "122.5", "11.13", "65", "schematic, extracted array"
+   "preamp_headroom_supply", "at least 50", "mV", "98.13 / 126.9", "61.39 / 81.59", "62.38 / 127.2", "11.4", "schematic"
    "vcmt_supply", "at least 0.3, at most 0.4", "V", "0.3836 / 0.3842", "0.3861 / 0.3866", "0.3809 / 0.3816", "0.0134", "schematic"
+   "vcmt_recovery_common", "at most 2218.75 (stretch)", "ns", "1948", "2636", "1496", "-418 (stretch)", "schematic, extracted array"
+   "preamp_gain_seeds", "at least 21.2, at most 33.1, 20 seeds", "dB", "26.36 to 28.84 over 20 seeds", "", "", "4.26", "schematic, extracted array"
+   "preamp_headroom_seeds", "at least 50, 20 seeds", "mV", "83.79 to 129 over 20 seeds", "", "", "33.8", "schematic"
+   "preamp_stability_seeds", "at least 45, 20 seeds", "deg", "77.67 to 85.39 over 20 seeds", "", "", "32.7", "schematic"
+   "comparator_speed_seeds", "at most 12, 20 seeds", "ns", "", "1.387 to 2.289 over 20 seeds", "", "9.71", "schematic"
+   "equalizer_release", "at least 1", "ns", "4.903 / 4.271", "7.028 / 2.611", "3.803 / 5.818", "1.61", "schematic"
    "sampler_bump", "at most 150", "Ohm", "9.046", "21.85", "8.573", "128", "schematic, extracted array"
    "hold_droop", "at most 0.25", "LSB", "0.003808", "0.0004875", "0.1811", "0.0689", "schematic, extracted array"
    "hold_droop_supply", "at most 0.25", "LSB", "0.003276 / 0.004737", "0.0004875 / 0.0007008", "0.1724 / 0.1811", "0.0689", "schematic, extracted array"
-   "trim_step", "at most 0.25", "LSB", "0.1741", "0.1754", "0.1734", "0.0746", "schematic, extracted array"
+   "trim_step", "at most 0.25", "LSB", "0.1741", "0.1753", "0.1734", "0.0747", "schematic, extracted array"
    "trim_reach_light", "at least 2", "LSB", "2.413", "2.51", "2.27", "0.27", "schematic, extracted array"
    "trim_reach_heavy", "at least 2", "LSB", "2.182", "2.12", "2.283", "0.12", "schematic, extracted array"
-   "trim_residue", "at most 0.125, 20 seeds", "LSB", "0.0004 to 0.08136 over 20 seeds", "", "", "0.0436", "schematic, extracted array"
+   "trim_residue", "at most 0.125, 20 seeds", "LSB", "0.00052 to 0.0813 over 20 seeds", "", "", "0.0437", "schematic, extracted array"
    "trim_best_inside", "at least 1, at most 30, 20 seeds", "code", "14 to 15 over 20 seeds", "", "", "13", "schematic, extracted array"
    "plate_weights", "at most 0.1", "LSB", "0.008744", "0.007963", "0.009696", "0.0903", "schematic, extracted array"
-   "dnl_corners", "at most 0.7", "LSB", "0.06351", "0.05082", "0.01993", "0.636", "model, extracted array"
-   "model_trim", "at most 1, 20 seeds", "code", "0 to 2 over 20 seeds", "", "", "-1", "model, extracted array"
-   "model_trim_spread", "at most 1 (stretch), 20 seeds", "code", "1 to 2 over 20 seeds", "", "", "-1 (stretch)", "model, extracted array"
+   "dnl_corners", "at most 0.7", "LSB", "0.1167", "0.05082", "0.01993", "0.583", "model, extracted array"
+   "model_trim", "at most 1, 20 seeds", "code", "0 to 1 over 20 seeds", "", "", "0", "model, extracted array"
+   "model_trim_spread", "at most 1 (stretch), 20 seeds", "code", "1 to 1 over 20 seeds", "", "", "0 (stretch)", "model, extracted array"
+   "model_trim_far", "at most 0, 20 seeds", "draws", "0 to 0 over 20 seeds", "", "", "0", "model, extracted array"
 
 The drawn array's own configuration:
 
@@ -156,15 +168,16 @@ The drawn array's own configuration:
 Open items
 ----------
 
-Every row of the specification is met at every corner, and the supply ends of the VCMT, preamplifier headroom and hold droop rows are met too. Two items stand in signoff/pending.
+Every row of the specification is met at every corner, and so is every row of the project's own, at the supply ends and over the seeds where it has them. One item stands in signoff/pending.
 
 .. csv-table::
    :header: item, limit, figure, where
 
-   model_trim, at most 1 code, "2 codes in seed 19 of 20", "model with the extracted array, typ"
    logic_listed_miss, listed case, "code 15 where 13 is ideal", "RTL bench"
 
-The model's first calibration of seed 19 ends on search code 13 where its own table's best code is 15, with 0.238 LSB of weight error left, and the DNL of that seed stays within its row. The comparator before this revision gave at most one code in every seed, and its offset spread is unchanged, so the cause is not yet analysed. The sequencer's bench keeps one calibration case as a listed miss (``MISS listed``), where the two sides' bridges are 1.7 LSB apart with a 5 LSB offset and the search ends two codes from the ideal. Sides drawn alike differ by mismatch alone, under 0.03 LSB.
+The sequencer's bench keeps one calibration case as a listed miss (``MISS listed``), where the two sides' bridges are 1.7 LSB apart with a 5 LSB offset and the search ends two codes from the ideal. Sides drawn alike differ by mismatch alone, under 0.03 LSB.
+
+The common-mode recovery of VCMT (vcmt_recovery_common) is printed only. After 2.2 pC of common-mode charge VCMT is back within 1 mV in 1.5 to 2.6 us, longer at slow_cold than the 35.5 periods from the top plates' first connection in the bias wait to the first calibration release. No later top-plate release follows such a step, and the VCMT at every release is held to its window by the convert rows.
 
 Budgets
 -------
@@ -177,29 +190,30 @@ The budgets of the plan are set beside the run's figures line by line. The noise
    :header: line, budget, typ, slow_cold, fast_hot
 
    "quantization", "508", 507, 507, 507
-   "comparator noise", "275", 114, 101, 125
+   "comparator noise", "275", 119, 102, 131
    "kT/C", "40", 43, 36, 49
    "sampling distortion", "320", 15, 27, 11
-   "residual DNL and calibration", "250", 37, 17, 14
-   "total", "800 (700 planned)", 523, 520, 525
-   "SNDR (dB)", "57", 60.71, 60.78, 60.62
+   "residual DNL and calibration", "250", 52, 17, 14
+   "total", "800 (700 planned)", 526, 520, 527
+   "SNDR (dB)", "57", 60.68, 60.74, 60.62
 
 .. csv-table:: DNL after calibration, LSB, model, 20 seeds at typ
    :header: line, budget, run
 
-   "MSB mismatch, codes below 256, 512 and 768", "0.45", "0.362"
-   "trim residue at the code found", "0.125", "0.238"
-   "calibration noise, largest distance from the best code over 33 calibrations", "0.1 LSB rms", "2 codes"
+   "MSB mismatch, codes below 256, 512 and 768", "0.45", "0.376"
+   "trim residue at the code found", "0.125", "0.112"
+   "calibration noise, largest distance from the best code over 100 calibrations", "0.1 LSB rms", "1 codes"
+   "calibrations more than one code from the best, of 100 a seed", "rare", "0 at most"
    "extracted coupling (plate_weights)", "0.1", "0.010"
-   "largest DNL", "0.7", "0.362"
+   "largest DNL", "0.7", "0.376"
 
 .. csv-table:: Power at typ, uW, convert bench on transistors
    :header: supply, blocks, budget, run
 
    VDDB, "bias cell with the VCMT follower", 10, 12.2
-   VREF, "DAC and the VCMT divider", 18, 23.0
-   VDD, "preamplifier, latch, drivers, sampler", 17, 16.7
-   all, , "200 (70 at most, 45 planned)", 51.9
+   VREF, "DAC and the VCMT divider", 18, 22.0
+   VDD, "preamplifier, latch, drivers, sampler", 17, 25.0
+   all, , "200 (70 at most, 45 planned)", 59.2
 
 .. end of budgets
 
@@ -210,7 +224,7 @@ Spectrum on transistors
 
 The spectrum bench runs the whole converter on transistors at one corner, from power-up and calibration through 64 conversions of a continuous sine at -1 dBFS and 484.375 kHz (31 cycles in 64 samples), with a common mode of 0.45 V and 100 Ohm sources. The SNDR of a record is the power of a sine fitted at the known frequency, together with an offset, over the power of what the fit leaves. The same fit is applied to the model's codes at the same sampling instants and search code and to an ideal quantiser of the input at each falling edge of SAMPLE_TOP. The model takes the input through its own sampling path, while the ideal quantiser has none, so its code differences include the delay of that path. The phase of each fit gives the lag of its record behind the ideal quantiser's, which is the delay from the falling edge of SAMPLE_TOP to the effective sampling instant.
 
-The bench is not part of the sign-off configuration and is not run in CI. ``make spectrum`` runs it at the three corners side by side, each for about 40 minutes of CPU, and ``python3 doc/spectrum_table.py`` types out its table from the figures that each run leaves in build/spectrum. ``make spectrum`` was started at revision e21ee87 beside the whole run above. At fast_hot it stopped at 15.5 us, inside the record, on a vanishing timestep at node vref, so it gave no figure, and the typ and slow_cold runs had not finished when this datasheet was written. No transistor SNDR is recorded yet, and the datasheet's SNDR figure is the model's.
+The bench is not part of the sign-off configuration and is not run in CI. ``make spectrum`` runs it at the three corners side by side, each for about 40 minutes of CPU, and ``python3 doc/spectrum_table.py`` types out its table from the figures that each run leaves in build/spectrum. ``make spectrum`` was started at revision e21ee87 beside the whole run above. At fast_hot it stopped at 15.5 us, inside the record, on a vanishing timestep at node vref, so it gave no figure, and the typ and slow_cold runs had not finished when this datasheet was written. It was not run again at the present revision, whose calibration is longer by eight pairs a trial and the settling periods. No transistor SNDR is recorded yet, and the datasheet's SNDR figure is the model's.
 
 Power
 -----
@@ -233,4 +247,4 @@ The DNL and INL are those of the seed with the largest DNL, the spectrum that of
 Runs
 ----
 
-The figures come from ``.ci/run`` on a clean clone of revision e21ee87 with an empty HOME, 37.1 minutes of wall time and 251 CPU minutes on an 8-core machine, over the 30 minutes aimed at, because the convert bench now also runs at fast_hot and 1.08 V and the comparator benches take longer with the slower quarter-current preamplifier (comp_offset about 100 s a seed against 23 s). ``signoff run signoff/dac_array.toml`` ended SIGNOFF PASS. ``signoff run signoff/jinbridge.toml`` ended SIGNOFF FAIL, only because the model's sampler deck at mismatch seed 3 fell back to a transient operating point. The shared bias lines now start the bias outputs and VCMT from their levels (revision 23d0adf). The operating points of the sampler and dac decks of every seed and corner of that run were checked with it, and the four seeded model rows, the DNL budget and the plots were typed out from ``signoff sim signoff/jinbridge.toml model --corner typ --samples 20`` at that revision. At that revision ``signoff sim signoff/jinbridge.toml dac --corner typ --samples 20`` also met every dac row at every seed. No whole run of revision 23d0adf is recorded here. The convert bench took 15.5 to 19.4 minutes a corner and the model bench about 1 minute a run.
+The figures come from ``.ci/run`` on a clean clone of revision aa36ceb with an empty HOME, 25.9 minutes of wall time on an 8-core machine, beside a ``make crossings`` run at the lowest priority. ``signoff run signoff/dac_array.toml`` and ``signoff run signoff/jinbridge.toml`` both ended SIGNOFF PASS, and the 328 pytest cases passed. Later revisions change only the crossings script and the documents. The spectrum bench was not run at this revision.

@@ -51,7 +51,7 @@ The layout is typed out by `make layout` (build/layout/dac_array.gds, never comm
 
 ## Results
 
-Every figure below comes from one whole run of .ci/run on a clean clone of revision e21ee87 with an empty HOME, 37.1 minutes of wall time and 251 CPU minutes on an 8-core machine (`signoff run signoff/dac_array.toml` SIGNOFF PASS, `signoff run signoff/jinbridge.toml` SIGNOFF FAIL). That run failed only because the operating point of the model's sampler deck at mismatch seed 3 fell back to a transient one, so the four seeded model rows (dnl, dnl_uncalibrated, model_trim, model_trim_spread), the DNL budget and the plots come from `signoff sim signoff/jinbridge.toml model --corner typ --samples 20` at revision 23d0adf, which starts the bias outputs and VCMT of the shared bias lines from their levels. That revision's operating points were checked on the sampler and dac decks of every seed and corner of the whole run, not by another whole run. "schematic, extracted array" marks a bench that simulates the capacitance-only extraction of the drawn DAC array with every other block as its schematic, and "model, extracted array" the model with the weights of that extraction. Two values in a cell are the row's two `at` settings (temperature -40 and 85 C for bias_startup, supply 1.08 and 1.32 V for the _supply rows), and the _low_supply rows run at fast_hot with the supply at 1.08 V. The margin is the worst value's distance inside its limit, negative outside. Rows that are not met are listed with their reasons in signoff/pending. The tables are typed out by `python3 doc/results.py build/signoff`, which fills the same tables into the datasheet.
+Every figure below comes from one whole run of .ci/run on a clean clone of revision aa36ceb with an empty HOME, 25.9 minutes of wall time on an 8-core machine, in which `signoff run signoff/dac_array.toml` and `signoff run signoff/jinbridge.toml` both ended SIGNOFF PASS. Later revisions change only the crossings script and the documents. "schematic, extracted array" marks a bench that simulates the capacitance-only extraction of the drawn DAC array with every other block as its schematic, and "model, extracted array" the model with the weights of that extraction. Two values in a cell are the row's two `at` settings (temperature -40 and 85 C for bias_startup, supply 1.08 and 1.32 V for the _supply rows and equalizer_release), and the _low_supply rows run at fast_hot with the supply at 1.08 V. The margin is the worst value's distance inside its limit, negative outside. Rows that are not met are listed with their reasons in signoff/pending. The tables are typed out by `python3 doc/results.py build/signoff`, which fills the same tables into the datasheet.
 
 <!-- results: typed out by doc/results.py -->
 
@@ -64,48 +64,60 @@ The converter's configuration:
 | calibration_corners | at least 1 | flag | 1 | 1 | 1 | 0 | schematic, extracted array |
 | ramp_corners | at most 2 | LSB | 0.25 | 0.25 | 0.25 | 1.75 | schematic, extracted array |
 | model_agreement | at most 1 | LSB | 0 | 0 | 0 | 1 | schematic, extracted array |
-| power | at most 200 | uW | 51.87 |  |  | 148 | schematic, extracted array |
-| dnl | at most 0.7, 20 seeds | LSB | 0.08559 to 0.3619 over 20 seeds |  |  | 0.338 | model, extracted array |
+| power | at most 200 | uW | 59.2 |  |  | 141 | schematic, extracted array |
+| dnl | at most 0.7, 20 seeds | LSB | 0.09802 to 0.3758 over 20 seeds |  |  | 0.324 | model, extracted array |
 | dnl_uncalibrated | printed (stretch), 20 seeds | LSB | 0.2413 to 0.5387 over 20 seeds |  |  |  | model, extracted array |
-| sndr | at least 57 | dB | 60.71 | 60.78 | 60.62 | 3.62 | model, extracted array |
-| sndr_stretch | at least 60 (stretch) | dB | 60.71 | 60.78 | 60.62 | 0.624 (stretch) | model, extracted array |
-| comparator_noise | at most 250 | uVrms | 106.1 | 94.34 | 116.1 | 134 | schematic, extracted array |
-| comparator_noise_stretch | at most 150 (stretch) | uVrms | 106.1 | 94.34 | 116.1 | 33.9 (stretch) | schematic, extracted array |
-| comparator_speed | at most 12 | ns |  | 1.167 |  | 10.8 | schematic |
-| comparator_offset | printed (stretch), 20 seeds | mV | -6.934 to 6.814 (mean ±3 sigma) |  |  |  | schematic |
-| preamp_stability | at least 45 | deg | 77.83 | 81.07 | 74.89 | 29.9 | schematic |
+| sndr | at least 57 | dB | 60.68 | 60.74 | 60.62 | 3.62 | model, extracted array |
+| sndr_stretch | at least 60 (stretch) | dB | 60.68 | 60.74 | 60.62 | 0.62 (stretch) | model, extracted array |
+| comparator_noise | at most 250 | uVrms | 110.9 | 95.33 | 121.4 | 129 | schematic, extracted array |
+| comparator_noise_stretch | at most 150 (stretch) | uVrms | 110.9 | 95.33 | 121.4 | 28.6 (stretch) | schematic, extracted array |
+| comparator_speed | at most 12 | ns |  | 1.656 |  | 10.3 | schematic |
+| comparator_offset | printed (stretch), 20 seeds | mV | -6.044 to 5.639 (mean ±3 sigma) |  |  |  | schematic |
+| preamp_stability | at least 45 | deg | 79.49 | 83.31 | 76.5 | 31.5 | schematic |
 | bias_startup | at most 1 | us | 0.2255 / 0.3077 | 0.4117 / 0.4719 | 0.1477 / 0.2153 | 0.528 | schematic |
 | logic_bench | at most 0 | count | 0 |  |  | 0 | RTL |
 | logic_reset | at most 0 | count | 0 |  |  | 0 | RTL |
 | flow_violations | at most 0 | count | 0 |  |  | 0 | flow |
 | flow_slack_slow | at least 0 | ns | 0.366 |  |  | 0.366 | flow |
 | flow_slack_fast | at least 0 | ns | 0.125 |  |  | 0.125 | flow |
-| plate_low | at least -0.15 | V | -0.0257 | -0.02215 | -0.02517 | 0.124 | schematic, extracted array |
-| top_headroom | at least 0 | V | 0.3224 | 0.1458 | 0.4671 | 0.146 | schematic, extracted array |
+| plate_low | at least -0.15 | V | -0.03328 | -0.02449 | -0.02769 | 0.117 | schematic, extracted array |
+| top_headroom | at least 0 | V | 0.3912 | 0.271 | 0.5147 | 0.271 | schematic, extracted array |
 | boundary_error | at most 0.25 | LSB | 0.04939 | 0.02798 | 0.002457 | 0.201 | schematic, extracted array |
-| calibration_reading | at most 0.25 | LSB | 0.07383 | 0.06482 | 0.1373 | 0.113 | schematic, extracted array |
+| calibration_reading | at most 0.25 | LSB | 0.07383 | 0.06488 | 0.1373 | 0.113 | schematic, extracted array |
 | calibration_low_supply | at least 1 | flag |  |  | 1 | 0 | schematic, extracted array |
-| ramp_low_supply | at most 2 | LSB |  |  | 0.75 | 1.25 | schematic, extracted array |
-| power_target | at most 70 | uW | 51.87 |  |  | 18.1 | schematic, extracted array |
-| preamp_headroom | at least 50 | mV | 89.34 | 56.98 | 71.19 | 6.98 | schematic |
+| ramp_low_supply | at most 2 | LSB |  |  | 0.25 | 1.75 | schematic, extracted array |
+| power_target | at most 70 | uW | 59.2 |  |  | 10.8 | schematic, extracted array |
+| vcmt_release_low | at least 0.3 | V | 0.3647 | 0.3663 | 0.3708 | 0.0647 | schematic, extracted array |
+| vcmt_release_high | at most 0.4 | V | 0.3844 | 0.3877 | 0.3816 | 0.0123 | schematic, extracted array |
+| vcmt_release_low_supply | at least 0.3 | V |  |  | 0.3678 | 0.0678 | schematic, extracted array |
+| model_agreement_low_supply | at most 1 | LSB |  |  | 0 | 1 | schematic, extracted array |
+| boundary_error_low_supply | at most 0.25 | LSB |  |  | 0.001477 | 0.249 | schematic, extracted array |
+| preamp_headroom | at least 50 | mV | 114.9 | 61.39 | 127.2 | 11.4 | schematic |
 | vcmt | at least 0.3, at most 0.4 | V | 0.3839 | 0.3861 | 0.3816 | 0.0139 | schematic |
-| comparator_memory | at most 0.05 | mV | 0.0003 | 0.0003 | 0.0003 | 0.0497 | schematic |
+| comparator_memory | at most 0.05 | mV | 0.0003 | 0.0039 | 0.0003 | 0.0461 | schematic |
 | vcmt_stability | at least 45 | deg | 105.5 | 106.2 | 104.9 | 59.9 | schematic, extracted array |
-| vcmt_recovery | at most 187.5 | ns | 16.02 | 120.2 | 11.34 | 67.3 | schematic, extracted array |
-| preamp_headroom_supply | at least 50 | mV | 75.83 / 101.6 | 56.98 / 80.15 | 59.83 / 71.19 | 6.98 | schematic |
+| vcmt_recovery | at most 187.5 | ns | 15.78 | 122.5 | 11.13 | 65 | schematic, extracted array |
+| preamp_headroom_supply | at least 50 | mV | 98.13 / 126.9 | 61.39 / 81.59 | 62.38 / 127.2 | 11.4 | schematic |
 | vcmt_supply | at least 0.3, at most 0.4 | V | 0.3836 / 0.3842 | 0.3861 / 0.3866 | 0.3809 / 0.3816 | 0.0134 | schematic |
+| vcmt_recovery_common | at most 2218.75 (stretch) | ns | 1948 | 2636 | 1496 | -418 (stretch) | schematic, extracted array |
+| preamp_gain_seeds | at least 21.2, at most 33.1, 20 seeds | dB | 26.36 to 28.84 over 20 seeds |  |  | 4.26 | schematic, extracted array |
+| preamp_headroom_seeds | at least 50, 20 seeds | mV | 83.79 to 129 over 20 seeds |  |  | 33.8 | schematic |
+| preamp_stability_seeds | at least 45, 20 seeds | deg | 77.67 to 85.39 over 20 seeds |  |  | 32.7 | schematic |
+| comparator_speed_seeds | at most 12, 20 seeds | ns |  | 1.387 to 2.289 over 20 seeds |  | 9.71 | schematic |
+| equalizer_release | at least 1 | ns | 4.903 / 4.271 | 7.028 / 2.611 | 3.803 / 5.818 | 1.61 | schematic |
 | sampler_bump | at most 150 | Ohm | 9.046 | 21.85 | 8.573 | 128 | schematic, extracted array |
 | hold_droop | at most 0.25 | LSB | 0.003808 | 0.0004875 | 0.1811 | 0.0689 | schematic, extracted array |
 | hold_droop_supply | at most 0.25 | LSB | 0.003276 / 0.004737 | 0.0004875 / 0.0007008 | 0.1724 / 0.1811 | 0.0689 | schematic, extracted array |
-| trim_step | at most 0.25 | LSB | 0.1741 | 0.1754 | 0.1734 | 0.0746 | schematic, extracted array |
+| trim_step | at most 0.25 | LSB | 0.1741 | 0.1753 | 0.1734 | 0.0747 | schematic, extracted array |
 | trim_reach_light | at least 2 | LSB | 2.413 | 2.51 | 2.27 | 0.27 | schematic, extracted array |
 | trim_reach_heavy | at least 2 | LSB | 2.182 | 2.12 | 2.283 | 0.12 | schematic, extracted array |
-| trim_residue | at most 0.125, 20 seeds | LSB | 0.0004 to 0.08136 over 20 seeds |  |  | 0.0436 | schematic, extracted array |
+| trim_residue | at most 0.125, 20 seeds | LSB | 0.00052 to 0.0813 over 20 seeds |  |  | 0.0437 | schematic, extracted array |
 | trim_best_inside | at least 1, at most 30, 20 seeds | code | 14 to 15 over 20 seeds |  |  | 13 | schematic, extracted array |
 | plate_weights | at most 0.1 | LSB | 0.008744 | 0.007963 | 0.009696 | 0.0903 | schematic, extracted array |
-| dnl_corners | at most 0.7 | LSB | 0.06351 | 0.05082 | 0.01993 | 0.636 | model, extracted array |
-| model_trim | at most 1, 20 seeds | code | 0 to 2 over 20 seeds |  |  | -1 | model, extracted array |
-| model_trim_spread | at most 1 (stretch), 20 seeds | code | 1 to 2 over 20 seeds |  |  | -1 (stretch) | model, extracted array |
+| dnl_corners | at most 0.7 | LSB | 0.1167 | 0.05082 | 0.01993 | 0.583 | model, extracted array |
+| model_trim | at most 1, 20 seeds | code | 0 to 1 over 20 seeds |  |  | 0 | model, extracted array |
+| model_trim_spread | at most 1 (stretch), 20 seeds | code | 1 to 1 over 20 seeds |  |  | 0 (stretch) | model, extracted array |
+| model_trim_far | at most 0, 20 seeds | draws | 0 to 0 over 20 seeds |  |  | 0 | model, extracted array |
 
 The drawn array's own configuration:
 
@@ -121,7 +133,7 @@ The drawn array's own configuration:
 ![Spectrum at the corner with the lowest SNDR](doc/plots/model_spectrum.png)
 ![Trim table](doc/plots/trim_table.png)
 
-The plots are typed out by `python3 doc/plots.py build/signoff/jinbridge/spec` from the same run: the model bench's seed with the largest DNL, its corner with the lowest SNDR, and the dac bench's table at typ on the extracted array. The crossings of the specified ranges beyond the three corners are in doc/crossings.rst, which was typed out before this revision's bias, VCMT and comparator and has not been rerun since.
+The plots are typed out by `python3 doc/plots.py build/signoff/jinbridge/spec` from the same run: the model bench's seed with the largest DNL, its corner with the lowest SNDR, and the dac bench's table at typ on the extracted array. The crossings of the specified ranges beyond the three corners are in doc/crossings.rst, typed out by `make crossings`, which names the revision it ran at.
 
 ## Set-up
 
