@@ -1,7 +1,7 @@
 Crossings
 =========
 
-Each block's shortest bench was run once at the crossings of the specified ranges that lie beyond the three sign-off corners, by ``make crossings`` (``signoff sim crossings/jinbridge_crossings.toml BENCH --corner C --samples 0``, schematic cells with the extracted DAC array where the configuration gives its layout). The crossing of slow process and cold is the slow_cold sign-off corner itself, so it is not repeated here. Every row is listed as the run reported it, met or not.
+Each block's shortest bench was run once at revision b9ff60a at the crossings of the specified ranges that lie beyond the three sign-off corners, by ``make crossings`` (``signoff sim crossings/jinbridge_crossings.toml BENCH --corner C --samples 0``, schematic cells with the extracted DAC array where the configuration gives its layout). The crossing of slow process and cold is the slow_cold sign-off corner itself, so it is not repeated here. Every row is listed as the run reported it, met or not.
 
 .. list-table::
    :header-rows: 1
@@ -33,22 +33,22 @@ Block: sampler.
    * - fast_hot_low
      - spread of the input gates' on-resistance from 0 to 0.9 V, which sets the sampling distortion (-65 dB budget)
      - at most 150
-     - 15.365 Ohm
+     - 15.262 Ohm
      - met on the schematic (fast_hot_low)
    * - slow_cold_high
      - spread of the input gates' on-resistance from 0 to 0.9 V, which sets the sampling distortion (-65 dB budget)
      - at most 150
-     - 9.208 Ohm
+     - 9.4303 Ohm
      - met on the schematic (slow_cold_high)
    * - slow_bcs
      - spread of the input gates' on-resistance from 0 to 0.9 V, which sets the sampling distortion (-65 dB budget)
      - at most 150
-     - 23.014 Ohm
+     - 23.342 Ohm
      - met on the schematic (slow_bcs)
    * - fast_wcs
      - spread of the input gates' on-resistance from 0 to 0.9 V, which sets the sampling distortion (-65 dB budget)
      - at most 150
-     - 8.5696 Ohm
+     - 8.4868 Ohm
      - met on the schematic (fast_wcs)
 
 hold
@@ -67,23 +67,43 @@ Block: sampler and DAC.
    * - fast_hot_low
      - change of the lowest top plate over ten bit periods with its reset gate off
      - at most 0.25
-     - 1.8034 LSB
-     - missed on the schematic (fast_hot_low)
+     - 0.17242 LSB
+     - met on the schematic (fast_hot_low)
+   * - fast_hot_low
+     - hold_droop at both ends of the supply range, with each corner's process and temperature; fast process, 85 C and 1.08 V is where VCMT, and so the held top plate, is lowest
+     - at most 0.25
+     - 0.18107 LSB
+     - met on the schematic (fast_hot_low vdd=1.32)
    * - slow_cold_high
      - change of the lowest top plate over ten bit periods with its reset gate off
      - at most 0.25
-     - 0.00026683 LSB
+     - 0.00070084 LSB
      - met on the schematic (slow_cold_high)
+   * - slow_cold_high
+     - hold_droop at both ends of the supply range, with each corner's process and temperature; fast process, 85 C and 1.08 V is where VCMT, and so the held top plate, is lowest
+     - at most 0.25
+     - 0.00070084 LSB
+     - met on the schematic (slow_cold_high vdd=1.32)
    * - slow_bcs
      - change of the lowest top plate over ten bit periods with its reset gate off
      - at most 0.25
-     - 9.8103e-05 LSB
+     - 0.00046008 LSB
      - met on the schematic (slow_bcs)
+   * - slow_bcs
+     - hold_droop at both ends of the supply range, with each corner's process and temperature; fast process, 85 C and 1.08 V is where VCMT, and so the held top plate, is lowest
+     - at most 0.25
+     - 0.00075453 LSB
+     - met on the schematic (slow_bcs vdd=1.32)
    * - fast_wcs
      - change of the lowest top plate over ten bit periods with its reset gate off
      - at most 0.25
-     - 0.78598 LSB
-     - missed on the schematic (fast_wcs)
+     - 0.15997 LSB
+     - met on the schematic (fast_wcs)
+   * - fast_wcs
+     - hold_droop at both ends of the supply range, with each corner's process and temperature; fast process, 85 C and 1.08 V is where VCMT, and so the held top plate, is lowest
+     - at most 0.25
+     - 0.15997 LSB
+     - met on the schematic (fast_wcs vdd=1.32)
 
 dac
 ---
@@ -101,37 +121,37 @@ Block: DAC and drivers.
    * - fast_hot_low
      - largest change of the differential 32-code weight between neighbouring search codes
      - at most 0.25
-     - 0.17335 LSB
+     - 0.17334 LSB
      - met on the schematic (fast_hot_low)
    * - fast_hot_low
      - weight error of a light bridge that the trim still corrects, at search code 0
      - at least 2
-     - 2.2706 LSB
+     - 2.2714 LSB
      - met on the schematic (fast_hot_low)
    * - fast_hot_low
      - weight error of a heavy bridge that the trim still corrects, at search code 31
      - at least 2
-     - 2.2822 LSB
+     - 2.282 LSB
      - met on the schematic (fast_hot_low)
    * - slow_cold_high
      - largest change of the differential 32-code weight between neighbouring search codes
      - at most 0.25
-     - 0.17537 LSB
+     - 0.17532 LSB
      - met on the schematic (slow_cold_high)
    * - slow_cold_high
      - weight error of a light bridge that the trim still corrects, at search code 0
      - at least 2
-     - 2.5305 LSB
+     - 2.5303 LSB
      - met on the schematic (slow_cold_high)
    * - slow_cold_high
      - weight error of a heavy bridge that the trim still corrects, at search code 31
      - at least 2
-     - 2.0994 LSB
+     - 2.0997 LSB
      - met on the schematic (slow_cold_high)
    * - slow_bcs
      - largest change of the differential 32-code weight between neighbouring search codes
      - at most 0.25
-     - 0.17341 LSB
+     - 0.17343 LSB
      - met on the schematic (slow_bcs)
    * - slow_bcs
      - weight error of a light bridge that the trim still corrects, at search code 0
@@ -141,22 +161,22 @@ Block: DAC and drivers.
    * - slow_bcs
      - weight error of a heavy bridge that the trim still corrects, at search code 31
      - at least 2
-     - 2.3077 LSB
+     - 2.3082 LSB
      - met on the schematic (slow_bcs)
    * - fast_wcs
      - largest change of the differential 32-code weight between neighbouring search codes
      - at most 0.25
-     - 0.17531 LSB
+     - 0.17529 LSB
      - met on the schematic (fast_wcs)
    * - fast_wcs
      - weight error of a light bridge that the trim still corrects, at search code 0
      - at least 2
-     - 2.5305 LSB
+     - 2.5308 LSB
      - met on the schematic (fast_wcs)
    * - fast_wcs
      - weight error of a heavy bridge that the trim still corrects, at search code 31
      - at least 2
-     - 2.0995 LSB
+     - 2.0996 LSB
      - met on the schematic (fast_wcs)
 
 comp_speed
@@ -175,22 +195,22 @@ Block: comparator.
    * - fast_hot_low
      - set edge to a full logic level for a 1 mV input, after an opposite full-scale input, transistors
      - at most 12
-     - 0.6728 ns
+     - 0.7067 ns
      - met on the schematic (fast_hot_low)
    * - slow_cold_high
      - set edge to a full logic level for a 1 mV input, after an opposite full-scale input, transistors
      - at most 12
-     - 0.943 ns
+     - 0.9023 ns
      - met on the schematic (slow_cold_high)
    * - slow_bcs
      - set edge to a full logic level for a 1 mV input, after an opposite full-scale input, transistors
      - at most 12
-     - 1.3078 ns
+     - 1.3367 ns
      - met on the schematic (slow_bcs)
    * - fast_wcs
      - set edge to a full logic level for a 1 mV input, after an opposite full-scale input, transistors
      - at most 12
-     - 0.5673 ns
+     - 0.5657 ns
      - met on the schematic (fast_wcs)
 
 comp_offset
@@ -209,12 +229,12 @@ Block: comparator.
    * - fast_hot_low
      - half the difference of the upward and downward trip points of a two-way input ramp, as a magnitude
      - at most 0.05
-     - 0.0039 mV
+     - 0.0003 mV
      - met on the schematic (fast_hot_low)
    * - slow_cold_high
      - half the difference of the upward and downward trip points of a two-way input ramp, as a magnitude
      - at most 0.05
-     - 0.0039 mV
+     - 0.0003 mV
      - met on the schematic (slow_cold_high)
    * - slow_bcs
      - half the difference of the upward and downward trip points of a two-way input ramp, as a magnitude
@@ -224,7 +244,7 @@ Block: comparator.
    * - fast_wcs
      - half the difference of the upward and downward trip points of a two-way input ramp, as a magnitude
      - at most 0.05
-     - 0.0039 mV
+     - 0.0021 mV
      - met on the schematic (fast_wcs)
 
 comp_noise
@@ -243,43 +263,77 @@ Block: comparator.
    * - fast_hot_low
      - .noise estimate, 1 kHz to 1 GHz at the preamplifier output over its gain, schematic loaded by the extracted DAC
      - at most 250
-     - 189.23 uVrms
+     - 125.79 uVrms
      - met on the schematic (fast_hot_low)
    * - fast_hot_low
      - comparator_noise_stretch
      - at most 150
-     - 189.23 uVrms
-     - missed on the schematic (stretch) (fast_hot_low)
+     - 125.79 uVrms
+     - met on the schematic (stretch) (fast_hot_low)
    * - slow_cold_high
      - .noise estimate, 1 kHz to 1 GHz at the preamplifier output over its gain, schematic loaded by the extracted DAC
      - at most 250
-     - 197.35 uVrms
+     - 90.796 uVrms
      - met on the schematic (slow_cold_high)
    * - slow_cold_high
      - comparator_noise_stretch
      - at most 150
-     - 197.35 uVrms
-     - missed on the schematic (stretch) (slow_cold_high)
+     - 90.796 uVrms
+     - met on the schematic (stretch) (slow_cold_high)
    * - slow_bcs
      - .noise estimate, 1 kHz to 1 GHz at the preamplifier output over its gain, schematic loaded by the extracted DAC
      - at most 250
-     - 200.75 uVrms
+     - 98.067 uVrms
      - met on the schematic (slow_bcs)
    * - slow_bcs
      - comparator_noise_stretch
      - at most 150
-     - 200.75 uVrms
-     - missed on the schematic (stretch) (slow_bcs)
+     - 98.067 uVrms
+     - met on the schematic (stretch) (slow_bcs)
    * - fast_wcs
      - .noise estimate, 1 kHz to 1 GHz at the preamplifier output over its gain, schematic loaded by the extracted DAC
      - at most 250
-     - 208.09 uVrms
+     - 118.79 uVrms
      - met on the schematic (fast_wcs)
    * - fast_wcs
      - comparator_noise_stretch
      - at most 150
-     - 208.09 uVrms
-     - missed on the schematic (stretch) (fast_wcs)
+     - 118.79 uVrms
+     - met on the schematic (stretch) (fast_wcs)
+
+comp_release
+------------
+
+Block: comparator with the drivers and DAC.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Row
+     - Limit
+     - Value
+     - Status
+   * - fast_hot_low
+     - release of the preamplifier's equalizer less the last time TOPP - TOPN stood more than 0.1 LSB from its set-edge value, in the two bit trials that end at a small residual. The row runs at the nominal draw, so 1 ns is kept for the release delay's spread over mismatch.
+     - at least 1
+     - 3.8033 ns
+     - met on the schematic (fast_hot_low vdd=1.08)
+   * - slow_cold_high
+     - release of the preamplifier's equalizer less the last time TOPP - TOPN stood more than 0.1 LSB from its set-edge value, in the two bit trials that end at a small residual. The row runs at the nominal draw, so 1 ns is kept for the release delay's spread over mismatch.
+     - at least 1
+     - 2.6108 ns
+     - met on the schematic (slow_cold_high vdd=1.32)
+   * - slow_bcs
+     - release of the preamplifier's equalizer less the last time TOPP - TOPN stood more than 0.1 LSB from its set-edge value, in the two bit trials that end at a small residual. The row runs at the nominal draw, so 1 ns is kept for the release delay's spread over mismatch.
+     - at least 1
+     - 1.2112 ns
+     - met on the schematic (slow_bcs vdd=1.32)
+   * - fast_wcs
+     - release of the preamplifier's equalizer less the last time TOPP - TOPN stood more than 0.1 LSB from its set-edge value, in the two bit trials that end at a small residual. The row runs at the nominal draw, so 1 ns is kept for the release delay's spread over mismatch.
+     - at least 1
+     - 6.9249 ns
+     - met on the schematic (fast_wcs vdd=1.08)
 
 preamp_loop
 -----------
@@ -297,103 +351,103 @@ Block: preamplifier.
    * - fast_hot_low
      - phase margin of the preamplifier common-mode feedback loop
      - at least 45
-     - 67.274 deg
+     - 80.697 deg
      - met on the schematic (fast_hot_low)
    * - fast_hot_low
      - smallest Vds - Vdsat over every preamplifier device at the operating point, inputs at VCMT
      - at least 50
-     - -60.803 mV
-     - missed on the schematic (fast_hot_low)
+     - 62.382 mV
+     - met on the schematic (fast_hot_low)
    * - fast_hot_low
      - top-plate reset level from the bias replica
      - at least 0.3, at most 0.4
-     - 0.29353 V
-     - missed on the schematic (fast_hot_low)
+     - 0.38092 V
+     - met on the schematic (fast_hot_low)
    * - fast_hot_low
      - preamp_headroom at both ends of the supply range, with each corner's process and temperature (the crossings of the specified ranges)
      - at least 50
-     - -60.803 mV
-     - missed on the schematic (fast_hot_low vdd=1.08)
+     - 62.382 mV
+     - met on the schematic (fast_hot_low vdd=1.08)
    * - fast_hot_low
      - vcmt at both ends of the supply range, with each corner's process and temperature (the crossings of the specified ranges)
      - at least 0.3, at most 0.4
-     - 0.29353 V
-     - missed on the schematic (fast_hot_low vdd=1.08)
+     - 0.38159 V
+     - met on the schematic (fast_hot_low vdd=1.32)
    * - slow_cold_high
      - phase margin of the preamplifier common-mode feedback loop
      - at least 45
-     - 59.909 deg
+     - 76.822 deg
      - met on the schematic (slow_cold_high)
    * - slow_cold_high
      - smallest Vds - Vdsat over every preamplifier device at the operating point, inputs at VCMT
      - at least 50
-     - 130.91 mV
+     - 81.586 mV
      - met on the schematic (slow_cold_high)
    * - slow_cold_high
      - top-plate reset level from the bias replica
      - at least 0.3, at most 0.4
-     - 0.41315 V
-     - missed on the schematic (slow_cold_high)
+     - 0.38664 V
+     - met on the schematic (slow_cold_high)
    * - slow_cold_high
      - preamp_headroom at both ends of the supply range, with each corner's process and temperature (the crossings of the specified ranges)
      - at least 50
-     - 98.518 mV
+     - 61.392 mV
      - met on the schematic (slow_cold_high vdd=1.08)
    * - slow_cold_high
      - vcmt at both ends of the supply range, with each corner's process and temperature (the crossings of the specified ranges)
      - at least 0.3, at most 0.4
-     - 0.41315 V
-     - missed on the schematic (slow_cold_high vdd=1.32)
+     - 0.38664 V
+     - met on the schematic (slow_cold_high vdd=1.32)
    * - slow_bcs
      - phase margin of the preamplifier common-mode feedback loop
      - at least 45
-     - 61.917 deg
+     - 77.687 deg
      - met on the schematic (slow_bcs)
    * - slow_bcs
      - smallest Vds - Vdsat over every preamplifier device at the operating point, inputs at VCMT
      - at least 50
-     - 62.295 mV
+     - 81.195 mV
      - met on the schematic (slow_bcs)
    * - slow_bcs
      - top-plate reset level from the bias replica
      - at least 0.3, at most 0.4
-     - 0.38904 V
+     - 0.38646 V
      - met on the schematic (slow_bcs)
    * - slow_bcs
      - preamp_headroom at both ends of the supply range, with each corner's process and temperature (the crossings of the specified ranges)
      - at least 50
-     - 62.295 mV
+     - 81.195 mV
      - met on the schematic (slow_bcs vdd=1.08)
    * - slow_bcs
      - vcmt at both ends of the supply range, with each corner's process and temperature (the crossings of the specified ranges)
      - at least 0.3, at most 0.4
-     - 0.42218 V
-     - missed on the schematic (slow_bcs vdd=1.32)
+     - 0.38709 V
+     - met on the schematic (slow_bcs vdd=1.32)
    * - fast_wcs
      - phase margin of the preamplifier common-mode feedback loop
      - at least 45
-     - 46.51 deg
+     - 81.527 deg
      - met on the schematic (fast_wcs)
    * - fast_wcs
      - smallest Vds - Vdsat over every preamplifier device at the operating point, inputs at VCMT
      - at least 50
-     - 65.642 mV
+     - 108.78 mV
      - met on the schematic (fast_wcs)
    * - fast_wcs
      - top-plate reset level from the bias replica
      - at least 0.3, at most 0.4
-     - 0.32184 V
+     - 0.38094 V
      - met on the schematic (fast_wcs)
    * - fast_wcs
      - preamp_headroom at both ends of the supply range, with each corner's process and temperature (the crossings of the specified ranges)
      - at least 50
-     - 29.182 mV
-     - missed on the schematic (fast_wcs vdd=1.08)
+     - 91.987 mV
+     - met on the schematic (fast_wcs vdd=1.08)
    * - fast_wcs
      - vcmt at both ends of the supply range, with each corner's process and temperature (the crossings of the specified ranges)
      - at least 0.3, at most 0.4
-     - 0.28452 V
-     - missed on the schematic (fast_wcs vdd=1.08)
+     - 0.38094 V
+     - met on the schematic (fast_wcs vdd=1.32)
 
 vcmt_loop
 ---------
@@ -411,43 +465,63 @@ Block: bias.
    * - fast_hot_low
      - phase margin of the VCMT buffer loop, the lower of the reset-loaded and the idle case
      - at least 45
-     - 98.725 deg
+     - 105.02 deg
      - met on the schematic (fast_hot_low)
    * - fast_hot_low
-     - the P-side MSB plates step by VREF either way with the reset gates on, about 4.4 pC through a top-plate reset gate, to VCMT back within 1 mV; three of the 4.5 sampling periods
+     - the MSB plates and sampling units of both sides step by VREF/2 in opposite directions with the reset gates on, as a full-scale input step between two samples moves them, to VCMT back within 1 mV; three of the 4.5 sampling periods
      - at most 187.5
-     - 79.126 ns
+     - 17.893 ns
      - met on the schematic (fast_hot_low)
+   * - fast_hot_low
+     - plate 9 of both sides steps by VREF/2 the same way with the reset gates on, about 2.2 pC of common-mode charge, the size that the top plates draw when they first connect in the bias wait, to VCMT back within 1 mV; printed against the 35.5 periods from that connection to the first calibration release, because the sequencer makes no common-mode step at any later release
+     - at most 2218.75
+     - 1779.8 ns
+     - met on the schematic (stretch) (fast_hot_low)
    * - slow_cold_high
      - phase margin of the VCMT buffer loop, the lower of the reset-loaded and the idle case
      - at least 45
-     - 100.27 deg
+     - 105.87 deg
      - met on the schematic (slow_cold_high)
    * - slow_cold_high
-     - the P-side MSB plates step by VREF either way with the reset gates on, about 4.4 pC through a top-plate reset gate, to VCMT back within 1 mV; three of the 4.5 sampling periods
+     - the MSB plates and sampling units of both sides step by VREF/2 in opposite directions with the reset gates on, as a full-scale input step between two samples moves them, to VCMT back within 1 mV; three of the 4.5 sampling periods
      - at most 187.5
-     - 77.887 ns
+     - 14.697 ns
      - met on the schematic (slow_cold_high)
+   * - slow_cold_high
+     - plate 9 of both sides steps by VREF/2 the same way with the reset gates on, about 2.2 pC of common-mode charge, the size that the top plates draw when they first connect in the bias wait, to VCMT back within 1 mV; printed against the 35.5 periods from that connection to the first calibration release, because the sequencer makes no common-mode step at any later release
+     - at most 2218.75
+     - 1956.5 ns
+     - met on the schematic (stretch) (slow_cold_high)
    * - slow_bcs
      - phase margin of the VCMT buffer loop, the lower of the reset-loaded and the idle case
      - at least 45
-     - 100.07 deg
+     - 106.09 deg
      - met on the schematic (slow_bcs)
    * - slow_bcs
-     - the P-side MSB plates step by VREF either way with the reset gates on, about 4.4 pC through a top-plate reset gate, to VCMT back within 1 mV; three of the 4.5 sampling periods
+     - the MSB plates and sampling units of both sides step by VREF/2 in opposite directions with the reset gates on, as a full-scale input step between two samples moves them, to VCMT back within 1 mV; three of the 4.5 sampling periods
      - at most 187.5
-     - 113.35 ns
+     - 181.64 ns
      - met on the schematic (slow_bcs)
+   * - slow_bcs
+     - plate 9 of both sides steps by VREF/2 the same way with the reset gates on, about 2.2 pC of common-mode charge, the size that the top plates draw when they first connect in the bias wait, to VCMT back within 1 mV; printed against the 35.5 periods from that connection to the first calibration release, because the sequencer makes no common-mode step at any later release
+     - at most 2218.75
+     - 1791.2 ns
+     - met on the schematic (stretch) (slow_bcs)
    * - fast_wcs
      - phase margin of the VCMT buffer loop, the lower of the reset-loaded and the idle case
      - at least 45
-     - 99.731 deg
+     - 105.13 deg
      - met on the schematic (fast_wcs)
    * - fast_wcs
-     - the P-side MSB plates step by VREF either way with the reset gates on, about 4.4 pC through a top-plate reset gate, to VCMT back within 1 mV; three of the 4.5 sampling periods
+     - the MSB plates and sampling units of both sides step by VREF/2 in opposite directions with the reset gates on, as a full-scale input step between two samples moves them, to VCMT back within 1 mV; three of the 4.5 sampling periods
      - at most 187.5
-     - 54.689 ns
+     - 13.153 ns
      - met on the schematic (fast_wcs)
+   * - fast_wcs
+     - plate 9 of both sides steps by VREF/2 the same way with the reset gates on, about 2.2 pC of common-mode charge, the size that the top plates draw when they first connect in the bias wait, to VCMT back within 1 mV; printed against the 35.5 periods from that connection to the first calibration release, because the sequencer makes no common-mode step at any later release
+     - at most 2218.75
+     - 2158.8 ns
+     - met on the schematic (stretch) (fast_wcs)
 
 startup
 -------
@@ -465,22 +539,22 @@ Block: bias.
    * - fast_hot_low
      - supply at 90% to bias current at 90% of its design value; a bias that never starts gives no figure
      - at most 1
-     - 0.1967 us
-     - met on the schematic (fast_hot_low temp=-40)
+     - 0.2607 us
+     - met on the schematic (fast_hot_low temp=85)
    * - slow_cold_high
      - supply at 90% to bias current at 90% of its design value; a bias that never starts gives no figure
      - at most 1
-     - 0.2601 us
-     - met on the schematic (slow_cold_high temp=-40)
+     - 0.3612 us
+     - met on the schematic (slow_cold_high temp=85)
    * - slow_bcs
      - supply at 90% to bias current at 90% of its design value; a bias that never starts gives no figure
      - at most 1
-     - 0.3819 us
+     - 0.3427 us
      - met on the schematic (slow_bcs temp=85)
    * - fast_wcs
      - supply at 90% to bias current at 90% of its design value; a bias that never starts gives no figure
      - at most 1
-     - 0.4024 us
+     - 0.325 us
      - met on the schematic (fast_wcs temp=85)
 
 cal_probe
@@ -499,20 +573,20 @@ Block: whole converter.
    * - fast_hot_low
      - largest difference between a calibration pair's reading with the trim held and the dac bench's table at that code, transistors
      - at most 0.25
-     - 0.13786 LSB
+     - 0.13818 LSB
      - met on the schematic (fast_hot_low)
    * - slow_cold_high
      - largest difference between a calibration pair's reading with the trim held and the dac bench's table at that code, transistors
      - at most 0.25
-     - 0.085994 LSB
+     - 0.085518 LSB
      - met on the schematic (slow_cold_high)
    * - slow_bcs
      - largest difference between a calibration pair's reading with the trim held and the dac bench's table at that code, transistors
      - at most 0.25
-     - 0.11231 LSB
+     - 0.11175 LSB
      - met on the schematic (slow_bcs)
    * - fast_wcs
      - largest difference between a calibration pair's reading with the trim held and the dac bench's table at that code, transistors
      - at most 0.25
-     - 0.08588 LSB
+     - 0.085868 LSB
      - met on the schematic (fast_wcs)
