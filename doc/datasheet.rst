@@ -68,7 +68,7 @@ Conversion timing
    :header: periods, activity
 
    0 to 4, "sampling, with the top-plate and bridge reset gates opening on the falling edge in period 4 and the input gates on the rising edge of period 5. The latch is also set on that falling edge and its decision is dropped, which equalizes the preamplifier before the first trial"
-   5 to 14, "bit trials 9 to 0: the DAC takes the trial code on the rising edge, the preamplifier settles while the latch is in reset (clock high), the latch is set on the falling edge and its decision is registered on the next rising edge. The preamplifier's outputs and fold nodes are shorted from the latch's decision until the top plates have settled in the next reset, so every trial starts from balance. The release is timed by a copy of a plate driver's switch and an rsil resistor discharging a hold capacitor, so it follows the drivers over supply, process and the cap corner, and comes 11 to 18 ns into the reset phase"
+   5 to 14, "bit trials 9 to 0: the DAC takes the trial code on the rising edge, the preamplifier settles while the latch is in reset (clock high), the latch is set on the falling edge and its decision is registered on the next rising edge. The preamplifier's outputs and fold nodes are shorted from the latch's decision until the top plates have settled in the next reset, so every trial starts from balance. The release is timed by a copy of a plate driver's switch and an rsil resistor discharging a hold capacitor, so it follows the drivers over supply, process and the cap corner, and comes 12 to 20 ns into the reset phase"
    15, "the last decision is registered, CODE and VALID are updated, and sampling resumes on the next edge"
 
 Calibration
