@@ -80,7 +80,7 @@ Load diodes starved at mismatch seeds
    Each load diode carried about 0.11 uA in weak inversion, the difference of a top source, a folding sink and half the input pair, while a seed's offset moves about 85 uS times 4 to 6 mV, some 0.4 uA, from one side to the other. Over 20 seeds the gain of the loaded noise deck ran from 28.2 to 45.7 dB against 28.9 dB at the nominal draw (``signoff sim signoff/jinbridge.toml comp_noise --corner typ --samples 20``, schematic with the extracted array), and the preamplifier loop deck at two seeds put one diode at 0.02 nA against about 200 nA in the other, with saturation margins of -116 and -81 mV. The folding sinks set about 2.4 of the 2.6 mV of offset sigma, from the kit's mismatch parameters. The load diodes (0.15 by 6 um) now go to VSS in strong inversion and carry 0.59 uA against 0.60 uA in their cascodes at typ, the common-mode loop drives part of each top source from a replica diode on a quarter unit of pbias, and the sinks are three 1.6 by 1.5 um devices a side, all on nbias. Sinks 2 um long drifted from the nbias reference at slow_cold and kept 24 mV of margin there, so they are 1.5 um. Over 20 seeds the gain then ran from 26.4 to 28.8 dB against 27.2 dB, the smallest margin was 83.8 mV and the phase margin 77.5 deg or more, at 0.2 uW more preamplifier power. The common-mode loop's dc gain fell from 29.9 to 10.2 dB, so the outputs' common mode follows the replica loosely (0.59 against 0.55 uA at typ). At slow_cold over seeds, which no row holds, the smallest margin is 34 mV (a common-mode top source).
 
 Equalizer released before the plates settled
-   The equalizer's release delay came from one nbias sink unit discharging the hold node, so it shortened with fast process and heat while the plate drivers, on VDD, slowed at the low supply. A bench of the bias, drivers, array, sampler, preamplifier and latch stepping through the bit trials of a level a quarter LSB below code 384 (comp_release, schematic) put the release 3.7 to 6.4 ns before TOPP - TOPN settled to 0.1 LSB at every corner and supply end, worst at ff, 85 C and 1.08 V, where the bit-7 trial read -19.7 and -3.7 mV at 3 and 5 ns against -18.8 and -3.1 mV in the saved plates of the failing convert run. A copy of a plate driver's switch alone, sized for fast_hot at 1.08 V, released at about 20 ns at slow_cold, because the plates settle nearly as slowly at 1.32 V as at 1.08 V there. The hold node now discharges through a copy of the driver switch and two rsil units into cap_cmim. With 15 by 15 um the release came 1.5 to 5.6 ns after the plates settled at the three corners and both supply ends, but 0.46 ns at ss, -40 C, best-case passives and 1.32 V (``make crossings``), under the 1 ns that the row keeps for the delay's spread over mismatch. There the rsil part is lowest, cold and at its best-case corner, while the plates settle through the drivers' PMOS, whose gate drive is VREF whatever the supply. With 16 by 16 um the release comes 2.6 to 7.0 ns after the plates settle at the corners and 1.2 ns at that crossing. Recharging that node every trial costs about 6.5 uA at typ, estimated from a deck of the equalizer alone.
+   The equalizer's release delay came from one nbias sink unit discharging the hold node, so it shortened with fast process and heat while the plate drivers, on VDD, slowed at the low supply. A bench of the bias, drivers, array, sampler, preamplifier and latch stepping through the bit trials of a level a quarter LSB below code 384 (comp_release, schematic) put the release 3.7 to 6.4 ns before TOPP - TOPN settled to 0.1 LSB at every corner and supply end, worst at ff, 85 C and 1.08 V, where the bit-7 trial read -19.7 and -3.7 mV at 3 and 5 ns against -18.8 and -3.1 mV in the saved plates of the failing convert run. A copy of a plate driver's switch alone, sized for fast_hot at 1.08 V, released at about 20 ns at slow_cold, because the plates settle nearly as slowly at 1.32 V as at 1.08 V there. The hold node now discharges through a copy of the driver switch and two rsil units into cap_cmim. With 15 by 15 um the release came 1.5 to 5.6 ns after the plates settled at the three corners and both supply ends, but 0.46 ns at ss, -40 C, best-case passives and 1.32 V (``make crossings``), under the 1 ns that the row keeps for the delay's spread over mismatch. There the rsil part is lowest, cold and at its best-case corner, while the plates settle through the drivers' PMOS, whose gate drive is VREF whatever the supply. With 16 by 16 um the release comes 2.6 to 7.0 ns after the plates settle at the corners and 1.2 ns at that crossing. Recharging that node every trial costs about 6.5 uA at typ, estimated from a deck of the equalizer alone, and the convert run at typ in the whole run at aa36ceb drew 25.0 uW from VDD against 16.7 uW before.
 
 Sampler and DAC
 ---------------
