@@ -224,7 +224,27 @@ Spectrum on transistors
 
 The spectrum bench runs the whole converter on transistors at one corner, from power-up and calibration through 64 conversions of a continuous sine at -1 dBFS and 484.375 kHz (31 cycles in 64 samples), with a common mode of 0.45 V and 100 Ohm sources. The SNDR of a record is the power of a sine fitted at the known frequency, together with an offset, over the power of what the fit leaves. The same fit is applied to the model's codes at the same sampling instants and search code and to an ideal quantiser of the input at each falling edge of SAMPLE_TOP. The model takes the input through its own sampling path, while the ideal quantiser has none, so its code differences include the delay of that path. The phase of each fit gives the lag of its record behind the ideal quantiser's, which is the delay from the falling edge of SAMPLE_TOP to the effective sampling instant.
 
-The bench is not part of the sign-off configuration and is not run in CI. ``make spectrum`` runs it at the three corners side by side, each for about 40 minutes of CPU, and ``python3 doc/spectrum_table.py`` types out its table from the figures that each run leaves in build/spectrum. ``make spectrum`` was started at revision e21ee87 beside the whole run above. At fast_hot it stopped at 15.5 us, inside the record, on a vanishing timestep at node vref, so it gave no figure, and the typ and slow_cold runs had not finished when this datasheet was written. It was not run again at the present revision, whose calibration is longer by eight pairs a trial and the settling periods. No transistor SNDR is recorded yet, and the datasheet's SNDR figure is the model's.
+The bench is not part of the sign-off configuration and is not run in CI. ``make spectrum`` runs it at the three corners side by side, and ``python3 doc/spectrum_table.py`` types out its table from the figures that each run leaves in build/spectrum. The table below is from ``make spectrum`` at revision d9ae792, whose circuits, benches and sequencer are those of the whole run at aa36ceb. The three corners ran side by side in 59 minutes of wall time, beside a ``make crossings`` run for the first 15 minutes. Every figure below is from transistors with the extracted array, except the model's lines.
+
+.. csv-table:: Spectrum of the whole converter on transistors, -1 dBFS near Nyquist
+   :header: figure, unit, typ, slow_cold, fast_hot
+
+   "conversions", "count", "64", "64", "64"
+   "input frequency", "kHz", "484.4", "484.4", "484.4"
+   "search code after calibration", "code", "15", "15", "14"
+   "SNDR, transistors", "dB", "61.35", "60.84", "63.06"
+   "SNDR, model at the same instants and search code", "dB", "61.10", "61.72", "61.24"
+   "SNDR, ideal quantiser of the sampled input", "dB", "60.74", "60.74", "60.74"
+   "lag of the fitted sine behind the ideal quantiser's, transistors", "ns", "6.01", "9.33", "4.97"
+   "lag of the fitted sine behind the ideal quantiser's, model", "ns", "0.77", "1.08", "0.69"
+   "codes unlike the model's", "count", "60", "62", "60"
+   "largest difference from the model", "code", "8", "12", "6"
+   "codes unlike the ideal quantiser's", "count", "60", "62", "60"
+   "largest difference from the ideal quantiser", "code", "9", "13", "7"
+   "codes unlike an ideal quantiser of the fitted sine", "count", "2", "2", "0"
+   "farthest of those from its transition", "LSB", "0.01", "0.05", "0.00"
+
+Calibration ended on the best code of the dac bench's table at each corner. The transistor SNDR of 64 conversions lies from 0.1 to 2.3 dB above the ideal quantiser's 60.74 dB at the falling edges of SAMPLE_TOP. Every code but two at typ and slow_cold equals an ideal quantiser of the sine fitted to the codes, and those two lie within 0.05 LSB of their transitions, so the difference is the quantisation pattern of a sine sampled a few ns later, not a converter error. The transistors sample 5 to 9 ns after the falling edge of SAMPLE_TOP and the model about 1 ns after it, so the model's codes differ from the transistors' at most instants of this steep sine. The datasheet's SNDR figure stays the model's.
 
 Power
 -----
