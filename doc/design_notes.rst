@@ -234,6 +234,12 @@ Release margin read on the top plates
 Release bench time
    comp_release took 192 s of CPU at fast_hot and 1.08 V with a 20 ps largest step and 56 s with 0.1 ns, with margins of 2.789 and 2.799 ns, so the step is 0.1 ns.
 
+Release bench dragged VCMT through the bridge nodes
+   The first comp_release deck stepped the LSB arrays to their reset codes while the top plates were held, as no conversion does, and VCMT fell from 0.38 to about 0.18 V and took over 100 ns to recover, with the P side's bridge node at -0.4 V and a slow drift on the plates. The LSB arrays now start at their sampling codes, as the sequencer holds them.
+
+Operating point of the release bench at slow_cold
+   No operating point was found at slow_cold and 1.08 V with the plates at their reset codes. Plates 5 to 7 now start from nearby codes and take their reset codes at 25 ns, while the top plates are held.
+
 Offset bench with a coarser step
    With a largest step of 1 ns instead of 0.25 ns the offset bench gave the same offsets and memory at typ and three seeds in 42 s a run against 58 s, but over 20 seeds and the corners it stopped on a vanishing timestep at xbias.core_a at slow_cold and lost seeds, so the step stays 0.25 ns.
 

@@ -292,7 +292,7 @@ module jinbridge_sar_tb;
         case_result("sampling codes before CAL_DONE",
                     single.done_entries > 0 && eight.done_entries > 0
                     && single.done_codes_wrong == 0 && eight.done_codes_wrong == 0,
-                    $sformatf("other codes in the last calibration period or the first conversion, pairs 1 %0d of %0d, pairs 8 %0d of %0d",
+                    $sformatf("other codes in the last settling period or the first conversion, pairs 1 %0d of %0d, pairs 8 %0d of %0d",
                               single.done_codes_wrong, single.done_entries, eight.done_codes_wrong, eight.done_entries));
         case_result("CAL_VALID low after CAL_DONE",
                     single.cal_valid_after_done == 0 && eight.cal_valid_after_done == 0
