@@ -229,10 +229,10 @@ Sign-off run over its time
    The whole run at e21ee87 took 37.1 minutes and 251 CPU minutes against about 22 minutes and 138 CPU minutes before. The convert bench runs a fourth time, at fast_hot and 1.08 V, each convert run now takes 15.5 to 19.4 minutes against 11 to 13, and comp_offset takes about 100 s a seed against 23 s. A copy of comp_offset at fast_hot without the equalizing switches, or without the output capacitors, took 89 and 99 s against 100 s, so neither is the cause, and the cause is not yet found.
 
 Release margin read on the top plates
-   The convert bench first timed the release against the settling of TOPP - TOPN and gave -26 ns at typ, because the preamplifier's input pair couples its fold nodes onto the floating top plates through the whole reset phase: 3 LSB 5 ns into the MSB trial, falling to 0.1 LSB about 1 ns before the set edge, and 3 LSB more once the equalizer closes after the decision. The convert bench now times the release against the bottom plates, and comp_release reads the top plates only in trials that end near balance, where the preamplifier stays linear. Read to the set edge, the bottom plates gave -3.9 ns at fast_hot, because the release's own switching and the reference's ripple move them by a few tenths of a mV after they have settled, so they are read up to the release only.
+   The convert bench first timed the release against the settling of TOPP - TOPN and gave -26 ns at typ (``signoff sim signoff/jinbridge.toml convert --corner typ --at vdd=1.2``, schematic with the extracted array), because the preamplifier's input pair couples its fold nodes onto the floating top plates through the whole reset phase: 3 LSB 5 ns into the MSB trial, falling to 0.1 LSB about 1 ns before the set edge, and 3 LSB more once the equalizer closes after the decision. The convert bench now times the release against the bottom plates, and comp_release reads the top plates only in trials that end near balance, where the preamplifier stays linear. Read to the set edge, the bottom plates gave -3.9 ns at fast_hot, because the release's own switching and the reference's ripple move them by a few tenths of a mV after they have settled, so they are read up to the release only.
 
 Release bench time
-   comp_release took 192 s of CPU at fast_hot and 1.08 V with a 20 ps largest step and 56 s with 0.1 ns, with margins of 2.789 and 2.799 ns, so the step is 0.1 ns.
+   comp_release (``signoff sim signoff/jinbridge.toml comp_release --corner fast_hot --at vdd=1.08``, schematic) took 192 s of CPU with a 20 ps largest step and 56 s with 0.1 ns, with margins of 2.789 and 2.799 ns, so the step is 0.1 ns.
 
 Release bench dragged VCMT through the bridge nodes
    The first comp_release deck stepped the LSB arrays to their reset codes while the top plates were held, as no conversion does, and VCMT fell from 0.38 to about 0.18 V and took over 100 ns to recover, with the P side's bridge node at -0.4 V and a slow drift on the plates. The LSB arrays now start at their sampling codes, as the sequencer holds them.
@@ -241,7 +241,7 @@ Operating point of the release bench at slow_cold
    No operating point was found at slow_cold and 1.08 V with the plates at their reset codes. Plates 5 to 7 now start from nearby codes and take their reset codes at 25 ns, while the top plates are held.
 
 Offset bench with a coarser step
-   With a largest step of 1 ns instead of 0.25 ns the offset bench gave the same offsets and memory at typ and three seeds in 42 s a run against 58 s, but over 20 seeds and the corners it stopped on a vanishing timestep at xbias.core_a at slow_cold and lost seeds, so the step stays 0.25 ns.
+   With a largest step of 1 ns instead of 0.25 ns a copy of the offset bench (``signoff sim`` at typ with three seeds, then at the three corners with 20 seeds, schematic) gave the same offsets and memory at typ and three seeds in 42 s a run against 58 s, but over 20 seeds and the corners it stopped on a vanishing timestep at xbias.core_a at slow_cold and lost seeds, so the step stays 0.25 ns.
 
 Model
 -----
