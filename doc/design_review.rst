@@ -170,7 +170,7 @@ The plan was reviewed by reading and hand calculation before any circuit was dra
    * - 32
      - With four conversion pairs a trial the model's calibration ended two codes from the best in about one noisy draw in two hundred at some seeds, so model_trim failed on a rare draw, with one draw a seed deciding the row.
      - moderate
-     - Eight pairs a trial (the sequencer's PAIRS parameter), 67.1 us of calibration at power-up. The model runs 100 noisy calibrations a seed side by side and counts those that end more than one code from the best.
+     - Eight pairs a trial (the sequencer's PAIRS parameter), 69.1 us of calibration at power-up with the 32 settling periods of row 29. The model runs 100 noisy calibrations a seed side by side and counts those that end more than one code from the best.
      - model at 20 seeds (model_trim, model_trim_far, model_trim_spread), tests/test_model.py, the logic bench with one and eight pairs.
    * - 33
      - The design notes carried a leftover merge marker and a title underline shorter than its title, and the crossings page predated the present bias, VCMT and comparator.
