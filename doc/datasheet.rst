@@ -267,4 +267,4 @@ The DNL and INL are those of the seed with the largest DNL, the spectrum that of
 Runs
 ----
 
-The figures come from ``.ci/run`` on a clean clone of revision aa36ceb with an empty HOME, 25.9 minutes of wall time on an 8-core machine, beside a ``make crossings`` run at the lowest priority. ``signoff run signoff/dac_array.toml`` and ``signoff run signoff/jinbridge.toml`` both ended SIGNOFF PASS, and the 328 pytest cases passed. Later revisions change only the crossings script and the documents. The spectrum bench was not run at this revision.
+The figures come from ``.ci/run`` on a clean clone of revision aa36ceb with an empty HOME, 25.9 minutes of wall time on an 8-core machine, beside a ``make crossings`` run at the lowest priority. ``signoff run signoff/dac_array.toml`` and ``signoff run signoff/jinbridge.toml`` both ended SIGNOFF PASS, and the 328 pytest cases passed. Later revisions change only the crossings script, the wording of one failure message of the logic bench and the documents. The spectrum bench was not run at this revision but at d9ae792 (Spectrum on transistors above).

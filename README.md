@@ -51,7 +51,7 @@ The layout is typed out by `make layout` (build/layout/dac_array.gds, never comm
 
 ## Results
 
-Every figure below comes from one whole run of .ci/run on a clean clone of revision aa36ceb with an empty HOME, 25.9 minutes of wall time on an 8-core machine, in which `signoff run signoff/dac_array.toml` and `signoff run signoff/jinbridge.toml` both ended SIGNOFF PASS. Later revisions change only the crossings script and the documents. "schematic, extracted array" marks a bench that simulates the capacitance-only extraction of the drawn DAC array with every other block as its schematic, and "model, extracted array" the model with the weights of that extraction. Two values in a cell are the row's two `at` settings (temperature -40 and 85 C for bias_startup, supply 1.08 and 1.32 V for the _supply rows and equalizer_release), and the _low_supply rows run at fast_hot with the supply at 1.08 V. The margin is the worst value's distance inside its limit, negative outside. Rows that are not met are listed with their reasons in signoff/pending. The tables are typed out by `python3 doc/results.py build/signoff`, which fills the same tables into the datasheet.
+Every figure below comes from one whole run of .ci/run on a clean clone of revision aa36ceb with an empty HOME, 25.9 minutes of wall time on an 8-core machine, in which `signoff run signoff/dac_array.toml` and `signoff run signoff/jinbridge.toml` both ended SIGNOFF PASS. Later revisions change only the crossings script, the wording of one failure message of the logic bench and the documents. "schematic, extracted array" marks a bench that simulates the capacitance-only extraction of the drawn DAC array with every other block as its schematic, and "model, extracted array" the model with the weights of that extraction. Two values in a cell are the row's two `at` settings (temperature -40 and 85 C for bias_startup, supply 1.08 and 1.32 V for the _supply rows and equalizer_release), and the _low_supply rows run at fast_hot with the supply at 1.08 V. The margin is the worst value's distance inside its limit, negative outside. Rows that are not met are listed with their reasons in signoff/pending. The tables are typed out by `python3 doc/results.py build/signoff`, which fills the same tables into the datasheet.
 
 <!-- results: typed out by doc/results.py -->
 
