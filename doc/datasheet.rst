@@ -168,16 +168,17 @@ The drawn array's own configuration:
 Open items
 ----------
 
-Every row of the specification is met at every corner, and so is every row of the project's own, at the supply ends and over the seeds where it has them. One item stands in signoff/pending.
+Every row of the specification is met at every corner, and so is every row of the project's own, at the supply ends and over the seeds where it has them, but the stretch row vcmt_recovery_common at slow_cold. Two items stand in signoff/pending.
 
 .. csv-table::
    :header: item, limit, figure, where
 
    logic_listed_miss, listed case, "code 15 where 13 is ideal", "RTL bench"
+   vcmt_recovery_common, "at most 2218.75 ns (stretch)", "2636 ns at slow_cold", "schematic, extracted array"
 
 The sequencer's bench keeps one calibration case as a listed miss (``MISS listed``), where the two sides' bridges are 1.7 LSB apart with a 5 LSB offset and the search ends two codes from the ideal. Sides drawn alike differ by mismatch alone, under 0.03 LSB.
 
-The common-mode recovery of VCMT (vcmt_recovery_common) is printed only. After 2.2 pC of common-mode charge VCMT is back within 1 mV in 1.5 to 2.6 us, longer at slow_cold than the 35.5 periods from the top plates' first connection in the bias wait to the first calibration release. No later top-plate release follows such a step, and the VCMT at every release is held to its window by the convert rows.
+The common-mode recovery of VCMT (vcmt_recovery_common) is printed only. After 2.2 pC of common-mode charge VCMT is back within 1 mV in 1.5 to 2.6 us, longer at slow_cold than the 35.5 periods from the top plates' first connection in the bias wait to the first calibration release. No later top-plate release follows such a step, and the VCMT at every release is held to its window by the convert rows. At slow_cold the follower sources no more than its tail into about 24 pF of reset load, so VCMT climbs at about 85 mV/us and then settles with a time constant of about 500 ns (vcmt_loop at revision 7c1ca24, schematic with the extracted array).
 
 Budgets
 -------

@@ -197,7 +197,7 @@ Bias branches
    The bias core and its branches took 15.8 uW at typ, beside the VCMT buffer. The beta multiplier runs at half its current with the resistor doubled and the NMOS pair halved, so core_a and core_g keep their levels and the pbias unit's current stays within 0.6% at every corner and supply end. The NBIAS reference and the two cascode generators each take a quarter unit, from four units in series. preamp_loop gives bias_core_power_uw of 7.6 uW at typ.
 
 Common-mode kick
-   vcmt_loop's common-mode kick, plate 9 of both sides stepping by VREF/2 alike with the reset gates on (about 2.2 pC), took 1948, 2637 and 1496 ns at typ, slow_cold and fast_hot to bring VCMT back within 1 mV, against 16, 123 and 11 ns for the differential kick (``signoff sim signoff/jinbridge.toml vcmt_loop --corner C``, schematic). A copy of the bias cell with a follower tail of three mirror units, run in the same bench outside the project's files, gave 1947 ns at slow_cold but slowed the differential kick to 217 ns, over its 187.5 ns limit, and was not kept. The sequencer makes no such step at a top-plate release, so the common-mode recovery is printed against the 35.5 periods between the top plates' first connection in the bias wait and the first calibration release.
+   vcmt_loop's common-mode kick, plate 9 of both sides stepping by VREF/2 alike with the reset gates on (about 2.2 pC), took 1948, 2637 and 1496 ns at typ, slow_cold and fast_hot to bring VCMT back within 1 mV, against 16, 123 and 11 ns for the differential kick (``signoff sim signoff/jinbridge.toml vcmt_loop --corner C``, schematic). A copy of the bias cell with a follower tail of three mirror units, run in the same bench outside the project's files, gave 1947 ns at slow_cold but slowed the differential kick to 217 ns, over its 187.5 ns limit, and was not kept. The sequencer makes no such step at a top-plate release, so the common-mode recovery is printed against the 35.5 periods between the top plates' first connection in the bias wait and the first calibration release. A copy of the bench at slow_cold with the downward common-mode kick alone (``signoff sim signoff/jinbridge.toml vcmt_loop --corner slow_cold`` at revision 7c1ca24 gave the same 2636.5 ns, schematic with the extracted array) shows the cause: the kick pulls VCMT 90 mV down into the reset load of both sides' top plates and bridge nodes, about 24 pF by the 2.2 pC over the dip, the mirror side of the follower turns off, and the diode side sources no more than the tail of two mirror units, so VCMT climbs at about 85 mV/us until about 3 us and then settles with a time constant of about 500 ns, close to the 240 kHz crossover that the loop bench gives with that load. A follower that sources more only while VCMT is low, rather than a larger tail, has not been tried, and the row stands in signoff/pending.
 
 Benches
 -------
